@@ -1,0 +1,440 @@
+# ronboost whole-circuit measurements
+
+namespace eval measure {
+    variable band_v 0.075
+    variable decision_lead_s 10e-9
+    variable min_pulse_periods 5
+}
+
+# Read a wrdata file written with wr_singlescale and wr_vecnames
+proc measure::read_waves {path required} {
+    if {![file readable $path]} {
+        error "waveform file $path is missing"
+    }
+    set channel [open $path r]
+    set lines [split [string trim [read $channel]] "\n"]
+    close $channel
+    set names [string tolower [lindex $lines 0]]
+    if {[lindex $names 0] ne "time"} {
+        error "$path: the first line must name the columns, starting with time"
+    }
+    foreach name $required {
+        if {[lsearch -exact $names [string tolower $name]] < 0} {
+            error "$path: no column $name"
+        }
+    }
+    set columns [llength $names]
+    set data [dict create]
+    foreach name $names {
+        dict set data $name {}
+    }
+    set count 0
+    set last -1e99
+    foreach line [lrange $lines 1 end] {
+        incr count
+        if {[llength $line] != $columns} {
+            error "$path: line [expr {$count + 1}] has [llength $line] fields, not $columns"
+        }
+        foreach name $names value $line {
+            if {![string is double -strict $value]} {
+                error "$path: line [expr {$count + 1}] has a field that is no number: $value"
+            }
+            dict lappend data $name $value
+        }
+        set time [lindex $line 0]
+        if {$time < $last} {
+            error "$path: time runs backwards at line [expr {$count + 1}]"
+        }
+        set last $time
+    }
+    if {$count < 2} {
+        error "$path: fewer than two samples"
+    }
+    return $data
+}
+
+# Find the times where a signal crosses a level
+proc measure::crossings {times values level {direction both}} {
+    set found {}
+    set previous_t [lindex $times 0]
+    set previous_v [lindex $values 0]
+    foreach t [lrange $times 1 end] v [lrange $values 1 end] {
+        set rising [expr {$previous_v < $level && $v >= $level}]
+        set falling [expr {$previous_v > $level && $v <= $level}]
+        if {($rising && $direction ne "fall") || ($falling && $direction ne "rise")} {
+            set span [expr {$v - $previous_v}]
+            lappend found [expr {$previous_t + ($level - $previous_v) / $span * ($t - $previous_t)}]
+        }
+        set previous_t $t
+        set previous_v $v
+    }
+    return $found
+}
+
+# Interpolate a signal at one instant
+proc measure::sample {times values at} {
+    set count [llength $times]
+    if {$at < [lindex $times 0] || $at > [lindex $times end]} {
+        error "instant $at lies outside the run"
+    }
+    set low 0
+    set high [expr {$count - 1}]
+    while {$high - $low > 1} {
+        set middle [expr {($low + $high) / 2}]
+        if {[lindex $times $middle] <= $at} {
+            set low $middle
+        } else {
+            set high $middle
+        }
+    }
+    set t0 [lindex $times $low]
+    set t1 [lindex $times $high]
+    set v0 [lindex $values $low]
+    set v1 [lindex $values $high]
+    if {$t1 == $t0} {
+        return $v1
+    }
+    return [expr {$v0 + ($v1 - $v0) * ($at - $t0) / ($t1 - $t0)}]
+}
+
+# Cut a signal to a window, with interpolated ends
+proc measure::window {times values from to} {
+    if {$to <= $from} {
+        error "empty window from $from to $to"
+    }
+    set cut_t [list $from]
+    set cut_v [list [sample $times $values $from]]
+    foreach t $times v $values {
+        if {$t > $from && $t < $to} {
+            lappend cut_t $t
+            lappend cut_v $v
+        }
+    }
+    lappend cut_t $to
+    lappend cut_v [sample $times $values $to]
+    return [list $cut_t $cut_v]
+}
+
+# Average a signal over time by trapezoids
+proc measure::average {times values from to} {
+    lassign [window $times $values $from $to] cut_t cut_v
+    set area 0.0
+    set previous_t [lindex $cut_t 0]
+    set previous_v [lindex $cut_v 0]
+    foreach t [lrange $cut_t 1 end] v [lrange $cut_v 1 end] {
+        set area [expr {$area + 0.5 * ($v + $previous_v) * ($t - $previous_t)}]
+        set previous_t $t
+        set previous_v $v
+    }
+    return [expr {$area / ($to - $from)}]
+}
+
+proc measure::extremes {times values from to} {
+    lassign [window $times $values $from $to] cut_t cut_v
+    set sorted [lsort -real $cut_v]
+    return [list [lindex $sorted 0] [lindex $sorted end]]
+}
+
+proc measure::product {first second} {
+    set result {}
+    foreach a $first b $second {
+        lappend result [expr {$a * $b}]
+    }
+    return $result
+}
+
+proc measure::difference {first second} {
+    set result {}
+    foreach a $first b $second {
+        lappend result [expr {$a - $b}]
+    }
+    return $result
+}
+
+proc measure::between {list from to} {
+    set result {}
+    foreach item $list {
+        if {$item >= $from && $item <= $to} {
+            lappend result $item
+        }
+    }
+    return $result
+}
+
+# Pick whole pulse periods, from one pump edge to a later one
+proc measure::pulse_window {edges after {before 1e99}} {
+    variable min_pulse_periods
+    set usable [between $edges $after $before]
+    if {[llength $usable] < $min_pulse_periods + 1} {
+        error "only [expr {max(0, [llength $usable] - 1)}] pulse periods after [format %.3g $after] s, at least $min_pulse_periods are needed"
+    }
+    return [list [lindex $usable 0] [lindex $usable end]]
+}
+
+# Target: vrst plus the replica's Vgs sampled ahead of each decision
+proc measure::target {data from to} {
+    variable decision_lead_s
+    set times [dict get $data time]
+    set half [expr {[lindex [dict get $data v(vdd_src)] end] / 2.0}]
+    set decisions [between [crossings $times [dict get $data v(clk)] $half fall] $from $to]
+    if {[llength $decisions] == 0} {
+        error "no decision between $from and $to"
+    }
+    set vgs [difference [dict get $data v(vout)] [dict get $data v(vfb)]]
+    set sum 0.0
+    foreach instant $decisions {
+        set sum [expr {$sum + [sample $times $vgs [expr {$instant - $decision_lead_s}]]}]
+    }
+    set vrst [average $times [dict get $data v(vrst_src)] $from $to]
+    return [expr {$vrst + $sum / [llength $decisions]}]
+}
+
+proc measure::pump_edges {data} {
+    set times [dict get $data time]
+    set half [expr {[lindex [dict get $data v(vdd_src)] end] / 2.0}]
+    set edges [concat \
+        [crossings $times [dict get $data v(xdut.sr)] $half] \
+        [crossings $times [dict get $data v(xdut.sb)] $half]]
+    return [lsort -real $edges]
+}
+
+# Mean error and ripple over a window
+proc measure::regulation {data from to} {
+    set times [dict get $data time]
+    set vout [dict get $data v(vout)]
+    set target [target $data $from $to]
+    lassign [extremes $times $vout $from $to] low high
+    return [dict create \
+        target_v $target \
+        error_mv [expr {1000.0 * ([average $times $vout $from $to] - $target)}] \
+        ripple_mv [expr {1000.0 * ($high - $low)}]]
+}
+
+proc measure::efficiency {data from to} {
+    set times [dict get $data time]
+    set load [product [dict get $data v(vout)] [dict get $data i(vload)]]
+    set supply [product [dict get $data v(vdd_src)] [dict get $data i(vsupply)]]
+    set delivered [average $times $load $from $to]
+    set drawn [expr {-[average $times $supply $from $to]}]
+    if {$drawn <= 0} {
+        error "the vdd source delivers no power between $from and $to"
+    }
+    return [expr {100.0 * $delivered / $drawn}]
+}
+
+# Count regulation-slice edges for each crossing of the threshold
+proc measure::edges_per_crossing {data from to} {
+    set times [dict get $data time]
+    set half [expr {[lindex [dict get $data v(vdd_src)] end] / 2.0}]
+    set clock [dict get $data v(clk)]
+    set registers [between [crossings $times $clock $half rise] $from $to]
+    set sr_edges [crossings $times [dict get $data v(xdut.sr)] $half]
+    set worst 0
+    set count -1
+    set previous 0
+    foreach instant $registers {
+        set decided [expr {[sample $times [dict get $data v(xdut.dec)] $instant] > $half}]
+        if {$decided && !$previous} {
+            if {$count > $worst} {
+                set worst $count
+            }
+            set count 0
+        }
+        if {$count >= 0} {
+            incr count [llength [between $sr_edges $instant [expr {$instant + 200e-9}]]]
+        }
+        set previous $decided
+    }
+    if {$count > $worst} {
+        set worst $count
+    }
+    if {$worst < 0} {
+        error "no crossing between $from and $to"
+    }
+    return $worst
+}
+
+# Mean of a signal over each clock period
+proc measure::period_means {data name from to} {
+    set times [dict get $data time]
+    set half [expr {[lindex [dict get $data v(vdd_src)] end] / 2.0}]
+    set starts [between [crossings $times [dict get $data v(clk)] $half rise] $from $to]
+    set means {}
+    foreach start [lrange $starts 0 end-1] stop [lrange $starts 1 end] {
+        lappend means [list $start $stop [average $times [dict get $data $name] $start $stop]]
+    }
+    return $means
+}
+
+proc measure::last_true {times flags} {
+    set last -1
+    foreach t $times flag $flags {
+        if {!$flag} {
+            set last $t
+        }
+    }
+    return $last
+}
+
+# Power-up: time until pgood is high and vout is in the band for good
+proc measure::startup {data target} {
+    variable band_v
+    set times [dict get $data time]
+    set half [expr {[lindex [dict get $data v(vdd_src)] end] / 2.0}]
+    set good {}
+    foreach v [dict get $data v(vout)] p [dict get $data v(pgood)] {
+        lappend good [expr {$p > $half && abs($v - $target) <= $band_v}]
+    }
+    if {![lindex $good end]} {
+        return {}
+    }
+    set index [lsearch -exact -integer [lreverse $good] 0]
+    if {$index < 0} {
+        return [lindex $times 0]
+    }
+    set position [expr {[llength $times] - $index}]
+    return [lindex $times $position]
+}
+
+proc measure::band_distance {value target} {
+    variable band_v
+    return [expr {max(0.0, abs($value - $target) - $band_v)}]
+}
+
+# Row line: droop after the switch closes, and time until period means stay in the band
+proc measure::rowline {data target close} {
+    variable band_v
+    set times [dict get $data time]
+    set vout [dict get $data v(vout)]
+    set before [sample $times $vout [expr {$close - 5e-9}]]
+    lassign [extremes $times $vout $close [lindex $times end]] low
+    set recovered {}
+    set last_bad $close
+    set half [expr {[lindex [dict get $data v(vdd_src)] end] / 2.0}]
+    set rises [crossings $times [dict get $data v(clk)] $half rise]
+    set first [lindex [between $rises 0 $close] end]
+    if {$first eq ""} {
+        error "no clock edge before the switch closes"
+    }
+    foreach period [period_means $data v(vout) $first [lindex $times end]] {
+        lassign $period start stop mean
+        if {abs($mean - $target) > $band_v} {
+            set last_bad $stop
+        }
+        set recovered $stop
+    }
+    if {$recovered eq "" || ($last_bad == $recovered && $last_bad != $close)} {
+        return [dict create droop_mv [expr {1000.0 * ($before - $low)}]]
+    }
+    return [dict create \
+        droop_mv [expr {1000.0 * ($before - $low)}] \
+        recovery_us [expr {1e6 * ($last_bad - $close)}]]
+}
+
+# Read CPU time and time points from the ngspice log
+proc measure::run_cost {log} {
+    if {![file readable $log]} {
+        error "log $log is missing"
+    }
+    set channel [open $log r]
+    set text [read $channel]
+    close $channel
+    if {![regexp {Total analysis time \(seconds\) = ([0-9.eE+-]+)} $text -> seconds]} {
+        error "$log: no analysis time"
+    }
+    if {![regexp {No\. of Data Rows : ([0-9]+)} $text -> points]} {
+        error "$log: no count of time points"
+    }
+    return [dict create sim_cpu_s $seconds sim_points $points]
+}
+
+proc measure::report {figures} {
+    dict for {name value} $figures {
+        puts [format "%s = %.6g" $name $value]
+    }
+}
+
+# Run one bench's measurements
+proc measure::bench {name folder settle} {
+    set columns {time v(clk) v(vout) v(vfb) v(vrst_src) v(vdd_src) v(xdut.sr) v(xdut.sb) v(xdut.dec) v(pgood) i(vsupply)}
+    if {$name in {powerup regulation rowline}} {
+        lappend columns i(vload)
+    }
+    if {$name eq "rowline"} {
+        lappend columns v(row_gate)
+    }
+    puts "measure: reading $folder/waves.dat for $name"
+    set data [read_waves [file join $folder waves.dat] $columns]
+    set times [dict get $data time]
+    set figures [run_cost [file join $folder run.log]]
+    set edges [pump_edges $data]
+
+    switch -- $name {
+        powerup {
+            set half [expr {[lindex [dict get $data v(vdd_src)] end] / 2.0}]
+            set rises [crossings $times [dict get $data v(pgood)] $half rise]
+            if {[llength $rises] == 0} {
+                puts "measure: pgood never rose"
+                report $figures
+                return
+            }
+            set pgood_at [lindex $rises end]
+            lassign [pulse_window $edges [expr {$pgood_at + $settle}]] from to
+            set figures [dict merge $figures [regulation $data $from $to]]
+            set target [dict get $figures target_v]
+            dict set figures pgood_band_mv [expr {1000.0 * [band_distance [sample $times [dict get $data v(vout)] $pgood_at] $target]}]
+            set ready [startup $data $target]
+            if {$ready eq ""} {
+                puts "measure: vout or pgood is out at the end of the run"
+            } else {
+                dict set figures startup_us [expr {1e6 * $ready}]
+            }
+        }
+        regulation {
+            lassign [pulse_window $edges $settle] from to
+            set figures [dict merge $figures [regulation $data $from $to]]
+            dict set figures efficiency_pct [efficiency $data $from $to]
+            dict set figures edges_per_crossing [edges_per_crossing $data $from $to]
+        }
+        noload {
+            lassign [pulse_window $edges $settle] from to
+            set figures [dict merge $figures [regulation $data $from $to]]
+            dict set figures supply_ua [expr {-1e6 * [average $times [dict get $data i(vsupply)] $from $to]}]
+        }
+        rowline {
+            set level [lindex [dict get $data v(row_gate)] 0]
+            set closes [crossings $times [dict get $data v(row_gate)] [expr {0.9 * $level}] fall]
+            if {[llength $closes] != 1} {
+                error "the row-line switch closes [llength $closes] times, not once"
+            }
+            set close [lindex $closes 0]
+            lassign [pulse_window $edges $settle $close] from to
+            set before [regulation $data $from $to]
+            set figures [dict merge $figures $before]
+            set figures [dict merge $figures [rowline $data [dict get $before target_v] $close]]
+            if {![dict exists $figures recovery_us]} {
+                puts "measure: mean vout never returned into the band"
+            }
+        }
+        default {
+            error "unknown bench $name"
+        }
+    }
+    report $figures
+}
+
+if {[info exists ::argv0] && [file normalize $::argv0] eq [file normalize [info script]]} {
+    if {[llength $::argv] != 2} {
+        puts stderr "usage: tclsh benches/measure.tcl BENCH SETTLE_US (in \$SIGNOFF_DIR)"
+        exit 2
+    }
+    if {![info exists ::env(SIGNOFF_DIR)]} {
+        puts stderr "measure: SIGNOFF_DIR is not set"
+        exit 2
+    }
+    lassign $::argv bench settle_us
+    if {[catch {measure::bench $bench $::env(SIGNOFF_DIR) [expr {$settle_us * 1e-6}]} message]} {
+        puts stderr "measure: $message"
+        exit 1
+    }
+}

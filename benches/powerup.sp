@@ -1,0 +1,20 @@
+ronboost power-up from 0 V
+
+.param ramp_s=2u release_s=3u
+.include ronboost_bench.inc
+
+* 200 nA load, eased in near 0 V so it cannot pull vout below ground
+vload vout load 0
+bload load 0 i=200n*min(1, max(0, v(load)) / 0.1)
+
+.save v(clk) v(vout) v(vfb) v(vrst_src) v(vdd_src) v(xdut.sr) v(xdut.sb) v(xdut.dec) v(pgood) i(vsupply) i(vload)
+.tran 5n 110u 0 20n
+
+.control
+set wr_singlescale
+set wr_vecnames
+option numdgt=8
+run
+wrdata waves.dat v(clk) v(vout) v(vfb) v(vrst_src) v(vdd_src) v(xdut.sr) v(xdut.sb) v(xdut.dec) v(pgood) i(vsupply) i(vload)
+.endc
+.end

@@ -1,0 +1,31 @@
+* ronboost whole-circuit bench sources
+
+.include ../circuits/rb_replica.spice
+.include ../circuits/rb_comparator.spice
+.include ../build/rb_ctrl.spice
+.include ../circuits/rb_phases.spice
+.include ../circuits/rb_pump.spice
+.include ../circuits/rb_reservoir.spice
+.include ../circuits/ronboost.spice
+
+* supply through 1 Ohm
+vsupply vdd_src 0 pwl(0 0 {ramp_s} {vdd})
+rsupply vdd_src vdd 1
+
+* clock and reset through 1 kOhm, 2 ns edges
+vclock clk_src 0 pulse(0 {vdd} 0.5u 2n 2n 498n 1u)
+rclock clk_src clk 1k
+vreset rst_src 0 pwl(0 0 {release_s} 0 {release_s + 2n} {vdd})
+rreset rst_src rst_n 1k
+
+* reset level through 10 kOhm with 1 pF on the pin
+vreference vrst_src 0 dc {vrst}
+rreference vrst_src vrst 10k
+creference vrst 0 1p
+
+* bias current with 1 GOhm beside it
+ibias 0 ibias dc 10n
+rbias ibias 0 1g
+
+xdut vdd 0 clk rst_n ibias vrst vout pgood ronboost
+cpgood pgood 0 10f
