@@ -180,7 +180,7 @@ proc measure::target {data from to} {
     if {[llength $decisions] == 0} {
         error "no decision between $from and $to"
     }
-    set vgs [difference [dict get $data v(vout)] [dict get $data v(vfb)]]
+    set vgs [difference [dict get $data v(vout)] [dict get $data v(xdut.vfb)]]
     set sum 0.0
     foreach instant $decisions {
         set sum [expr {$sum + [sample $times $vgs [expr {$instant - $decision_lead_s}]]}]
@@ -356,7 +356,7 @@ proc measure::report {figures} {
 
 # Run one bench's measurements
 proc measure::bench {name folder settle} {
-    set columns {time v(clk) v(vout) v(vfb) v(vrst_src) v(vdd_src) v(xdut.sr) v(xdut.sb) v(xdut.dec) v(pgood) i(vsupply)}
+    set columns {time v(clk) v(vout) v(xdut.vfb) v(vrst_src) v(vdd_src) v(xdut.sr) v(xdut.sb) v(xdut.dec) v(pgood) i(vsupply)}
     if {$name in {powerup regulation rowline}} {
         lappend columns i(vload)
     }

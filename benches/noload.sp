@@ -7,7 +7,7 @@ ronboost supply current with no load
 .param vstart={vdd > 1.3 ? 2.56 : vdd < 1.1 ? 2.83 : 2.70}
 .ic v(vout)={vstart}
 
-.save v(clk) v(vout) v(vfb) v(vrst_src) v(vdd_src) v(xdut.sr) v(xdut.sb) v(xdut.dec) v(pgood) i(vsupply)
+.save v(clk) v(vout) v(xdut.vfb) v(vrst_src) v(vdd_src) v(xdut.sr) v(xdut.sb) v(xdut.dec) v(pgood) i(vsupply)
 .tran 5n 60u 0 20n
 
 .control
@@ -15,6 +15,6 @@ set wr_singlescale
 set wr_vecnames
 option numdgt=8
 run
-wrdata waves.dat v(clk) v(vout) v(vfb) v(vrst_src) v(vdd_src) v(xdut.sr) v(xdut.sb) v(xdut.dec) v(pgood) i(vsupply)
+wrdata waves.dat v(clk) v(vout) v(xdut.vfb) v(vrst_src) v(vdd_src) v(xdut.sr) v(xdut.sb) v(xdut.dec) v(pgood) i(vsupply)
 .endc
 .end

@@ -7,14 +7,16 @@ ronboost power-up from 0 V
 vload vout load 0
 bload load 0 i=200n*min(1, max(0, v(load)) / 0.1)
 
-.save v(clk) v(vout) v(vfb) v(vrst_src) v(vdd_src) v(xdut.sr) v(xdut.sb) v(xdut.dec) v(pgood) i(vsupply) i(vload)
+.save v(clk) v(vout) v(xdut.vfb) v(vrst_src) v(vdd_src) v(xdut.sr) v(xdut.sb) v(xdut.dec) v(pgood) i(vsupply) i(vload)
 .tran 5n 110u 0 20n
 
 .control
 set wr_singlescale
 set wr_vecnames
 option numdgt=8
+.include ../build/stress_save.ctl
 run
-wrdata waves.dat v(clk) v(vout) v(vfb) v(vrst_src) v(vdd_src) v(xdut.sr) v(xdut.sb) v(xdut.dec) v(pgood) i(vsupply) i(vload)
+wrdata waves.dat v(clk) v(vout) v(xdut.vfb) v(vrst_src) v(vdd_src) v(xdut.sr) v(xdut.sb) v(xdut.dec) v(pgood) i(vsupply) i(vload)
+.include ../build/stress_check.ctl
 .endc
 .end

@@ -10,7 +10,7 @@ ronboost regulation at 200 nA
 vload vout load 0
 bload load 0 i=200n*min(1, max(0, v(load)) / 0.1)
 
-.save v(clk) v(vout) v(vfb) v(vrst_src) v(vdd_src) v(xdut.sr) v(xdut.sb) v(xdut.dec) v(pgood) i(vsupply) i(vload)
+.save v(clk) v(vout) v(xdut.vfb) v(vrst_src) v(vdd_src) v(xdut.sr) v(xdut.sb) v(xdut.dec) v(pgood) i(vsupply) i(vload)
 .tran 5n 40u 0 20n
 
 .control
@@ -18,6 +18,6 @@ set wr_singlescale
 set wr_vecnames
 option numdgt=8
 run
-wrdata waves.dat v(clk) v(vout) v(vfb) v(vrst_src) v(vdd_src) v(xdut.sr) v(xdut.sb) v(xdut.dec) v(pgood) i(vsupply) i(vload)
+wrdata waves.dat v(clk) v(vout) v(xdut.vfb) v(vrst_src) v(vdd_src) v(xdut.sr) v(xdut.sb) v(xdut.dec) v(pgood) i(vsupply) i(vload)
 .endc
 .end

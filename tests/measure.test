@@ -53,7 +53,7 @@ proc replica_data {offset} {
         v(clk) {clock_at $t} \
         v(vdd_src) {expr {1.2}} \
         v(vrst_src) {expr {1.8}} \
-        v(vfb) {expr {fmod($t, 1e-6) >= 0.5e-6 && fmod($t, 1e-6) < 0.6e-6 ? 1.75 : 1.8}} \
+        v(xdut.vfb) {expr {fmod($t, 1e-6) >= 0.5e-6 && fmod($t, 1e-6) < 0.6e-6 ? 1.75 : 1.8}} \
         v(vout) "expr {2.7 + $offset}"]
 }
 
@@ -65,7 +65,7 @@ test target-before-decision {the target is sampled ahead of each falling edge} -
 test error-sign {vout 20 mV above the target gives +20 mV} -body {
     # The follower carries vfb up with vout, so the replica's Vgs and the target stay put
     set data [replica_data 0.02]
-    dict set data v(vfb) [lmap v [dict get $data v(vfb)] {expr {$v + 0.02}}]
+    dict set data v(xdut.vfb) [lmap v [dict get $data v(xdut.vfb)] {expr {$v + 0.02}}]
     set result [measure::regulation $data 2e-6 10e-6]
     close_to 20.0 [dict get $result error_mv] 0.01
 } -result 1
