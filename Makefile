@@ -1,0 +1,37 @@
+# ronboost build
+
+BUILD    := build
+CELLS    := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell
+LIBERTY  := $(CELLS)/lib/sg13g2_stdcell_typ_1p20V_25C.lib
+KIT_SPICE := $(CELLS)/spice/sg13g2_stdcell.spice
+
+YOSYS    ?= yosys
+TCLSH    ?= tclsh
+
+.PHONY: all ctrl kit clean
+
+all: ctrl
+
+# Controller netlist
+ctrl: $(BUILD)/rb_ctrl.spice
+
+$(BUILD)/rb_ctrl.v: rtl/rb_ctrl.sv rtl/synth.tcl | kit
+	@mkdir -p $(BUILD)
+	@echo "ctrl: synthesising rtl/rb_ctrl.sv"
+	TMPDIR=/tmp $(YOSYS) -q -l $(BUILD)/rb_ctrl.synth.log -c rtl/synth.tcl
+
+$(BUILD)/rb_ctrl.spice: $(BUILD)/rb_ctrl.v rtl/netlist_to_spice.tcl | kit
+	@echo "ctrl: converting to SPICE"
+	$(TCLSH) rtl/netlist_to_spice.tcl $(BUILD)/rb_ctrl.v $@
+
+# Check the kit
+kit:
+	@if [ -z "$(PDK_ROOT)" ]; then echo "error: PDK_ROOT is not set (it must hold ihp-sg13g2)" >&2; exit 1; fi
+	@for file in $(LIBERTY) $(KIT_SPICE); do \
+		if [ ! -f "$$file" ]; then echo "error: kit file missing: $$file" >&2; exit 1; fi; \
+	done
+	@command -v $(YOSYS) >/dev/null || { echo "error: $(YOSYS) is not on PATH" >&2; exit 1; }
+	@command -v $(TCLSH) >/dev/null || { echo "error: $(TCLSH) is not on PATH" >&2; exit 1; }
+
+clean:
+	rm -f $(BUILD)/rb_ctrl.v $(BUILD)/rb_ctrl.spice $(BUILD)/rb_ctrl.stat $(BUILD)/rb_ctrl.synth.log
