@@ -35,3 +35,32 @@ kit:
 
 clean:
 	rm -f $(BUILD)/rb_ctrl.v $(BUILD)/rb_ctrl.spice $(BUILD)/rb_ctrl.stat $(BUILD)/rb_ctrl.synth.log
+
+# Device-stress lists for the whole-circuit benches
+BLOCKS := circuits/ronboost.spice circuits/rb_replica.spice circuits/rb_comparator.spice \
+	circuits/rb_phases.spice circuits/rb_pump.spice circuits/rb_reservoir.spice
+
+.PHONY: stress test powerup plot-tools
+
+all: stress
+
+stress: $(BUILD)/stress_check.ctl
+
+$(BUILD)/stress_check.ctl: $(BLOCKS) $(BUILD)/rb_ctrl.spice benches/stress.tcl
+	@mkdir -p $(BUILD)
+	$(TCLSH) benches/stress.tcl $(BUILD) ronboost $(BLOCKS) $(BUILD)/rb_ctrl.spice
+
+# Tests of the project's own scripts
+test:
+	@command -v $(TCLSH) >/dev/null || { echo "error: $(TCLSH) is not on PATH" >&2; exit 1; }
+	$(TCLSH) tests/run.tcl
+
+# Whole circuit powering up at typical, with a plot of vout and pgood
+plot-tools:
+	@command -v gnuplot >/dev/null || { echo "powerup: installing gnuplot-nox"; \
+		apt-get update -qq && DEBIAN_FRONTEND=noninteractive apt-get install -y -qq gnuplot-nox; }
+
+powerup: all plot-tools
+	@command -v signoff >/dev/null || { echo "error: the signoff command is not on PATH" >&2; exit 1; }
+	signoff sim signoff/ronboost.toml powerup --corner typ --out $(BUILD)/powerup
+	$(TCLSH) benches/plot.tcl $(BUILD)/powerup/spec/powerup/typ/waves.dat $(BUILD)/powerup/powerup_typ.png

@@ -27,6 +27,12 @@ rdecision dec_source dec 1k
 vready rdy_source 0 pwl(0 0 8.55u 0 8.552u {vdd} 49.55u {vdd} 49.552u 0)
 rready rdy_source rdy 1k
 
+* input wires
+xwire_clk clk 0 cparasitic c=10f
+xwire_rst_n rst_n 0 cparasitic c=5f
+xwire_dec dec 0 cparasitic c=5f
+xwire_rdy rdy 0 cparasitic c=5f
+
 * controller under test
 xctrl clk rst_n dec rdy sr sb pgood vdd 0 rb_ctrl
 
@@ -37,8 +43,8 @@ xload_sb sb_bar sb vdd_load 0 sg13g2_inv_1
 xload_pgood pgood 0 cparasitic c=10f
 
 .save v(vdd) v(clk) v(dec) v(sr) v(sb) v(pgood) i(vsupply)
-* Keep the step at 20 ns or less. With 50 ns and 100 ns the run stopped with a timestep too small.
-.tran 10n 53.6u 0 20n
+* Keep the step at 10 ns or less. With 20 ns the slow corner stopped at 40 us with a timestep too small.
+.tran 10n 53.6u 0 10n
 
 * mean current over 20 regulation periods with 4 high decisions
 .meas tran supply_mean avg i(vsupply) from=29.9u to=49.9u
@@ -48,6 +54,8 @@ xload_pgood pgood 0 cparasitic c=10f
 .meas tran idle_mean avg i(vsupply) from=34.4u to=37.4u
 .meas tran ctrl_idle_na param='-idle_mean * 1e9'
 .meas tran ctrl_high_fc param='(idle_mean - supply_mean) * 20e-6 / 4 * 1e15'
+* mean current with one high decision in eight periods
+.meas tran ctrl_sparse_na param='ctrl_idle_na + ctrl_high_fc / 8'
 
 * clock to sr at edge 10
 .meas tran sr_delay trig v(clk) val={vdd/2} rise=1 td=9.9u targ v(sr) val={vdd/2} cross=1 td=9.9u

@@ -1,6 +1,6 @@
 ronboost power-up from 0 V
 
-.param ramp_s=2u release_s=3u
+.param ramp_s=2u release_s=3u clock_delay_s=0.5u
 .include ronboost_bench.inc
 
 * 200 nA load, eased in near 0 V so it cannot pull vout below ground
@@ -8,7 +8,8 @@ vload vout load 0
 bload load 0 i=200n*min(1, max(0, v(load)) / 0.1)
 
 .save v(clk) v(vout) v(xdut.vfb) v(vrst_src) v(vdd_src) v(xdut.sr) v(xdut.sb) v(xdut.dec) v(pgood) i(vsupply) i(vload)
-.tran 5n 110u 0 20n
+.param tstop={vdd < 1.1 ? 100u : 75u}
+.tran 5n {tstop} 0 10n
 
 .control
 set wr_singlescale
@@ -18,5 +19,7 @@ option numdgt=8
 run
 wrdata waves.dat v(clk) v(vout) v(xdut.vfb) v(vrst_src) v(vdd_src) v(xdut.sr) v(xdut.sb) v(xdut.dec) v(pgood) i(vsupply) i(vload)
 .include ../build/stress_check.ctl
+rusage
+quit
 .endc
 .end

@@ -13,7 +13,7 @@ vsupply vdd_src 0 pwl(0 0 {ramp_s} {vdd})
 rsupply vdd_src vdd 1
 
 * clock and reset through 1 kOhm, 2 ns edges
-vclock clk_src 0 pulse(0 {vdd} 0.5u 2n 2n 498n 1u)
+vclock clk_src 0 pulse(0 {vdd} {clock_delay_s} 2n 2n 498n 1u)
 rclock clk_src clk 1k
 vreset rst_src 0 pwl(0 0 {release_s} 0 {release_s + 2n} {vdd})
 rreset rst_src rst_n 1k

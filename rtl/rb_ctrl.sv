@@ -10,130 +10,151 @@ module rb_ctrl (
     output logic pgood
 );
 
-    // One five-bit counter serves every filter, so the controller fits in eight flip-flops.
-    // With pgood high it is the run of high decisions (0 to 31). With pgood low, run holds
-    // the same run saturated at 3 and period counts the rdy-high periods after arming (0 means
-    // not armed). The period just after arming is coded as period 1 with run 2, a pair that
-    // cannot occur otherwise, so pgood still rises on the eighth edge after the arming one.
-    // A run already under way when pgood rises is carried in as at most 4.
-    localparam logic [4:0] ARMING = 5'b001_10;
+    // Five bits of count serve every filter, so the controller fits in eight flip-flops.
+    // run is a synchronous two-bit count of high decisions and period a ripple counter above
+    // it. With pgood high they form one five-bit run of high decisions (4 * period + run),
+    // and the carry out of period toggles pgood low on the 32nd. With pgood low, run saturates
+    // at 3 and period counts the periods after arming (0 means not armed), and the same carry
+    // raises pgood. The period just after arming is coded as period 1 with run 2, a pair that
+    // cannot occur otherwise, and period holds for that one edge, so pgood rises on the eighth
+    // edge after the arming one. A run already under way when pgood rises is carried in as at
+    // most 3.
 
-    logic [4:0] count;
-    logic [4:0] count_next;
-    logic       pgood_next;
+    logic       count_clk;
+    logic       count_enable;
+    logic       clear_n;
+    logic       ready_clear_n;
 
-    logic [2:0] period;
     logic [1:0] run;
     logic [1:0] run_next;
+    logic [2:0] period;
+    logic [2:0] period_n;
+    logic       period_busy;
+    logic       period_full;
+    logic       period_step;
+    logic       just_armed;
+    logic       arming;
     logic       long_run;
-    logic       saturated;
 
-    logic       slice_enable;
-    logic       counter_enable;
-    logic       upper_enable;
-    logic       slice_clk;
-    logic       counter_clk;
-    logic       upper_clk;
+    logic       sr_next;
+    logic       sb_next;
+    logic       pgood_next;
+    logic       period0_next;
 
-    assign period    = count[4:2];
-    assign run       = count[1:0];
-    assign run_next  = !dec ? 2'd0 : (run == 2'd3) ? 2'd3 : run + 2'd1;
-    assign long_run  = pgood ? (count >= 5'd3) : (run == 2'd3);
-    assign saturated = !pgood && count == 5'd3;
+    // Decode the count
+    // With pgood low and period 1, run[1] is set only in the pair coded just after arming.
+    assign period_busy = period != 3'd0;
+    assign period_full = period == 3'd7;
+    assign just_armed  = !pgood && period[0] && period_n[1] && period_n[2] && run[1];
+    assign arming      = !pgood && !period_busy && run != 2'd0 && !dec;
+    assign long_run    = run == 2'b10 || (pgood && period_busy);
 
-    // Step the power-good filter
+    // Gate the clock
+    // Every flip-flop except the upper period stages runs from this one gated clock. It is
+    // idle in regulation whenever dec is low and the count is zero.
+    assign count_enable = !rdy || dec || run != 2'd0 || period_busy;
+
+    sg13g2_lgcp_1 count_gate (
+        .GCLK(count_clk),
+        .CLK (clk),
+        .GATE(count_enable)
+    );
+
+    // Clear the count while the gated clock is high
+    // Clear run and period in the first half of a period whose decision breaks a run with
+    // pgood high, and everything with rdy low. Each clear lies between a rising edge and the
+    // following falling one, so it acts as a synchronous clear on that rising edge and
+    // releases half a period before the next.
+    assign ready_clear_n = rst_n && !(count_clk && !rdy);
+    assign clear_n       = rst_n && !(count_clk && (!rdy || (pgood && !dec)));
+
+    // Step the slices
+    assign sr_next = sr ^ (!rdy || dec);
+    assign sb_next = sb ^ (!rdy || (dec && long_run));
+
+    sg13g2_dfrbpq_1 sr_flop (
+        .Q      (sr),
+        .CLK    (count_clk),
+        .D      (sr_next),
+        .RESET_B(rst_n)
+    );
+
+    sg13g2_dfrbpq_1 sb_flop (
+        .Q      (sb),
+        .CLK    (count_clk),
+        .D      (sb_next),
+        .RESET_B(rst_n)
+    );
+
+    // Step the run count
+    // run is Gray coded (0, 1, 3, 2 for runs of 0 to 3), so saturating and wrapping differ
+    // in run[1] alone.
     always_comb begin
-        pgood_next = pgood;
-        count_next = count;
-        if (!rdy) begin
-            pgood_next = 1'b0;
-            count_next = '0;
-        end else if (pgood) begin
-            if (!dec) begin
-                count_next = '0;
-            end else if (count == 5'd31) begin
-                pgood_next = 1'b0;
-                count_next = {3'd0, 2'd3};
-            end else begin
-                count_next = count + 5'd1;
-            end
-        end else if (period == 3'd0) begin
-            // Arm only on a low decision that follows a high one taken with rdy high. The
-            // first decision after rdy rises may be stale, and it can never arm.
-            if (!dec && run != 2'd0) begin
-                count_next = ARMING;
-            end else begin
-                count_next = {3'd0, run_next};
-            end
-        end else if (count == ARMING) begin
-            count_next = {3'd1, 1'b0, dec};
-        end else if (period == 3'd7) begin
-            pgood_next = 1'b1;
-            count_next = dec ? {3'd0, run} + 5'd1 : 5'd0;
+        if (!dec) begin
+            run_next = arming ? 2'b11 : 2'b00;
+        end else if (just_armed) begin
+            run_next = 2'b01;
         end else begin
-            count_next = {period + 3'd1, run_next};
+            run_next[0] = !run[1];
+            run_next[1] = run[0] || (run[1] && (!pgood || period_full));
         end
     end
 
-    // Gate the clocks
-    // Each enable is written out rather than compared with the next state, which would cost
-    // about 60 transistors. The counter enable is false only where nothing changes, and the
-    // upper enable is false where at most count[0] changes. The upper gate runs from the
-    // counter clock, so its own clock load is paid only in periods that move the counter.
-    assign slice_enable   = !rdy || dec;
-    assign counter_enable = rdy ? (dec ? !saturated : count != 5'd0) : (pgood || count != 5'd0);
-    assign upper_enable   = !rdy  ? (pgood || count[4:1] != 4'd0) :
-                            pgood ? (dec ? count[0] : count[4:1] != 4'd0) :
-                            (period != 3'd0) || (dec ? run == 2'd1 : run != 2'd0);
-
-    sg13g2_lgcp_1 slice_gate (
-        .GCLK(slice_clk),
-        .CLK (clk),
-        .GATE(slice_enable)
+    sg13g2_dfrbpq_1 run0_flop (
+        .Q      (run[0]),
+        .CLK    (count_clk),
+        .D      (run_next[0]),
+        .RESET_B(clear_n)
     );
 
-    sg13g2_lgcp_1 counter_gate (
-        .GCLK(counter_clk),
-        .CLK (clk),
-        .GATE(counter_enable)
+    sg13g2_dfrbpq_1 run1_flop (
+        .Q      (run[1]),
+        .CLK    (count_clk),
+        .D      (run_next[1]),
+        .RESET_B(clear_n)
     );
 
-    sg13g2_lgcp_1 upper_gate (
-        .GCLK(upper_clk),
-        .CLK (counter_clk),
-        .GATE(upper_enable)
+    // Step the period counter
+    // Only the lowest stage is synchronous. The others ripple from the stage below, and
+    // pgood toggles on the carry out of the top one.
+    assign period_step  = pgood ? (dec && run == 2'b10) : (arming || (period_busy && !just_armed));
+    assign period0_next = period[0] ^ period_step;
+
+    sg13g2_dfrbp_1 period0_flop (
+        .Q      (period[0]),
+        .Q_N    (period_n[0]),
+        .CLK    (count_clk),
+        .D      (period0_next),
+        .RESET_B(clear_n)
     );
 
-    // Toggle the slices
-    // The slice clock runs only when the regulation slice moves, and the boost slice moves
-    // with it in start-up and at full strength.
-    always_ff @(posedge slice_clk or negedge rst_n) begin
-        if (!rst_n) begin
-            sr <= 1'b0;
-            sb <= 1'b0;
-        end else begin
-            sr <= !sr;
-            sb <= sb ^ (!rdy || long_run);
-        end
-    end
+    sg13g2_dfrbp_1 period1_flop (
+        .Q      (period[1]),
+        .Q_N    (period_n[1]),
+        .CLK    (period_n[0]),
+        .D      (period_n[1]),
+        .RESET_B(clear_n)
+    );
 
-    // Update the counter
-    always_ff @(posedge counter_clk or negedge rst_n) begin
-        if (!rst_n) begin
-            count[0] <= 1'b0;
-        end else begin
-            count[0] <= count_next[0];
-        end
-    end
+    sg13g2_dfrbp_1 period2_flop (
+        .Q      (period[2]),
+        .Q_N    (period_n[2]),
+        .CLK    (period_n[1]),
+        .D      (period_n[2]),
+        .RESET_B(clear_n)
+    );
 
-    always_ff @(posedge upper_clk or negedge rst_n) begin
-        if (!rst_n) begin
-            count[4:1] <= '0;
-            pgood      <= 1'b0;
-        end else begin
-            count[4:1] <= count_next[4:1];
-            pgood      <= pgood_next;
-        end
-    end
+    // Toggle pgood on the period carry
+    // Clearing period with pgood high also clocks this stage when the top stage was set.
+    // dec is low then, and it has been low since the falling edge, so holding pgood on a low
+    // dec masks that edge without a race. Every real fall comes with dec high.
+    assign pgood_next = !(pgood && dec);
+
+    sg13g2_dfrbpq_1 pgood_flop (
+        .Q      (pgood),
+        .CLK    (period_n[2]),
+        .D      (pgood_next),
+        .RESET_B(ready_clear_n)
+    );
 
 endmodule

@@ -1,0 +1,83 @@
+# ronboost
+
+ronboost is a regulated charge pump for the IHP SG13G2 process. It makes the boosted high level
+that a low-voltage global-shutter image sensor drives onto its reset, shutter, anti-blooming and
+row-select lines, from one 1.2 V supply. Vout is held at the pixel reset level Vrst plus the live
+gate-source voltage of a replica of the pixel reset device, about 2.7 V at the typical corner,
+with about a microamp of supply current. Because the threshold is tracked instead of being fixed
+at its slow-corner value, the pump moves no more charge than each corner needs.
+
+The loop has no linear amplifier. A replica source follower drops Vout by one Vgs, a clocked
+StrongARM comparator compares the follower's output with Vrst once per clock period, and a small
+controller either lets the two-stage cross-coupled pump move by one edge or skips the pulse.
+
+```
+            vdd                                                     vout (33 pF)
+             |                                                          |
+ clk ──┬──> rb_ctrl ──sr,sb──> rb_phases ──p1r,p2r,p1b,p2b──> rb_pump ───┼──> rb_reservoir
+       │       ^   (toggles)                 (regulation and boost slices)|
+       │       |                                                          ├──> rb_replica ── vfb
+       │       └── dec, rdy ── rb_comparator <── vfb, vrst                |        ^ ibias
+       │                          ^ supplied from vout ───────────────────┘
+       └───────────────────────── clk (decides on the falling edge)
+ rst_n ──> rb_ctrl ──> pgood
+```
+
+## Results
+
+RESULTS_TABLE
+
+## Getting started
+
+You need the tools of this machine's kind on PATH (ngspice, Yosys, tclsh) with the kit in
+`$PDK_ROOT/ihp-sg13g2`, and the sign-off command `signoff`, which the project needs and does not
+contain. Two commands do the whole set-up and the main work:
+
+```
+make powerup    # the whole circuit powering up at typical, plot in build/powerup/powerup_typ.png
+make test       # the project's own tests; .ci/run calls this after the sign-off runs
+```
+
+`make powerup` installs gnuplot-nox from Debian if it is missing, builds the controller netlist,
+runs the powerup bench at the typical corner through `signoff sim`, and plots vout and pgood.
+`make test` runs the tests of the project's own measurement scripts.
+
+The full sign-off is `signoff run signoff/ronboost.toml`, which `.ci/run` runs on every
+configuration in `signoff/`. Only a run whose last line reads SIGNOFF PASS is signed off. Every
+row, cell and fault that is not met or not built yet is listed in `signoff/pending`, which CI
+prints.
+
+## Blocks
+
+| Cell | Contents | Supply |
+|---|---|---|
+| rb_replica | sg13_hv NMOS follower like the pixel reset device (0.15 um by 0.45 um, bulk on vss), biased at 30 nA by a 1:3 mirror of ibias | vout |
+| rb_comparator | clock lifted to vout by coupling capacitors, PMOS-input StrongARM with 150 fF cap_cmim on both inputs, NOR latch, ready detector, down-shifting outputs | vout, vdd |
+| rb_ctrl | pulse skipping, start-up, full strength and pgood in 8 flip-flops, synthesised from `rtl/rb_ctrl.sv` onto sg13g2 cells | vdd |
+| rb_phases | two static non-overlap generators, one for each toggle | vdd |
+| rb_pump | regulation slice (1.875 pF a flying capacitor) and boost slice (2.8 pF), two cross-coupled stages each, isolated-well NMOS | vdd to vout |
+| rb_reservoir | 33 pF of cap_cmim | |
+
+## Ports
+
+| Port | Direction | Level | Use |
+|---|---|---|---|
+| vdd | supply | 1.08 to 1.32 V | the only supply |
+| vss | ground | 0 V | |
+| clk | input | vdd | 1 MHz clock |
+| rst_n | input | vdd | reset, active low |
+| ibias | input | about 0.5 V | 10 nA into the pin |
+| vrst | input | 1.8 V | pixel reset level |
+| vout | output | Vrst + Vgs | the boosted level, on the reservoir |
+| pgood | output | vdd | high once the loop regulates |
+
+## Folders
+
+| Folder | Contents |
+|---|---|
+| circuits/ | one block a file, and the top cell `ronboost.spice` |
+| rtl/ | the controller and the scripts that turn it into a transistor-level subcircuit |
+| benches/ | ngspice decks, and the Tcl measurement and plot scripts |
+| signoff/ | the locked limits, the sign-off configuration and the pending list |
+| tests/ | tests of the measurement scripts, their cases and the planted faults |
+| doc/ | the design review table and the design notes |
