@@ -369,17 +369,20 @@ proc measure::bench {name folder settle} {
     set figures [run_cost [file join $folder run.log]]
     set edges [pump_edges $data]
 
+    # Settle after the last rise of pgood
+    set half [expr {[lindex [dict get $data v(vdd_src)] end] / 2.0}]
+    set rises [crossings $times [dict get $data v(pgood)] $half rise]
+    if {[llength $rises] == 0} {
+        puts "measure: pgood never rose"
+        report $figures
+        return
+    }
+    set pgood_at [lindex $rises end]
+    set settled [expr {$pgood_at + $settle}]
+
     switch -- $name {
         powerup {
-            set half [expr {[lindex [dict get $data v(vdd_src)] end] / 2.0}]
-            set rises [crossings $times [dict get $data v(pgood)] $half rise]
-            if {[llength $rises] == 0} {
-                puts "measure: pgood never rose"
-                report $figures
-                return
-            }
-            set pgood_at [lindex $rises end]
-            lassign [pulse_window $edges [expr {$pgood_at + $settle}]] from to
+            lassign [pulse_window $edges $settled] from to
             set figures [dict merge $figures [regulation $data $from $to]]
             set target [dict get $figures target_v]
             dict set figures pgood_band_mv [expr {1000.0 * [band_distance [sample $times [dict get $data v(vout)] $pgood_at] $target]}]
@@ -391,13 +394,13 @@ proc measure::bench {name folder settle} {
             }
         }
         regulation {
-            lassign [pulse_window $edges $settle] from to
+            lassign [pulse_window $edges $settled] from to
             set figures [dict merge $figures [regulation $data $from $to]]
             dict set figures efficiency_pct [efficiency $data $from $to]
             dict set figures edges_per_crossing [edges_per_crossing $data $from $to]
         }
         noload {
-            lassign [pulse_window $edges $settle] from to
+            lassign [pulse_window $edges $settled] from to
             set figures [dict merge $figures [regulation $data $from $to]]
             dict set figures supply_ua [expr {-1e6 * [average $times [dict get $data i(vsupply)] $from $to]}]
         }
@@ -408,7 +411,7 @@ proc measure::bench {name folder settle} {
                 error "the row-line switch closes [llength $closes] times, not once"
             }
             set close [lindex $closes 0]
-            lassign [pulse_window $edges $settle $close] from to
+            lassign [pulse_window $edges $settled $close] from to
             set before [regulation $data $from $to]
             set figures [dict merge $figures $before]
             set figures [dict merge $figures [rowline $data [dict get $before target_v] $close]]
@@ -425,7 +428,7 @@ proc measure::bench {name folder settle} {
 
 if {[info exists ::argv0] && [file normalize $::argv0] eq [file normalize [info script]]} {
     if {[llength $::argv] != 2} {
-        puts stderr "usage: tclsh benches/measure.tcl BENCH SETTLE_US (in \$SIGNOFF_DIR)"
+        puts stderr "usage: tclsh benches/measure.tcl BENCH SETTLE_US_AFTER_PGOOD (in \$SIGNOFF_DIR)"
         exit 2
     }
     if {![info exists ::env(SIGNOFF_DIR)]} {

@@ -1,12 +1,10 @@
 ronboost supply current with no load
 
-.param ramp_s=10n release_s=1u clock_delay_s=0.5u
 .include ronboost_bench.inc
 
-.include start_near_target.inc
-
 .save v(clk) v(vout) v(xdut.vfb) v(vrst_src) v(vdd_src) v(xdut.sr) v(xdut.sb) v(xdut.dec) v(pgood) i(vsupply)
-.tran 5n 60u 0 10n uic
+.param tstop={vdd < 1.1 ? 120u : 95u}
+.tran 5n {tstop} 0 10n
 
 .control
 set wr_singlescale

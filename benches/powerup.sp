@@ -1,6 +1,5 @@
 ronboost power-up from 0 V
 
-.param ramp_s=2u release_s=3u clock_delay_s=0.5u
 .include ronboost_bench.inc
 
 * 200 nA load, eased in near 0 V so it cannot pull vout below ground

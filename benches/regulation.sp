@@ -1,15 +1,13 @@
 ronboost regulation at 200 nA
 
-.param ramp_s=10n release_s=1u clock_delay_s=0.5u
 .include ronboost_bench.inc
-
-.include start_near_target.inc
 
 vload vout load 0
 bload load 0 i=200n*min(1, max(0, v(load)) / 0.1)
 
 .save v(clk) v(vout) v(xdut.vfb) v(vrst_src) v(vdd_src) v(xdut.sr) v(xdut.sb) v(xdut.dec) v(pgood) i(vsupply) i(vload)
-.tran 5n 40u 0 10n uic
+.param tstop={vdd < 1.1 ? 95u : 72u}
+.tran 5n {tstop} 0 10n
 
 .control
 set wr_singlescale

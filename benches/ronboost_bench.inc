@@ -8,14 +8,14 @@
 .include ../circuits/rb_reservoir.spice
 .include ../circuits/ronboost.spice
 
-* supply through 1 Ohm
-vsupply vdd_src 0 pwl(0 0 {ramp_s} {vdd})
-rsupply vdd_src vdd 1
+* supply ramp from 0 V in 2 us, through 1 mOhm
+vsupply vdd_src 0 pwl(0 0 2u {vdd})
+rsupply vdd_src vdd 1m
 
-* clock and reset through 1 kOhm, 2 ns edges
-vclock clk_src 0 pulse(0 {vdd} {clock_delay_s} 2n 2n 498n 1u)
+* clock, and reset released at 3 us, through 1 kOhm with 2 ns edges
+vclock clk_src 0 pulse(0 {vdd} 0.5u 2n 2n 498n 1u)
 rclock clk_src clk 1k
-vreset rst_src 0 pwl(0 0 {release_s} 0 {release_s + 2n} {vdd})
+vreset rst_src 0 pwl(0 0 3u 0 3.002u {vdd})
 rreset rst_src rst_n 1k
 
 * reset level through 10 kOhm with 1 pF on the pin

@@ -1,0 +1,23 @@
+Whole-circuit simulation cost
+=============================
+
+The plan allows 3 CPU seconds for each simulated microsecond and about 5 CPU minutes for each
+whole-circuit run. The first whole-circuit runs at the typical corner cost 11 to 15 CPU
+seconds for each simulated microsecond, with 700 to 840 accepted time points a microsecond at 13
+to 20 ms each. The benches print ``sim_cpu_s`` and ``sim_points`` from ngspice's own counts.
+
+Cause
+-----
+
+About 500 of the time points in each period fall within 25 ns of the rising clock edge, where the
+controller's flip-flops, the comparator's clock and the pump drivers all switch, and about 275
+fall around the falling edge, where the comparator decides. Raising the largest step from 20 ns
+to 100 ns saves about 4 %. The controller's transistors dominate the cost of each point: at 664
+transistors it was about 14 ms a point on its own bench, and at 472 it is about 11 ms.
+
+Fix
+---
+
+The controller was cut from 664 to 472 transistors, and the benches start near their targets
+where the measurement allows it. The cost is still about four times the plan's, so CI takes
+longer than 30 minutes on 8 cores. Further cuts need a controller with fewer cells.

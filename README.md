@@ -27,6 +27,24 @@ controller either lets the two-stage cross-coupled pump move by one edge or skip
 
 RESULTS_TABLE
 
+## Principal budget
+
+Every budget rests on the target, Vrst plus the replica's Vgs at 30 nA, and on what the two pump
+slices can deliver at the corners' ends. The table was printed by
+`signoff sim signoff/ronboost.toml replica pump --corner typ,slow,fast` on the schematic.
+
+| Figure | typ | slow | fast | Need |
+|---|---|---|---|---|
+| target, V (replica `target_v`) | 2.702 | 2.826 | 2.563 | slow at most 3.0 |
+| regulation slice at the target, uA at one edge a period (pump `i_reg_ua`) | 0.82 | 0.397 | 1.13 | slow at least 0.37 |
+| both slices at the top of the band, uA (pump `i_both_ua`) | 1.89 | 0.796 | 2.76 | slow at least 0.7 |
+| regulation slice charge per edge at the target, pC (pump `q_reg_pc`) | 0.820 | 0.397 | 1.133 | fast at most 1.2 |
+| vdd charge over output charge, regulation slice (pump `ratio_reg`) | 3.20 | 3.29 | 3.21 | close to 3 |
+
+The slow target is 0.17 V below the 3.0 V bound, so the slow headroom holds with the plan's
+slices. The margins are thin: 7 % on the slow regulation slice, 14 % on both slices together, and
+6 % on the fast charge per edge.
+
 ## Getting started
 
 You need the tools of this machine's kind on PATH (ngspice, Yosys, tclsh) with the kit in
