@@ -18,6 +18,6 @@ transistors it was about 14 ms a point on its own bench, and at 472 it is about 
 Fix
 ---
 
-The controller was cut from 664 to 472 transistors, and the benches start near their targets
-where the measurement allows it. The cost is still about four times the plan's, so CI takes
-longer than 30 minutes on 8 cores. Further cuts need a controller with fewer cells.
+The controller was cut from 664 to 472 transistors. The cost is still about four times the
+plan's, and the whole-circuit benches start from power-up (see the note on regulation benches),
+so CI takes longer than 30 minutes on 8 cores. Further cuts need a controller with fewer cells.

@@ -65,6 +65,49 @@ configuration in `signoff/`. Only a run whose last line reads SIGNOFF PASS is si
 row, cell and fault that is not met or not built yet is listed in `signoff/pending`, which CI
 prints.
 
+## Benches
+
+Every bench is a plain ngspice deck in `benches/`, run by signoff at the corners of
+`signoff/ronboost.limits.toml` (typ: tt, 1.2 V, 27 C; slow: ss, 1.08 V, 0 C, wcs passives; fast:
+ff, 1.32 V, 70 C, bcs passives). The whole-circuit decks include `benches/ronboost_bench.inc`,
+which ramps vdd from 0 V in 2 us through 1 mOhm, releases rst_n at 3 us, drives clk at 1 MHz and
+rst_n through 1 kOhm with 2 ns edges, feeds vrst from 1.8 V through 10 kOhm with 1 pF on the pin,
+and sources 10 nA into ibias with 1 GOhm beside it. Each writes its waveforms to `waves.dat`, and
+`benches/measure.tcl` turns them into figures as the measurement definitions below give them.
+
+| Bench | Circuit | Figures |
+|---|---|---|
+| powerup | whole, 200 nA, from 0 V | `error_mv`, `startup_us`, `pgood_band_mv`, `stress_v` |
+| regulation | whole, 200 nA, from 0 V | `error_mv`, `ripple_mv`, `efficiency_pct`, `edges_per_crossing` |
+| noload | whole, no load, from 0 V | `supply_ua` |
+| rowline | whole, 200 nA, a 1 pF row line switched on by an sg13_hv_pmos | `droop_mv`, `recovery_us`, `stress_v` |
+| replica | rb_replica into the comparator's input capacitor | `target_v`, `vgs_mv` |
+| comparator | rb_comparator, vfb driven through rb_replica | `vfb_err_mv`, `delay_ns`, `offset_mv`, `rdy_on_v`, `ivout_na`, `ivdd_na` |
+| pump | rb_phases and rb_pump from kit toggle flip-flops, vout held | `q_reg_pc`, `i_reg_ua`, `i_both_ua`, `ratio_reg`, `stress_v` |
+| phases | rb_phases from kit flip-flops, loaded by rb_pump, mode changes | `runt_ns`, `dead_min_ns`, `frozen`, `iphases_na` |
+| ctrl | rb_ctrl at transistor level through a scripted sequence | `ctrl_vdd_na`, `ctrl_idle_na`, sequence counts |
+
+The whole-circuit benches also print `sim_cpu_s` and `sim_points`, ngspice's analysis time and
+accepted time points. The block benches are not run by `signoff run`, because no row of the
+specification reads them. Run one with, for example,
+`signoff sim signoff/ronboost.toml comparator --corner typ,slow,fast`.
+
+| Figure | Definition |
+|---|---|
+| target | vrst's source value plus v(vout) - v(vfb), sampled 10 ns before each falling clock edge in the window and averaged |
+| window | whole pulse periods, from one pump edge to a later one, at least five, starting 3 us after pgood last rose |
+| `error_mv` | mean Vout over the window minus the target |
+| `ripple_mv` | largest minus smallest Vout over the window |
+| `efficiency_pct` | mean load power over mean vdd power, over the window |
+| `supply_ua` | mean current from the vdd source over the window, with no load |
+| `startup_us` | time from the start of the vdd ramp until pgood is high and Vout is in the band for good |
+| `droop_mv` | Vout 5 ns before the row-line switch closes minus the lowest Vout after it |
+| `recovery_us` | time from the switch closing until the mean Vout of every later clock period is in the band |
+| `edges_per_crossing` | the most regulation-slice edges fired for one run of high decisions |
+| `stress_v` | the largest voltage between two terminals of any sg13_hv device of the IP |
+
+The band is the target plus or minus 75 mV.
+
 ## Blocks
 
 | Cell | Contents | Supply |
