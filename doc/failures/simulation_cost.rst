@@ -18,6 +18,8 @@ transistors it was about 14 ms a point on its own bench, and at 472 it is about 
 Fix
 ---
 
-The controller was cut from 664 to 472 transistors. The cost is still about four times the
+In the CI run of commit 474f24c, each whole-circuit run cost 840 to 1,840 CPU seconds, 11 to
+15 CPU seconds for each simulated microsecond. The controller was cut from 664 to 472
+transistors. The cost is still about four times the
 plan's, and the whole-circuit benches start from power-up (see the note on regulation benches),
-so CI takes longer than 30 minutes on 8 cores. Further cuts need a controller with fewer cells.
+so CI took 65 minutes on 8 cores, with 5.1 CPU hours of ngspice runs. Further cuts need a controller with fewer cells.

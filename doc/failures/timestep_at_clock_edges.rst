@@ -1,26 +1,30 @@
 ngspice stops at a clock edge
 =============================
 
-The first whole-circuit runs at the typical corner stopped at a rising clock edge with
-"Timestep too small ... trouble with node vdd", most often at 31.5 us, so no figure came out.
-The blocks' own benches, which feed vdd straight from a source, ran to the end.
+The first whole-circuit runs stopped at a rising clock edge with "Timestep too small ... trouble
+with node vdd", so no figure came out. In the first CI run, 5 of the 15 powerup, regulation and
+noload runs stopped this way, each at an edge between 31.5 and 44.5 us. The blocks' own benches ran to the end.
 
 Cause
 -----
 
-The failure is numerical and not a fault of the circuit. Up to the stop, vdd stayed between
-1.199 and 1.200 V, no junction or device was outside its range, and a restart from the saved
-node voltages passed the same edge. Newton's method stops converging on the vdd node, which the
-benches fed through 1 Ohm. These changes did not help: 20 pF of decoupling on vdd, a largest step
-of 100 ns or 10 ns, a changed minbreak, a clock built without breakpoints, rshunt, a larger gmin,
-a looser vntol, and a clock shifted by a quarter period. The operating point of the whole circuit
-with vdd held at its final value failed on the same node.
+The stop is numerical and not a fault of the circuit. Up to the stop, vdd stayed between 1.199 and
+1.200 V, and no device was outside its range. The same run stops at the same edge every time, and
+a restart from the saved node voltages passed that edge. In the one run that saved every node,
+the last accepted time point lies one floating-point step before the clock's breakpoint, so the
+next step is a few attoseconds long, and Newton's method does not converge on a step that short.
+
+These changes did not help: 20 pF of decoupling on vdd, a largest step of 100 ns, 20 ns or 10 ns,
+rshunt, a larger gmin, a looser vntol or abstol, a clock built without breakpoints, a clock
+shifted by a quarter period, and integration of order 1.
 
 Fix
 ---
 
-The whole-circuit benches feed vdd through 1 mOhm instead of 1 Ohm. With that, the power-up at
-typical ran to its end. The supply drop across 1 Ohm at the largest supply current seen,
-0.9 mA, is under 1 mV, so the lower impedance changes nothing that the benches measure. The
-cause inside the solver is not understood, so each whole-circuit run still depends on it not
-coming back at other corners.
+``minbreak=1e-11`` in the sign-off configuration's ngspice options merges breakpoints closer than
+10 ps. The power-up at typical that had stopped at 36.5 us then ran to its end with the same
+figures as a run that had not stopped. Before this was found, the benches' supply resistor was
+lowered from 1 Ohm to 1 mOhm, which let one run through by chance. The lower value was kept,
+because it is the one that every later run used. The supply drop across 1 Ohm at the largest
+supply current seen, 0.9 mA, is under 1 mV, so the change does not affect what the benches
+measure. A run with 1 Ohm and minbreak was not made.

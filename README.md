@@ -25,13 +25,58 @@ controller either lets the two-stage cross-coupled pump move by one edge or skip
 
 ## Results
 
-RESULTS_TABLE
+All figures are on the schematic (no block is drawn yet), from the sign-off run of `.ci/run` on
+a clean clone of commit 474f24c, on 8 cores. Each row of the specification is judged at the
+corners it names, and the worst corner is shown.
+
+| Row | Limit | typ | slow | fast | Status |
+|---|---|---|---|---|---|
+| function_typ, powerup `error_mv` | +-75 mV | -0.95 | | | met |
+| function, powerup `error_mv` | +-75 mV | -0.95 | -5.84 | 2.95 | met |
+| startup, powerup `startup_us` | at most 120 us, slow | 46.5 | 66.5 | 36.5 | met |
+| regulation, regulation `error_mv` | +-75 mV | -0.93 | -5.64 | 2.95 | met |
+| regulation_mismatch, 8 samples at typ | +-75 mV | -6.5 to +0.6 in 4 samples | | | open: 4 samples stopped in ngspice |
+| ripple, regulation `ripple_mv` | at most 80 mV | 25.2 | 17.4 | 44.9 | met |
+| efficiency, regulation `efficiency_pct` | at least 25 % | 38.1 | 43.3 | 27.1 | met |
+| efficiency_stretch | at least 45 % at typ | 38.1 | | | stretch, missed |
+| supply_current, noload `supply_ua` | at most 1.2 uA at typ | 0.336 | | | met (see below) |
+| supply_current_stretch | at most 0.6 uA at typ | 0.336 | | | stretch, met (see below) |
+| droop, rowline `droop_mv` | at most 120 mV | 79.2 | 75.3 | 88.7 | met |
+| recovery, rowline `recovery_us` | at most 30 us | 0 | 0 | 0 | met |
+| model_agreement | at most 25 mV | | | | open: the model is not built |
+| controller_bench, controller_reset | 0 | | | | open: not built |
+| flow_violations, slack_slow, slack_fast | 0, at least 0 ns | | | | open: the flow is not run |
+
+In that CI run the noload bench stopped at 95 us, after only two pulse periods at no load, and
+gave no figure. It now runs to 135 us, and the supply current above comes from
+`signoff sim signoff/ronboost.toml noload --corner typ` on the committed bench. The planted fault
+(comparator inputs swapped) was not caught, because the patched power-up stopped in ngspice
+before it could fail the row. Both it and the four mismatch samples that stopped are listed in
+`signoff/pending`.
+
+A recovery of 0 us means that the mean Vout of every clock period after the row-line step stayed
+in the band. The design-review figures printed by the same runs: `edges_per_crossing` is 1 at
+typical and fast, and 2 at slow, where one run of two high decisions fired two edges because one
+edge of the regulation slice (0.4 pC) did not cover the load for that period. `pgood_band_mv` is
+0 at every corner, so Vout was inside the band whenever pgood rose. `stress_v`, the largest
+voltage between two terminals of any sg13_hv device, was at most 2.87 V (slow) in the powerup
+and rowline benches, against 3.3 V.
+
+Each whole-circuit run cost 840 to 1,840 CPU seconds (`sim_cpu_s`), 11 to 15 CPU seconds for each
+simulated microsecond, about four times the budget (see the note on simulation cost in
+`doc/failures/`). The whole of `.ci/run` took 65 minutes (3,909 s) on 8 cores. Its ngspice runs add up to 5.1
+CPU hours, so it would take about 155 minutes on 2 cores, more than CI allows.
+
+![vout and pgood powering up at the typical corner](doc/powerup_typ.png)
+
+The plot was written by `make powerup` on commit 474f24c.
 
 ## Principal budget
 
 Every budget rests on the target, Vrst plus the replica's Vgs at 30 nA, and on what the two pump
 slices can deliver at the corners' ends. The table was printed by
-`signoff sim signoff/ronboost.toml replica pump --corner typ,slow,fast` on the schematic.
+`signoff sim signoff/ronboost.toml replica pump --corner typ,slow,fast` on the schematic, with
+the replica and pump as they are in commit 474f24c (they have not changed since that run).
 
 | Figure | typ | slow | fast | Need |
 |---|---|---|---|---|
@@ -58,7 +103,8 @@ make test       # the project's own tests; .ci/run calls this after the sign-off
 
 `make powerup` installs gnuplot-nox from Debian if it is missing, builds the controller netlist,
 runs the powerup bench at the typical corner through `signoff sim`, and plots vout and pgood.
-`make test` runs the tests of the project's own measurement scripts.
+`make test` runs the tests of the project's own measurement scripts and of the build's kit
+checks, and closes with a line of the form `tests: N passed, N failed`.
 
 The full sign-off is `signoff run signoff/ronboost.toml`, which `.ci/run` runs on every
 configuration in `signoff/`. Only a run whose last line reads SIGNOFF PASS is signed off. Every
