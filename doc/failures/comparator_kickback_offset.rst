@@ -1,8 +1,8 @@
 Comparator offset from unequal kickback
 =======================================
 
-The comparator bench (``signoff sim signoff/ronboost.toml comparator --corner typ,slow,fast``, run
-on the comparator as committed) printed a systematic offset of +4.6 mV at typical, +3.7 mV at slow
+The comparator bench (``benches/comparator.sp``), run through ``signoff sim`` at typ, slow and
+fast on the comparator as committed, printed a systematic offset of +4.6 mV at typical, +3.7 mV at slow
 and +5.6 mV at fast, with a resolution of 0.5 mV, so Vout regulates that much below its target.
 
 Cause
