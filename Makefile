@@ -20,6 +20,7 @@ $(BUILD)/rb_ctrl.v: rtl/rb_ctrl.sv rtl/synth.tcl | kit
 	@echo "ctrl: synthesising rtl/rb_ctrl.sv"
 	TMPDIR=/tmp $(YOSYS) -q -l $(BUILD)/rb_ctrl.synth.log -c rtl/synth.tcl
 
+# The conversion also writes the transistor count that the ctrl bench prints.
 $(BUILD)/rb_ctrl.spice: $(BUILD)/rb_ctrl.v rtl/netlist_to_spice.tcl | kit
 	@echo "ctrl: converting to SPICE"
 	$(TCLSH) rtl/netlist_to_spice.tcl $(BUILD)/rb_ctrl.v $@
@@ -34,7 +35,8 @@ kit:
 	@command -v $(TCLSH) >/dev/null || { echo "error: $(TCLSH) is not on PATH" >&2; exit 1; }
 
 clean:
-	rm -f $(BUILD)/rb_ctrl.v $(BUILD)/rb_ctrl.spice $(BUILD)/rb_ctrl.stat $(BUILD)/rb_ctrl.synth.log
+	rm -f $(BUILD)/rb_ctrl.v $(BUILD)/rb_ctrl.spice $(BUILD)/rb_ctrl_transistors.spice $(BUILD)/rb_ctrl.stat \
+		$(BUILD)/rb_ctrl.synth.log
 
 # Device-stress lists for the whole-circuit benches
 BLOCKS := circuits/ronboost.spice circuits/rb_replica.spice circuits/rb_comparator.spice \

@@ -43,8 +43,8 @@ in the design, and the bench or sign-off row that now covers it.
        whole-circuit run at 9 to 13 minutes.
      - serious
      - At most 400 transistors, benches started near the target, 1,600 us of whole-circuit
-       simulation in CI. Not achieved: the whole circuit is about 610 transistors with a
-       472-transistor controller, and the benches start from power-up (notes on simulation
+       simulation in CI. Not achieved: the whole circuit is about 600 transistors with a
+       462-transistor controller, and the benches start from power-up (notes on simulation
        cost and on the regulation benches' start in ``doc/failures/``).
      - every whole-circuit bench prints ``sim_cpu_s`` and ``sim_points``; the README records
        the CI duration, 65 minutes on 8 cores

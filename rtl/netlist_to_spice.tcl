@@ -45,10 +45,14 @@ foreach path [list $kit_spice $liberty $netlist_path] {
     }
 }
 
-# Read pin order from the kit netlist
+# Read pin order and transistor count from the kit netlist
+set cell ""
 foreach line [split [read_text $kit_spice] "\n"] {
     if {[regexp -nocase {^\s*\.subckt\s+(\S+)\s+(.*)$} $line -> cell pins]} {
         set pin_order($cell) [regexp -all -inline {\S+} $pins]
+        set transistors($cell) 0
+    } elseif {$cell ne "" && [regexp -nocase {^\s*[xm]\S*\s.*\ssg13_(lv|hv)_(nmos|pmos)\s} $line]} {
+        incr transistors($cell)
     }
 }
 puts "netlist_to_spice: [array size pin_order] kit cells in [file tail $kit_spice]"
@@ -114,6 +118,7 @@ if {$module eq ""} {
 # leaves VDD and VSS open.
 set lines {}
 set fanout [dict create]
+set total_transistors 0
 foreach instance $instances {
     lassign $instance cell name connections
     set nodes {}
@@ -138,6 +143,7 @@ foreach instance $instances {
         }
     }
     lappend lines "X$name [join $nodes " "] $cell"
+    incr total_transistors $transistors($cell)
 }
 
 # Estimate wire load from pin count
@@ -165,3 +171,11 @@ puts $channel ".ends $module"
 close $channel
 
 puts "netlist_to_spice: wrote $output_path ([llength $lines] cells, [llength $loads] wire loads)"
+
+# Write the transistor count for the ctrl bench
+set count_path "[file rootname $output_path]_transistors.spice"
+set channel [open $count_path w]
+puts $channel "* transistors in [file tail $output_path]"
+puts $channel ".param ${module}_transistors = $total_transistors"
+close $channel
+puts "netlist_to_spice: wrote $count_path ($total_transistors transistors)"

@@ -10,151 +10,75 @@ module rb_ctrl (
     output logic pgood
 );
 
-    // Five bits of count serve every filter, so the controller fits in eight flip-flops.
-    // run is a synchronous two-bit count of high decisions and period a ripple counter above
-    // it. With pgood high they form one five-bit run of high decisions (4 * period + run),
-    // and the carry out of period toggles pgood low on the 32nd. With pgood low, run saturates
-    // at 3 and period counts the periods after arming (0 means not armed), and the same carry
-    // raises pgood. The period just after arming is coded as period 1 with run 2, a pair that
-    // cannot occur otherwise, and period holds for that one edge, so pgood rises on the eighth
-    // edge after the arming one. A run already under way when pgood rises is carried in as at
-    // most 3.
+    // The count is a shift register with one nonlinear feedback bit in every mode, so most of
+    // the next-state logic is wiring. With pgood high it shifts on each high decision and
+    // clears on a low one. From 00000 it visits all 32 codes (00000 00001 00011 00111 01111
+    // 11111 11110 ...) and reaches 10000 after 31 highs in a row, so the 32nd drops pgood.
+    // With pgood low, count[4] holds instead of shifting and marks the arming periods. Before
+    // arming, count[3:0] fills with ones (0000 until rdy is first registered, then 0001 up to
+    // 1111 for three or more highs). After arming it runs from 0011, 0111 or 1111 through
+    // 1110 1100 1001 0010 0100 1000 to 0000, where pgood rises and the count moves to 00000.
 
-    logic       count_clk;
-    logic       count_enable;
-    logic       clear_n;
-    logic       ready_clear_n;
+    logic       gated_clock;
+    logic       clock_enable;
 
-    logic [1:0] run;
-    logic [1:0] run_next;
-    logic [2:0] period;
-    logic [2:0] period_n;
-    logic       period_busy;
-    logic       period_full;
-    logic       period_step;
-    logic       just_armed;
-    logic       arming;
-    logic       long_run;
-
-    logic       sr_next;
-    logic       sb_next;
-    logic       pgood_next;
-    logic       period0_next;
+    logic [4:0] count;
+    logic [4:0] count_next;
+    logic       feedback;
+    logic       low_zero;
+    logic       count_end;
+    logic       step;
+    logic       fall;
+    logic       full;
 
     // Decode the count
-    // With pgood low and period 1, run[1] is set only in the pair coded just after arming.
-    assign period_busy = period != 3'd0;
-    assign period_full = period == 3'd7;
-    assign just_armed  = !pgood && period[0] && period_n[1] && period_n[2] && run[1];
-    assign arming      = !pgood && !period_busy && run != 2'd0 && !dec;
-    assign long_run    = run == 2'b10 || (pgood && period_busy);
+    assign feedback  = !(count[4] ^ (count[2] && !count[1] && (count[3] || count[0])));
+    assign low_zero  = count[3:0] == 4'd0;
+    assign count_end = count[4] && low_zero;
+    assign fall      = pgood && dec && count_end;
+    assign full      = dec && (pgood ? count[4] || count[3] || count[2] || (count[1] && !count[0])
+                                     : !count[4] && count[3]);
 
     // Gate the clock
-    // Every flip-flop except the upper period stages runs from this one gated clock. It is
-    // idle in regulation whenever dec is low and the count is zero.
-    assign count_enable = !rdy || dec || run != 2'd0 || period_busy;
+    // The gate is closed only in steady regulation, with pgood high, dec low and the count
+    // at 00000.
+    assign clock_enable = !rdy || dec || !pgood || !low_zero || count[4];
 
-    sg13g2_lgcp_1 count_gate (
-        .GCLK(count_clk),
+    sg13g2_lgcp_1 clock_gate (
+        .GCLK(gated_clock),
         .CLK (clk),
-        .GATE(count_enable)
+        .GATE(clock_enable)
     );
 
-    // Clear the count while the gated clock is high
-    // Clear run and period in the first half of a period whose decision breaks a run with
-    // pgood high, and everything with rdy low. Each clear lies between a rising edge and the
-    // following falling one, so it acts as a synchronous clear on that rising edge and
-    // releases half a period before the next.
-    assign ready_clear_n = rst_n && !(count_clk && !rdy);
-    assign clear_n       = rst_n && !(count_clk && (!rdy || (pgood && !dec)));
+    // Shift the count
+    // A fall loads 0 1111, so the pump stays at full strength while dec is still high.
+    assign step = dec || !pgood;
 
-    // Step the slices
-    assign sr_next = sr ^ (!rdy || dec);
-    assign sb_next = sb ^ (!rdy || (dec && long_run));
-
-    sg13g2_dfrbpq_1 sr_flop (
-        .Q      (sr),
-        .CLK    (count_clk),
-        .D      (sr_next),
-        .RESET_B(rst_n)
-    );
-
-    sg13g2_dfrbpq_1 sb_flop (
-        .Q      (sb),
-        .CLK    (count_clk),
-        .D      (sb_next),
-        .RESET_B(rst_n)
-    );
-
-    // Step the run count
-    // run is Gray coded (0, 1, 3, 2 for runs of 0 to 3), so saturating and wrapping differ
-    // in run[1] alone.
     always_comb begin
-        if (!dec) begin
-            run_next = arming ? 2'b11 : 2'b00;
-        end else if (just_armed) begin
-            run_next = 2'b01;
-        end else begin
-            run_next[0] = !run[1];
-            run_next[1] = run[0] || (run[1] && (!pgood || period_full));
+        count_next = 5'd0;
+        if (rdy) begin
+            count_next[3:0] = ({4{step}} & {count[2:0], feedback}) | {4{fall}};
+            if (pgood) begin
+                count_next[4] = dec && count[3];
+            end else begin
+                count_next[4] = count[4] ? !low_zero : !dec && count[0];
+            end
         end
     end
 
-    sg13g2_dfrbpq_1 run0_flop (
-        .Q      (run[0]),
-        .CLK    (count_clk),
-        .D      (run_next[0]),
-        .RESET_B(clear_n)
-    );
-
-    sg13g2_dfrbpq_1 run1_flop (
-        .Q      (run[1]),
-        .CLK    (count_clk),
-        .D      (run_next[1]),
-        .RESET_B(clear_n)
-    );
-
-    // Step the period counter
-    // Only the lowest stage is synchronous. The others ripple from the stage below, and
-    // pgood toggles on the carry out of the top one.
-    assign period_step  = pgood ? (dec && run == 2'b10) : (arming || (period_busy && !just_armed));
-    assign period0_next = period[0] ^ period_step;
-
-    sg13g2_dfrbp_1 period0_flop (
-        .Q      (period[0]),
-        .Q_N    (period_n[0]),
-        .CLK    (count_clk),
-        .D      (period0_next),
-        .RESET_B(clear_n)
-    );
-
-    sg13g2_dfrbp_1 period1_flop (
-        .Q      (period[1]),
-        .Q_N    (period_n[1]),
-        .CLK    (period_n[0]),
-        .D      (period_n[1]),
-        .RESET_B(clear_n)
-    );
-
-    sg13g2_dfrbp_1 period2_flop (
-        .Q      (period[2]),
-        .Q_N    (period_n[2]),
-        .CLK    (period_n[1]),
-        .D      (period_n[2]),
-        .RESET_B(clear_n)
-    );
-
-    // Toggle pgood on the period carry
-    // Clearing period with pgood high also clocks this stage when the top stage was set.
-    // dec is low then, and it has been low since the falling edge, so holding pgood on a low
-    // dec masks that edge without a race. Every real fall comes with dec high.
-    assign pgood_next = !(pgood && dec);
-
-    sg13g2_dfrbpq_1 pgood_flop (
-        .Q      (pgood),
-        .CLK    (period_n[2]),
-        .D      (pgood_next),
-        .RESET_B(ready_clear_n)
-    );
+    // Register the slices, pgood and the count
+    always_ff @(posedge gated_clock or negedge rst_n) begin
+        if (!rst_n) begin
+            sr    <= 1'b0;
+            sb    <= 1'b0;
+            pgood <= 1'b0;
+            count <= 5'd0;
+        end else begin
+            sr    <= sr ^ (!rdy || dec);
+            sb    <= sb ^ (!rdy || full);
+            pgood <= rdy && (pgood ? !fall : count_end);
+            count <= count_next;
+        end
+    end
 
 endmodule

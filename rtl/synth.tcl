@@ -36,7 +36,8 @@ hierarchy -check -top rb_ctrl
 synth -top rb_ctrl -flatten
 dfflibmap -liberty $liberty {*}$avoid_args
 opt -purge
-abc -liberty $liberty {*}$avoid_args
+# Map for area, because leakage of the 1.2 V cells sets the fast-corner current.
+abc -liberty $liberty {*}$avoid_args -script {+strash;dch,-f;map,-a;topo}
 opt_clean -purge
 
 # Tie constants and buffer port-to-port nets
@@ -57,8 +58,25 @@ if {$flops > $maximum_flops} {
 }
 set gates [llength [regexp -all -inline {\S+} [tee -q -s result.string select -list t:sg13g2_lgcp_1]]]
 puts "synth: $gates clock gates"
-if {$gates == 0} {
-    puts stderr "synth: the sg13g2_lgcp_1 clock gates were lost"
+if {$gates != 1} {
+    puts stderr "synth: expected exactly one sg13g2_lgcp_1 clock gate"
+    exit 1
+}
+
+# Check that every flip-flop runs from the gated clock and resets from rst_n alone
+proc pin_nets {cells pin} {
+    return [lsort -unique [regexp -all -inline {\S+} [tee -q -s result.string select -list $cells %x:+\[$pin\] $cells %d]]]
+}
+set gated [pin_nets t:sg13g2_lgcp_1 GCLK]
+set clocks [pin_nets t:sg13g2_df* CLK]
+set resets [pin_nets t:sg13g2_df* RESET_B]
+puts "synth: flip-flop clocks $clocks, resets $resets"
+if {$clocks ne $gated} {
+    puts stderr "synth: a flip-flop is clocked from something other than the gated clock ($clocks)"
+    exit 1
+}
+if {$resets ne {rb_ctrl/rst_n}} {
+    puts stderr "synth: a flip-flop is reset from something other than rst_n ($resets)"
     exit 1
 }
 

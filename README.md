@@ -131,7 +131,8 @@ and sources 10 nA into ibias with 1 GOhm beside it. Each writes its waveforms to
 | comparator | rb_comparator, vfb driven through rb_replica | `vfb_err_mv`, `delay_ns`, `offset_mv`, `rdy_on_v`, `ivout_na`, `ivdd_na` |
 | pump | rb_phases and rb_pump from kit toggle flip-flops, vout held | `q_reg_pc`, `i_reg_ua`, `i_both_ua`, `ratio_reg`, `stress_v` |
 | phases | rb_phases from kit flip-flops, loaded by rb_pump, mode changes | `runt_ns`, `dead_min_ns`, `frozen`, `iphases_na` |
-| ctrl | rb_ctrl at transistor level through a scripted sequence | `ctrl_vdd_na`, `ctrl_idle_na`, sequence counts |
+| ctrl | rb_ctrl at transistor level through a scripted sequence | `ctrl_vdd_na`, `ctrl_idle_na`, `ctrl_transistors`, `regulation_gate_open`, sequence counts |
+| ctrl_clock | the controller's clock gate and eight flip-flops alone, gate open then closed | `clock_open_fc`, `clock_closed_na`, `clock_floor_na` |
 
 The whole-circuit benches also print `sim_cpu_s` and `sim_points`, ngspice's analysis time and
 accepted time points. The block benches are not run by `signoff run`, because no row of the
