@@ -16,8 +16,10 @@ module rb_ctrl (
     // 11111 11110 ...) and reaches 10000 after 31 highs in a row, so the 32nd drops pgood.
     // With pgood low, count[4] holds instead of shifting and marks the arming periods. Before
     // arming, count[3:0] fills with ones (0000 until rdy is first registered, then 0001 up to
-    // 1111 for three or more highs). After arming it runs from 0011, 0111 or 1111 through
-    // 1110 1100 1001 0010 0100 1000 to 0000, where pgood rises and the count moves to 00000.
+    // 1111 for three or more highs). The arming edge shifts in a one, giving 0011, 0111 or
+    // 1111, and the count then runs through 0110 or 1110 to 1100 1001 0010 0100 1000 0000.
+    // pgood rises on the edge that leaves 0000, the eighth after arming, and the count moves
+    // to 00000.
 
     logic       gated_clock;
     logic       clock_enable;

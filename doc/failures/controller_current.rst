@@ -1,9 +1,13 @@
 Controller current over its budget
 ==================================
 
-The controller's budget is 100 nA from vdd at the typical corner. The ctrl bench
-(``benches/ctrl.sp``) printed these figures on the controller as committed, at typical and fast
-with a largest step of 20 ns and at slow with 10 ns:
+The controller's budget is 100 nA from vdd at the typical corner and 330 nA at the fast corner,
+taken as ``ctrl_vdd_na`` from the ctrl bench over 20 regulation periods with four high decisions,
+in which the clock gate is open in 8. The synchronous controller misses both limits, although
+every sequence count of the bench is right at all three corners. These figures come from
+``signoff sim signoff/ronboost.toml ctrl --corner CORNER`` and
+``signoff sim signoff/ronboost.toml ctrl_clock --corner CORNER`` at commit 583e7d8, one corner a
+run, with the bench's largest step of 10 ns. No run stopped in ngspice.
 
 .. list-table::
    :header-rows: 1
@@ -13,32 +17,62 @@ with a largest step of 20 ns and at slow with 10 ns:
      - slow
      - fast
    * - ``ctrl_vdd_na``, 20 periods with 4 high decisions
-     - 158.6
-     - 121.8
-     - 473.5
-   * - ``ctrl_idle_na``, no high decision
-     - 60.5
-     - 41.2
-     - 329.3
-   * - ``ctrl_sparse_na``, one high decision in eight periods
-     - 121.8
-     - 91.6
-     - 419.4
+     - 177.2
+     - 140.3
+     - 474.4
+   * - ``ctrl_idle_na``, gate closed
+     - 24.4
+     - 11.0
+     - 266.6
+   * - ``ctrl_high_fc``, each high decision with its clear
+     - 764
+     - 647
+     - 1039
+   * - ``clock_open_fc``, gate and eight flip-flops, one open period
+     - 185.1
+     - 157.7
+     - 246.6
+   * - ``clock_closed_na``, gate and eight flip-flops, gate closed
+     - 20.6
+     - 10.3
+     - 158.5
+   * - ``clock_floor_na``, gate and eight flip-flops, open in 8 of 20 periods
+     - 94.7
+     - 73.4
+     - 257.1
 
-The first synthesis, with three clock gates and a synchronous five-bit counter, was 664
-transistors and drew 186 nA at typical.
+The controller is 462 transistors (``ctrl_transistors``), against about 400 in the plan. The
+controller it replaces, 472 transistors with a rippled period counter, gave 158.5 nA at typical
+on the bench of commit a49fb4e and 473.5 nA at fast in the earlier version of this note.
 
 Cause
 -----
 
-Most of the idle current is leakage of the 1.2 V cells, not clocking. It barely changed when two
-of the three clock gates were removed, and it rises to 329 nA at 70 C. Each high decision then
-costs about 0.5 pC, because a change of dec ripples through the next-state logic.
+Most of the current is the clock, not leakage. The ctrl_clock bench runs the clock gate with
+eight sg13g2_dfrbpq_1 that hold their data. Each open period costs 185 fC at typical and 247 fC
+at fast, and the closed gate still draws 20.6 nA and 158 nA, because its latch sees every clock
+edge and the cells leak. With the gate open in 8 of 20 periods these cells alone take 94.7 nA at
+typical and 257 nA at fast. That leaves 5 nA at typical for all next-state logic, its leakage
+and its switching, so no next-state logic can meet the typical limit. At fast it leaves 73 nA,
+while the closed-gate current of the whole controller is already 108 nA above that of the clock
+cells. In one design on one gated clock every flip-flop is clocked in every open period, where
+the rippled counter clocked its upper stages only on a carry, so the typical figure rose from
+158.5 to 177.2 nA.
+
+The 8 open periods cannot be cut while the count tracks the run of high decisions. A high
+decision opens the gate to move sr, and the next low one must open it again to clear the count.
 
 Fix
 ---
 
-The controller now has one clock gate, a two-bit Gray run counter and a rippled three-bit period
-counter, 472 transistors in 39 cells. This brought the typical figure from 186 nA to 159 nA.
-Getting under 100 nA needs fewer transistors, which means a simpler filter for pgood, and is
-still open. The fast-corner leakage is carried by the efficiency row at fast.
+The controller is now one synchronous design. Every flip-flop runs from the sg13g2_lgcp_1
+output and resets from rst_n alone, and rtl/synth.tcl stops if a flip-flop is clocked or reset
+from any other net. Its five-bit count is a shift register with one nonlinear feedback bit, so
+that the count to 32 needs no adder. It serves the run for full strength, the arming of pgood
+and the 32-period fall. The netlist is mapped for area.
+
+The current limits are still not met, and they cannot be met while every flip-flop is clocked
+each time the gate opens. Meeting them needs a budget that starts from the measured clock floor
+(about 95 nA at typical and 257 nA at fast for this sequence), or a plan that clocks fewer
+flip-flops in a regulation period than all eight. The fast-corner current is carried by the
+efficiency row at fast.
