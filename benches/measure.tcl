@@ -4,6 +4,9 @@ namespace eval measure {
     variable band_v 0.075
     variable decision_lead_s 10e-9
     variable min_pulse_periods 5
+    variable noload_pulse_periods 2
+    variable row_hold_s 3e-6
+    variable min_settle_s 400e-9
 }
 
 # Read a wrdata file written with wr_singlescale and wr_vecnames
@@ -162,11 +165,14 @@ proc measure::between {list from to} {
 }
 
 # Pick whole pulse periods, from one pump edge to a later one
-proc measure::pulse_window {edges after {before 1e99}} {
+proc measure::pulse_window {edges after {before 1e99} {periods {}}} {
     variable min_pulse_periods
+    if {$periods eq ""} {
+        set periods $min_pulse_periods
+    }
     set usable [between $edges $after $before]
-    if {[llength $usable] < $min_pulse_periods + 1} {
-        error "only [expr {max(0, [llength $usable] - 1)}] pulse periods after [format %.3g $after] s, at least $min_pulse_periods are needed"
+    if {[llength $usable] < $periods + 1} {
+        error "only [expr {max(0, [llength $usable] - 1)}] pulse periods after [format %.3g $after] s, at least $periods are needed"
     }
     return [list [lindex $usable 0] [lindex $usable end]]
 }
@@ -222,36 +228,67 @@ proc measure::efficiency {data from to} {
     return [expr {100.0 * $delivered / $drawn}]
 }
 
-# Count regulation-slice edges for each crossing of the threshold
-proc measure::edges_per_crossing {data from to} {
+# Shortest time from a pump edge to the next decision
+proc measure::settle_time {data from to} {
     set times [dict get $data time]
     set half [expr {[lindex [dict get $data v(vdd_src)] end] / 2.0}]
-    set clock [dict get $data v(clk)]
-    set registers [between [crossings $times $clock $half rise] $from $to]
-    set sr_edges [crossings $times [dict get $data v(xdut.sr)] $half]
-    set worst 0
-    set count -1
-    set previous 0
-    foreach instant $registers {
-        set decided [expr {[sample $times [dict get $data v(xdut.dec)] $instant] > $half}]
-        if {$decided && !$previous} {
-            if {$count > $worst} {
-                set worst $count
-            }
-            set count 0
+    set decisions [crossings $times [dict get $data v(clk)] $half fall]
+    set shortest {}
+    foreach edge [between [pump_edges $data] $from $to] {
+        set next [lindex $decisions [expr {[lsearch -bisect -real $decisions $edge] + 1}]]
+        if {$next eq ""} {
+            continue
         }
-        if {$count >= 0} {
-            incr count [llength [between $sr_edges $instant [expr {$instant + 200e-9}]]]
+        if {$shortest eq "" || $next - $edge < $shortest} {
+            set shortest [expr {$next - $edge}]
         }
-        set previous $decided
     }
-    if {$count > $worst} {
-        set worst $count
+    if {$shortest eq ""} {
+        error "no pump edge with a later decision between $from and $to"
     }
-    if {$worst < 0} {
-        error "no crossing between $from and $to"
+    return $shortest
+}
+
+# The precharge switch opens when its gate rises through half its final level
+proc measure::switch_open {data} {
+    set times [dict get $data time]
+    set gate [dict get $data v(precharge_gate)]
+    set opens [crossings $times $gate [expr {[lindex $gate end] / 2.0}] rise]
+    if {[llength $opens] != 1} {
+        error "the precharge switch opens [llength $opens] times, not once"
     }
-    return $worst
+    return [lindex $opens 0]
+}
+
+# A precharged loop has settled when dec first falls after the switch opened
+proc measure::first_low_decision {data after} {
+    set times [dict get $data time]
+    set half [expr {[lindex [dict get $data v(vdd_src)] end] / 2.0}]
+    foreach fall [crossings $times [dict get $data v(xdut.dec)] $half fall] {
+        if {$fall > $after} {
+            return $fall
+        }
+    }
+    error "dec never fell after [format %.3f [expr {1e6 * $after}]] us, so vout never reached its target"
+}
+
+# The row line must close with pgood high, at least 3 us after its last rise
+proc measure::row_hold {data close} {
+    variable row_hold_s
+    set times [dict get $data time]
+    set half [expr {[lindex [dict get $data v(vdd_src)] end] / 2.0}]
+    set rises [between [crossings $times [dict get $data v(pgood)] $half rise] 0 $close]
+    if {[llength $rises] == 0} {
+        error "pgood has not risen when the row-line switch closes at [format %.3f [expr {1e6 * $close}]] us"
+    }
+    if {[sample $times [dict get $data v(pgood)] $close] <= $half} {
+        error "pgood is low when the row-line switch closes at [format %.3f [expr {1e6 * $close}]] us"
+    }
+    set rise [lindex $rises end]
+    if {$close - $rise < $row_hold_s} {
+        error "the row-line switch closes [format %.3f [expr {1e6 * ($close - $rise)}]] us after pgood rose, less than [expr {1e6 * $row_hold_s}] us"
+    }
+    return $rise
 }
 
 # Mean of a signal over each clock period
@@ -332,20 +369,34 @@ proc measure::rowline {data target close} {
 }
 
 # Read CPU time and time points from the ngspice log
-proc measure::run_cost {log} {
+proc measure::run_cost {log length} {
     if {![file readable $log]} {
         error "log $log is missing"
     }
     set channel [open $log r]
     set text [read $channel]
     close $channel
-    if {![regexp {Total analysis time \(seconds\) = ([0-9.eE+-]+)} $text -> seconds]} {
+    if {![regexp {Total analysis time \(seconds\) = (\S+)} $text -> seconds]} {
         error "$log: no analysis time"
     }
-    if {![regexp {No\. of Data Rows : ([0-9]+)} $text -> points]} {
+    if {![string is double -strict $seconds] || $seconds <= 0} {
+        error "$log: the analysis time is no positive number: $seconds"
+    }
+    if {![regexp {No\. of Data Rows : (\S+)} $text -> points]} {
         error "$log: no count of time points"
     }
-    return [dict create sim_cpu_s $seconds sim_points $points]
+    if {![string is integer -strict $points]} {
+        error "$log: the count of time points is no integer: $points"
+    }
+    if {$length <= 0} {
+        error "the run simulated no time"
+    }
+    set length_us [expr {1e6 * $length}]
+    return [dict create \
+        sim_cpu_s $seconds \
+        sim_points $points \
+        sim_length_us $length_us \
+        cpu_s_per_us [expr {$seconds / $length_us}]]
 }
 
 proc measure::report {figures} {
@@ -355,10 +406,17 @@ proc measure::report {figures} {
 }
 
 # Run one bench's measurements
+# powerup settles after pgood last rose, and the precharged benches after their first low decision
+# once the precharge switch has opened
 proc measure::bench {name folder settle} {
+    variable noload_pulse_periods
+    variable min_settle_s
     set columns {time v(clk) v(vout) v(xdut.vfb) v(vrst_src) v(vdd_src) v(xdut.sr) v(xdut.sb) v(xdut.dec) v(pgood) i(vsupply)}
     if {$name in {powerup regulation rowline}} {
         lappend columns i(vload)
+    }
+    if {$name in {regulation noload rowline}} {
+        lappend columns v(precharge_gate)
     }
     if {$name eq "rowline"} {
         lappend columns v(row_gate)
@@ -366,10 +424,21 @@ proc measure::bench {name folder settle} {
     puts "measure: reading $folder/waves.dat for $name"
     set data [read_waves [file join $folder waves.dat] $columns]
     set times [dict get $data time]
-    set figures [run_cost [file join $folder run.log]]
+    set figures [run_cost [file join $folder run.log] [expr {[lindex $times end] - [lindex $times 0]}]]
     set edges [pump_edges $data]
 
-    # Settle after the last rise of pgood
+    # Close the row line only after pgood has held
+    if {$name eq "rowline"} {
+        set level [lindex [dict get $data v(row_gate)] 0]
+        set closes [crossings $times [dict get $data v(row_gate)] [expr {0.9 * $level}] fall]
+        if {[llength $closes] != 1} {
+            error "the row-line switch closes [llength $closes] times, not once"
+        }
+        set close [lindex $closes 0]
+        set ready [row_hold $data $close]
+    }
+
+    # Find the last rise of pgood
     set half [expr {[lindex [dict get $data v(vdd_src)] end] / 2.0}]
     set rises [crossings $times [dict get $data v(pgood)] $half rise]
     if {[llength $rises] == 0} {
@@ -378,11 +447,10 @@ proc measure::bench {name folder settle} {
         return
     }
     set pgood_at [lindex $rises end]
-    set settled [expr {$pgood_at + $settle}]
 
     switch -- $name {
         powerup {
-            lassign [pulse_window $edges $settled] from to
+            lassign [pulse_window $edges [expr {$pgood_at + $settle}]] from to
             set figures [dict merge $figures [regulation $data $from $to]]
             set target [dict get $figures target_v]
             dict set figures pgood_band_mv [expr {1000.0 * [band_distance [sample $times [dict get $data v(vout)] $pgood_at] $target]}]
@@ -394,27 +462,24 @@ proc measure::bench {name folder settle} {
             }
         }
         regulation {
+            set settled [expr {[first_low_decision $data [switch_open $data]] + $settle}]
             lassign [pulse_window $edges $settled] from to
             set figures [dict merge $figures [regulation $data $from $to]]
             dict set figures efficiency_pct [efficiency $data $from $to]
-            dict set figures edges_per_crossing [edges_per_crossing $data $from $to]
+            dict set figures settle_ns [expr {1e9 * [settle_time $data $from $to]}]
+            if {[dict get $figures settle_ns] < 1e9 * $min_settle_s} {
+                puts "measure: a pump edge came less than [expr {1e9 * $min_settle_s}] ns before a decision"
+            }
         }
         noload {
-            lassign [pulse_window $edges $settled] from to
+            set settled [expr {[first_low_decision $data [switch_open $data]] + $settle}]
+            lassign [pulse_window $edges $settled 1e99 $noload_pulse_periods] from to
             set figures [dict merge $figures [regulation $data $from $to]]
             dict set figures supply_ua [expr {-1e6 * [average $times [dict get $data i(vsupply)] $from $to]}]
         }
         rowline {
-            set level [lindex [dict get $data v(row_gate)] 0]
-            set closes [crossings $times [dict get $data v(row_gate)] [expr {0.9 * $level}] fall]
-            if {[llength $closes] != 1} {
-                error "the row-line switch closes [llength $closes] times, not once"
-            }
-            set close [lindex $closes 0]
-            lassign [pulse_window $edges $settled $close] from to
-            set before [regulation $data $from $to]
-            set figures [dict merge $figures $before]
-            set figures [dict merge $figures [rowline $data [dict get $before target_v] $close]]
+            dict set figures target_v [target $data $ready $close]
+            set figures [dict merge $figures [rowline $data [dict get $figures target_v] $close]]
             if {![dict exists $figures recovery_us]} {
                 puts "measure: mean vout never returned into the band"
             }
@@ -428,7 +493,7 @@ proc measure::bench {name folder settle} {
 
 if {[info exists ::argv0] && [file normalize $::argv0] eq [file normalize [info script]]} {
     if {[llength $::argv] != 2} {
-        puts stderr "usage: tclsh benches/measure.tcl BENCH SETTLE_US_AFTER_PGOOD (in \$SIGNOFF_DIR)"
+        puts stderr "usage: tclsh benches/measure.tcl BENCH SETTLE_US (in \$SIGNOFF_DIR)"
         exit 2
     }
     if {![info exists ::env(SIGNOFF_DIR)]} {

@@ -22,7 +22,8 @@ in the design, and the bench or sign-off row that now covers it.
      - Each period runs edge, settle, decide. Pump edges leave the controller's toggle
        flip-flops on the rising edge and the comparator decides on the falling edge, 500 ns
        later.
-     - ripple row at fast. The regulation bench prints ``edges_per_crossing``, which must be 1.
+     - ripple row at fast. The regulation bench prints ``settle_ns``, the shortest time from a
+       pump edge to the next decision, which must be at least 400 ns.
    * - 2
      - Every corner. The StrongARM kickback (about 8 fC) landed on vfb, which the 10 nA
        follower restored only slowly, so vfb sat 0.1 to 0.3 V off at each decision.
@@ -44,10 +45,11 @@ in the design, and the bench or sign-off row that now covers it.
      - serious
      - At most 400 transistors, benches started near the target, 1,600 us of whole-circuit
        simulation in CI. Not achieved: the whole circuit is about 610 transistors with a
-       472-transistor controller, and the benches start from power-up (notes on simulation
-       cost and on the regulation benches' start in ``doc/failures/``).
-     - every whole-circuit bench prints ``sim_cpu_s`` and ``sim_points``; the README records
-       the CI duration, 65 minutes on 8 cores
+       472-transistor controller. Only powerup starts unprepared, and the other benches
+       precharge vout through a switch (notes on simulation cost, on the regulation benches'
+       start and on the comparator's clock shifter in ``doc/failures/``).
+     - every whole-circuit bench prints ``sim_cpu_s``, ``sim_points``, ``sim_length_us`` and
+       ``cpu_s_per_us``; the README records the CI duration, 65 minutes on 8 cores
    * - 5
      - Slow corner, hand-over to regulation and entry into full strength. A mode change on the
        edge that moved the pump could cut a phase into a runt or freeze it in the dead time,

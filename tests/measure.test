@@ -86,34 +86,94 @@ test efficiency-ratio {0.5 uW out of 1.2 uW in is 41.7 %} -body {
     close_to 41.6667 [measure::efficiency $data 1e-6 9e-6] 0.001
 } -result 1
 
-# dec decided high at the falling edges of the given periods, sr edges 5 ns after chosen rising edges
-proc crossing_data {high_periods sr_periods} {
+# Pump edges on sr and sb at the given instants, with decisions at the falling clock edges
+proc edge_data {sr_edges sb_edges} {
     set signals [list v(clk) {clock_at $t} v(vdd_src) {expr {1.2}}]
-    lappend signals v(xdut.dec) [format {
-        set period [expr {int(floor(($t + 0.5e-6) / 1e-6))}]
-        expr {[lsearch -exact -integer {%s} $period] >= 0 ? 1.2 : 0.0}
-    } $high_periods]
-    lappend signals v(xdut.sr) [format {
-        set count 0
-        foreach period {%s} {
-            if {$t >= $period * 1e-6 + 5e-9} {incr count}
-        }
-        expr {$count %% 2 ? 1.2 : 0.0}
-    } $sr_periods]
+    foreach name {v(xdut.sr) v(xdut.sb)} edges [list $sr_edges $sb_edges] {
+        lappend signals $name [format {
+            set count 0
+            foreach edge {%s} {
+                if {$t >= $edge} {incr count}
+            }
+            expr {$count %% 2 ? 1.2 : 0.0}
+        } $edges]
+    }
     synth 12e-6 1e-9 $signals
 }
 
-test edges-one {one edge for each crossing counts 1} -body {
-    measure::edges_per_crossing [crossing_data {3 6 9} {3 6 9}] 0.2e-6 11.5e-6
+test settle-rising-edge {edges 5 ns after the rising clock edge settle for 495 ns} -body {
+    set data [edge_data {3.005e-6 6.005e-6 9.005e-6} {6.005e-6}]
+    close_to 495.0 [expr {1e9 * [measure::settle_time $data 2e-6 10e-6]}] 2.0
 } -result 1
 
-test edges-double-first {a double edge early is the worst} -body {
-    measure::edges_per_crossing [crossing_data {3 6 9} {3 4 6 9}] 0.2e-6 11.5e-6
-} -result 2
+test settle-late-first {a late sb edge early in the window is the shortest} -body {
+    set data [edge_data {3.005e-6 6.005e-6 9.005e-6} {4.2e-6}]
+    close_to 300.0 [expr {1e9 * [measure::settle_time $data 2e-6 10e-6]}] 2.0
+} -result 1
 
-test edges-double-last {a double edge late is the worst} -body {
-    measure::edges_per_crossing [crossing_data {3 6 9} {3 6 9 10}] 0.2e-6 11.5e-6
-} -result 2
+test settle-late-last {a late sr edge at the end of the window is the shortest} -body {
+    set data [edge_data {3.005e-6 6.005e-6 9.35e-6} {4.005e-6}]
+    close_to 150.0 [expr {1e9 * [measure::settle_time $data 2e-6 10e-6]}] 2.0
+} -result 1
+
+test settle-no-edge {a window without a pump edge fails} -body {
+    measure::settle_time [edge_data {1.005e-6 11.005e-6} {}] 2e-6 10e-6
+} -returnCodes error -match glob -result {no pump edge*}
+
+# dec is high from the given instant until the fall, with an earlier pulse from 1.2 to 1.4 us
+proc decision_data {rise fall} {
+    synth 12e-6 1e-9 [list \
+        v(vdd_src) {expr {1.2}} \
+        v(xdut.dec) "expr {(\$t >= 1.2e-6 && \$t < 1.4e-6) || (\$t >= $rise && \$t < $fall) ? 1.2 : 0.0}"]
+}
+
+test settled-first-fall {the first fall of dec after the switch opens is taken} -body {
+    close_to 6e-6 [measure::first_low_decision [decision_data 3e-6 6e-6] 2.8e-6] 2e-9
+} -result 1
+
+test settled-never {dec that never falls after the switch opens fails} -body {
+    measure::first_low_decision [decision_data 3e-6 99] 2.8e-6
+} -returnCodes error -match glob -result {dec never fell*}
+
+# The switch gate rests at -0.3 V and rises to 3 V in 20 ns from the given instant
+proc gate_data {opens} {
+    set body {expr {-0.3}}
+    foreach open $opens {
+        append body " + 3.3 * max(0.0, min(1.0, (\$t - $open) / 20e-9))"
+    }
+    synth 12e-6 5e-9 [list v(precharge_gate) $body]
+}
+
+test switch-open {a gate rising at 8.8 us opens the switch at 8.81 us} -body {
+    close_to 8.81e-6 [measure::switch_open [gate_data 8.8e-6]] 1e-9
+} -result 1
+
+test switch-never {a gate that never rises fails} -body {
+    measure::switch_open [gate_data {}]
+} -returnCodes error -match glob -result {*opens 0 times*}
+
+# pgood crosses mid-supply on the way up and down at the given instants, with 20 ns edges
+proc hold_data {rise fall} {
+    synth 20e-6 10e-9 [list \
+        v(vdd_src) {expr {1.2}} \
+        v(pgood) "expr {1.2 * max(0.0, min(1.0, (\$t - $rise) / 20e-9 + 0.5, ($fall - \$t) / 20e-9 + 0.5))}"]
+}
+
+test row-hold-met {a switch closing 3.5 us after pgood rose passes} -body {
+    close_to 10e-6 [measure::row_hold [hold_data 10e-6 99] 13.5e-6] 20e-9
+} -result 1
+
+test row-hold-short {a switch closing 2.5 us after pgood rose fails} -body {
+    measure::row_hold [hold_data 10e-6 99] 12.5e-6
+} -returnCodes error -match glob -result {*2.500 us after pgood rose*}
+
+test row-hold-low {a switch closing after pgood fell fails} -body {
+    measure::row_hold [hold_data 5e-6 12e-6] 15e-6
+} -returnCodes error -match glob -result {pgood is low*}
+
+test row-hold-never {a switch closing before pgood ever rose fails} -body {
+    measure::row_hold [hold_data 16e-6 99] 15e-6
+} -returnCodes error -match glob -result {pgood has not risen*}
 
 proc startup_data {enter_at pgood_at leave_at back_at} {
     synth 20e-6 10e-9 [list \
@@ -165,6 +225,14 @@ test pulse-window-whole {the window runs from one edge to the last} -body {
     lmap edge [measure::pulse_window {1e-6 2e-6 3e-6 4e-6 5e-6 6e-6 7e-6} 1.5e-6] {expr {$edge * 1e6}}
 } -result {2.0 7.0}
 
+test pulse-window-noload {two pulse periods are enough where the bench asks for two} -body {
+    lmap edge [measure::pulse_window {5e-6 17e-6 29e-6} 1e-6 1e99 2] {expr {$edge * 1e6}}
+} -result {5.0 29.0}
+
+test pulse-window-noload-short {one pulse period is not enough for two} -body {
+    measure::pulse_window {5e-6 17e-6} 1e-6 1e99 2
+} -returnCodes error -match glob -result {only 1 pulse periods*}
+
 test read-missing {a missing waveform file fails} -body {
     measure::read_waves [file join $here cases no_such.dat] {time}
 } -returnCodes error -match glob -result {*missing*}
@@ -187,7 +255,22 @@ test read-good {a good file reads back its values} -body {
 } -result {2.70 2.71 2.72}
 
 test cost-missing {a log without the analysis time fails} -body {
-    measure::run_cost [file join $here cases good.dat]
+    measure::run_cost [file join $here cases good.dat] 40e-6
 } -returnCodes error -match glob -result {*no analysis time*}
+
+test cost-rate {520 CPU s over 40 us is 13 CPU s a microsecond} -body {
+    set cost [measure::run_cost [file join $here cases cost_good.txt] 40e-6]
+    list [dict get $cost sim_cpu_s] [dict get $cost sim_points] \
+        [close_to 40.0 [dict get $cost sim_length_us] 1e-9] \
+        [close_to 13.0 [dict get $cost cpu_s_per_us] 1e-9]
+} -result {520.0 33600 1 1}
+
+test cost-garbled {a log whose analysis time is no number fails} -body {
+    measure::run_cost [file join $here cases cost_garbled.txt] 40e-6
+} -returnCodes error -match glob -result {*no positive number*}
+
+test cost-no-length {a run that simulated no time fails} -body {
+    measure::run_cost [file join $here cases cost_good.txt] 0.0
+} -returnCodes error -match glob -result {*no time*}
 
 cleanupTests

@@ -17,6 +17,9 @@ and Vout was drained by about 4 uA for several microseconds, down to 2.5 V.
 Fix
 ---
 
-Every whole-circuit bench now starts from 0 V with the same supply ramp and reset as the powerup
-bench, and each measurement window begins 3 us after pgood has risen for the last time. This
-costs about 50 simulated microseconds a run at typical, which is counted in the CI duration.
+The benches still start from 0 V with the same supply ramp and reset as the powerup bench, but a
+kit sg13_hv_pmos switch and 1 kOhm now precharge vout from a bench source below the band, and the
+switch opens at 8.8 us. The source ramps from 2 us to 8 us, slowly enough for the comparator's
+clock shifter (see the note on that lock-up). Each window begins at the first pump edge after the
+first low decision that follows the opening, so the loop regulates about 13 us into a run at
+typical instead of about 50 us.
