@@ -435,7 +435,7 @@ proc measure::bench {name folder settle} {
             error "the row-line switch closes [llength $closes] times, not once"
         }
         set close [lindex $closes 0]
-        set ready [row_hold $data $close]
+        set pgood_rose [row_hold $data $close]
     }
 
     # Find the last rise of pgood
@@ -478,7 +478,7 @@ proc measure::bench {name folder settle} {
             dict set figures supply_ua [expr {-1e6 * [average $times [dict get $data i(vsupply)] $from $to]}]
         }
         rowline {
-            dict set figures target_v [target $data $ready $close]
+            dict set figures target_v [target $data $pgood_rose $close]
             set figures [dict merge $figures [rowline $data [dict get $figures target_v] $close]]
             if {![dict exists $figures recovery_us]} {
                 puts "measure: mean vout never returned into the band"

@@ -254,6 +254,10 @@ test read-good {a good file reads back its values} -body {
     dict get $data v(vout)
 } -result {2.70 2.71 2.72}
 
+test bench-no-gate {a precharged bench without the switch gate fails} -body {
+    measure::bench regulation [file join $here cases regulation_no_gate] 0
+} -returnCodes error -match glob -result {*no column v(precharge_gate)*}
+
 test cost-missing {a log without the analysis time fails} -body {
     measure::run_cost [file join $here cases good.dat] 40e-6
 } -returnCodes error -match glob -result {*no analysis time*}

@@ -1,17 +1,20 @@
 Comparator clock shifter locks when vout rises fast
 ===================================================
 
-The first precharged regulation bench ramped vout to 90 mV under the target in 2 us, together
-with the supply, and opened the switch at 2.5 us. In ``signoff sim signoff/ronboost.toml
-regulation --corner typ --samples 0`` the comparator then drew 3 to 6 uA from vout whenever clk
-was high, so the pump at full strength held vout at 2.545 V, 157 mV under the target, and dec
-never fell in 44 us. The fast corner gave an efficiency of 5.2 % and 192 mV of ripple. A ramp
-from 2.0 to 2.4 us, after the supply, failed the same way. Raising vout before the clock ran
-(0 to 0.4 us) stuck the other node instead, so the comparator never evaluated, rdy stayed low
-and the pump ran open loop (2.75 V at 4 us and rising).
+A first precharged regulation bench, written on commit a49fb4e and not kept, ramped vout to
+90 mV under the target in 2 us, together with the supply, and opened the switch at 2.5 us. In
+``signoff sim signoff/ronboost.toml regulation --corner typ --samples 0`` the comparator then
+drew 3 to 6 uA from vout whenever clk was high, so the pump at full strength held vout at
+2.545 V, 157 mV under the target, and dec never fell in 44 us. The same run at fast gave an
+efficiency of 5.2 % and 192 mV of ripple. Copies of that deck that saved the comparator's inner
+nodes showed that clk_hv never came within 1.4 V of vout, while clkb_hv sat at vout. A ramp
+from 2.0 to 2.4 us, after the supply, failed the same way. Raising vout before the clock ran (0
+to 0.4 us) stuck the other node instead, so the comparator never evaluated, rdy stayed low and
+the pump ran open loop (2.75 V at 4 us and rising).
 
-The comparator alone (rb_comparator and rb_replica, vout ramped from 0 V at 2 us through
-100 Ohm) shows the limit. The table gives its mean vout current from 9 to 11 us after the ramp.
+A deck of the comparator alone (rb_comparator and rb_replica, vout ramped from 0 V at 2 us
+through 100 Ohm, kept outside the project) shows the limit. The table gives its mean vout
+current from 9 to 11 us, after the ramp.
 
 .. list-table::
    :header-rows: 1

@@ -14,5 +14,7 @@ decay before the first regulation edge.
 Fix
 ---
 
-The noload bench now runs to 135 us at typical. ``signoff sim signoff/ronboost.toml noload
---corner typ`` then printed a supply current of 0.336 uA over five pulse periods.
+The noload bench now precharges vout to 60 mV under the typical target, so the loop first reaches
+its target about 12 us into the run, and the window is two pulse periods instead of five. It runs
+to 45 us. ``signoff sim signoff/ronboost.toml noload --corner typ --samples 0`` on commit a400923
+printed a supply current of 0.338 uA over the two pulse periods from 18.5 to 41.5 us.

@@ -48,24 +48,51 @@ corners it names, and the worst corner is shown.
 | flow_violations, slack_slow, slack_fast | 0, at least 0 ns | | | | open: the flow is not run |
 
 In that CI run the noload bench stopped at 95 us, after only two pulse periods at no load, and
-gave no figure. It now runs to 135 us, and the supply current above comes from
-`signoff sim signoff/ronboost.toml noload --corner typ` on the committed bench. The planted fault
-(comparator inputs swapped) was not caught, because the patched power-up stopped in ngspice
-before it could fail the row. Both it and the four mismatch samples that stopped are listed in
-`signoff/pending`.
+gave no figure. The supply current above came from a later 135 us run of `signoff sim
+signoff/ronboost.toml noload --corner typ`. The planted fault (comparator inputs swapped) was
+not caught, because the patched power-up stopped in ngspice before it could fail the row. Both
+it and the four mismatch samples that stopped are listed in `signoff/pending`.
 
 A recovery of 0 us means that the mean Vout of every clock period after the row-line step stayed
-in the band. The design-review figures printed by the same runs: `edges_per_crossing` is 1 at
-typical and fast, and 2 at slow, where one run of two high decisions fired two edges because one
-edge of the regulation slice (0.4 pC) did not cover the load for that period. `pgood_band_mv` is
-0 at every corner, so Vout was inside the band whenever pgood rose. `stress_v`, the largest
-voltage between two terminals of any sg13_hv device, was at most 2.87 V (slow) in the powerup
-and rowline benches, against 3.3 V.
+in the band. The regulation bench of that run printed `edges_per_crossing`, 1 at typical and
+fast and 2 at slow, where one run of two high decisions fired two edges because one edge of the
+regulation slice (0.4 pC) did not cover the load for that period. It now prints `settle_ns`
+instead (below). `pgood_band_mv` is 0 at every corner, so Vout was inside the band whenever
+pgood rose. `stress_v`, the largest voltage between two terminals of any sg13_hv device, was at
+most 2.87 V (slow) in the powerup and rowline benches, against 3.3 V.
 
 Each whole-circuit run cost 840 to 1,840 CPU seconds (`sim_cpu_s`), 11 to 15 CPU seconds for each
 simulated microsecond, about four times the budget (see the note on simulation cost in
 `doc/failures/`). The whole of `.ci/run` took 65 minutes (3,909 s) on 8 cores. Its ngspice runs add up to 5.1
 CPU hours, so it would take about 155 minutes on 2 cores, more than CI allows.
+
+### Precharged benches
+
+Since that CI run, the regulation, noload and rowline benches precharge vout and run only as long
+as their windows need. The table gives what `signoff sim signoff/ronboost.toml BENCH --corner
+CORNER --samples 0` printed on commit a400923, on the schematic. The mismatch samples of
+regulation_mismatch were not run on these benches.
+
+| Bench | Figure | typ | slow | fast |
+|---|---|---|---|---|
+| regulation | `error_mv` | -0.86 | -6.20 | 3.06 |
+| regulation | `ripple_mv` | 25.1 | 18.3 | 43.9 |
+| regulation | `efficiency_pct` | 37.3 | 40.0 | 26.1 |
+| regulation | `settle_ns` | 499.4 | 499.0 | 499.6 |
+| regulation | `sim_cpu_s` (`sim_length_us`, `cpu_s_per_us`) | 389 (37, 10.5) | 316 (28, 11.3) | 388 (43, 9.0) |
+| rowline | `droop_mv` | 80.0 | 75.5 | 84.9 |
+| rowline | `recovery_us` | 0 | 0 | 0 |
+| rowline | `stress_v` | 2.79 | 2.87 | 2.64 |
+| rowline | `sim_cpu_s` (`sim_length_us`, `cpu_s_per_us`) | 379 (35.7, 10.6) | 463 (38.7, 12.0) | 341 (34.7, 9.8) |
+| noload | `supply_ua` | 0.338 | | |
+| noload | `sim_cpu_s` (`sim_length_us`, `cpu_s_per_us`) | 389 (45, 8.6) | | |
+| powerup | `sim_cpu_s` (`sim_length_us`, `cpu_s_per_us`) | 828 (75, 11.0) | | |
+
+The powerup deck is unchanged, and its run at typ printed the same `error_mv` (-0.95) and
+`startup_us` (46.5) as the CI run, at 828 CPU s against a budget of 480 CPU s. In every rowline
+run the row-line switch closed 4.2 us after pgood rose. No run stopped in ngspice. Every other
+run is still over its budget of 300 CPU s, because each costs 9 to 12 CPU s a simulated
+microsecond and the loop first reaches its target only 12 to 16 us into the run.
 
 ![vout and pgood powering up at the typical corner](doc/powerup_typ.png)
 
@@ -124,24 +151,37 @@ and sources 10 nA into ibias with 1 GOhm beside it. Each writes its waveforms to
 | Bench | Circuit | Figures |
 |---|---|---|
 | powerup | whole, 200 nA, from 0 V | `error_mv`, `startup_us`, `pgood_band_mv`, `stress_v` |
-| regulation | whole, 200 nA, from 0 V | `error_mv`, `ripple_mv`, `efficiency_pct`, `edges_per_crossing` |
-| noload | whole, no load, from 0 V | `supply_ua` |
-| rowline | whole, 200 nA, a 1 pF row line switched on by an sg13_hv_pmos | `droop_mv`, `recovery_us`, `stress_v` |
+| regulation | whole, 200 nA, vout precharged 90 mV under the target | `error_mv`, `ripple_mv`, `efficiency_pct`, `settle_ns` |
+| noload | whole, no load, vout precharged 60 mV under the target, typ only | `supply_ua` |
+| rowline | whole, 200 nA, vout precharged 90 mV under the target, a 1 pF row line switched on by an sg13_hv_pmos | `target_v`, `droop_mv`, `recovery_us`, `stress_v` |
 | replica | rb_replica into the comparator's input capacitor | `target_v`, `vgs_mv` |
 | comparator | rb_comparator, vfb driven through rb_replica | `vfb_err_mv`, `delay_ns`, `offset_mv`, `rdy_on_v`, `ivout_na`, `ivdd_na` |
 | pump | rb_phases and rb_pump from kit toggle flip-flops, vout held | `q_reg_pc`, `i_reg_ua`, `i_both_ua`, `ratio_reg`, `stress_v` |
 | phases | rb_phases from kit flip-flops, loaded by rb_pump, mode changes | `runt_ns`, `dead_min_ns`, `frozen`, `iphases_na` |
 | ctrl | rb_ctrl at transistor level through a scripted sequence | `ctrl_vdd_na`, `ctrl_idle_na`, sequence counts |
 
+Only powerup starts unprepared. The other whole-circuit benches also start from 0 V with the same
+supply ramp and reset, but `benches/precharge.inc` adds an sg13_hv_pmos switch that precharges
+vout through 1 kOhm from a bench source. The source ramps from 2 us to 8 us, to 90 mV under each
+corner's target (below the band) in regulation and rowline. The noload bench ramps it to 30 mV
+over the typical target, so that the low decision there arms pgood, and steps it down to 60 mV
+under the target at 8.6 us, so that vout climbs back on the regulation slice alone. The switch
+opens at 8.8 us. Vout must not rise faster than about 0.65 V/us, so the precharge runs past the
+release of rst_n at 3 us and the loop pumps into the source until the switch opens (see the note
+on the comparator's clock shifter in `doc/failures/`). The targets used for the precharge levels
+are those of the replica bench (2.702 V at typ, 2.826 V at slow, 2.563 V at fast). In the rowline
+bench the row-line switch closes at a fixed time per corner, and the measurement fails unless
+pgood is high and rose at least 3 us before.
+
 The whole-circuit benches also print `sim_cpu_s` and `sim_points`, ngspice's analysis time and
-accepted time points. The block benches are not run by `signoff run`, because no row of the
-specification reads them. Run one with, for example,
+accepted time points, `sim_length_us`, the simulated length, and `cpu_s_per_us`, their ratio.
+The block benches are not run by `signoff run`, because no row of the specification reads them. Run one with, for example,
 `signoff sim signoff/ronboost.toml comparator --corner typ,slow,fast`.
 
 | Figure | Definition |
 |---|---|
 | target | vrst's source value plus v(vout) - v(vfb), sampled 10 ns before each falling clock edge in the window and averaged |
-| window | whole pulse periods, from one pump edge to a later one, at least five, starting 3 us after pgood last rose |
+| window | whole pulse periods, from one pump edge to a later one, at least five (two in noload). In powerup it starts 3 us after pgood last rose, and in the precharged benches at the first low decision after the precharge switch opens |
 | `error_mv` | mean Vout over the window minus the target |
 | `ripple_mv` | largest minus smallest Vout over the window |
 | `efficiency_pct` | mean load power over mean vdd power, over the window |
@@ -149,7 +189,8 @@ specification reads them. Run one with, for example,
 | `startup_us` | time from the start of the vdd ramp until pgood is high and Vout is in the band for good |
 | `droop_mv` | Vout 5 ns before the row-line switch closes minus the lowest Vout after it |
 | `recovery_us` | time from the switch closing until the mean Vout of every later clock period is in the band |
-| `edges_per_crossing` | the most regulation-slice edges fired for one run of high decisions |
+| `target_v` (rowline) | the target taken over the decisions between the last rise of pgood and the closing of the row-line switch |
+| `settle_ns` | the shortest time from a pump edge (an sr or sb toggle) to the next decision (the falling clock edge) in the window, which must be at least 400 ns |
 | `stress_v` | the largest voltage between two terminals of any sg13_hv device of the IP |
 
 The band is the target plus or minus 75 mV.
