@@ -424,8 +424,6 @@ proc measure::bench {name folder settle} {
     puts "measure: reading $folder/waves.dat for $name"
     set data [read_waves [file join $folder waves.dat] $columns]
     set times [dict get $data time]
-    set figures [run_cost [file join $folder run.log] [expr {[lindex $times end] - [lindex $times 0]}]]
-    set edges [pump_edges $data]
 
     # Close the row line only after pgood has held
     if {$name eq "rowline"} {
@@ -437,6 +435,9 @@ proc measure::bench {name folder settle} {
         set close [lindex $closes 0]
         set pgood_rose [row_hold $data $close]
     }
+
+    set figures [run_cost [file join $folder run.log] [expr {[lindex $times end] - [lindex $times 0]}]]
+    set edges [pump_edges $data]
 
     # Find the last rise of pgood
     set half [expr {[lindex [dict get $data v(vdd_src)] end] / 2.0}]

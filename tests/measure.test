@@ -171,6 +171,13 @@ test row-hold-low {a switch closing after pgood fell fails} -body {
     measure::row_hold [hold_data 5e-6 12e-6] 15e-6
 } -returnCodes error -match glob -result {pgood is low*}
 
+test row-hold-last-rise {the hold counts from the last rise of pgood, not the first} -body {
+    set data [hold_data 5e-6 8e-6]
+    set late [dict get [hold_data 11e-6 99] v(pgood)]
+    dict set data v(pgood) [lmap a [dict get $data v(pgood)] b $late {expr {max($a, $b)}}]
+    measure::row_hold $data 12.5e-6
+} -returnCodes error -match glob -result {*1.500 us after pgood rose*}
+
 test row-hold-never {a switch closing before pgood ever rose fails} -body {
     measure::row_hold [hold_data 16e-6 99] 15e-6
 } -returnCodes error -match glob -result {pgood has not risen*}
@@ -257,6 +264,10 @@ test read-good {a good file reads back its values} -body {
 test bench-no-gate {a precharged bench without the switch gate fails} -body {
     measure::bench regulation [file join $here cases regulation_no_gate] 0
 } -returnCodes error -match glob -result {*no column v(precharge_gate)*}
+
+test bench-row-pgood-low {a row line that closes while pgood is low fails} -body {
+    measure::bench rowline [file join $here cases rowline_pgood_low] 0
+} -returnCodes error -match glob -result {pgood has not risen*}
 
 test cost-missing {a log without the analysis time fails} -body {
     measure::run_cost [file join $here cases good.dat] 40e-6
