@@ -4,8 +4,8 @@ ronboost supply current with no load
 
 * precharge vout to 60 mV under the typical target
 * Ramp vout from 2 us to 7.5 us, slowly enough for the comparator's clock shifter, and hold it
-* 30 mV over the target first. The low decision there arms pgood, which holds off full strength
-* while vout climbs back from 60 mV under the target after the switch opens.
+* 30 mV over the target first. The low decision there clears the count of high decisions, so the
+* three regulation edges that bring vout back after the switch opens stay short of full strength.
 .param target=2.702
 vprecharge precharge_src 0 pwl(0 0 2u 0 7.5u {target + 0.03} 8.6u {target + 0.03} 8.65u {target - 0.06})
 .include precharge.inc

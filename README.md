@@ -164,8 +164,9 @@ Only powerup starts unprepared. The other whole-circuit benches also start from 
 supply ramp and reset, but `benches/precharge.inc` adds an sg13_hv_pmos switch that precharges
 vout through 1 kOhm from a bench source. The source ramps from 2 us to 8 us, to 90 mV under each
 corner's target (below the band) in regulation and rowline. The noload bench ramps it to 30 mV
-over the typical target, so that the low decision there arms pgood, and steps it down to 60 mV
-under the target at 8.6 us, so that vout climbs back on the regulation slice alone. The switch
+over the typical target, where a low decision clears the count of high decisions, and steps it
+down to 60 mV under the target at 8.6 us, so that vout climbs back in three edges of the
+regulation slice without entering full strength. The switch
 opens at 8.8 us. Vout must not rise faster than about 0.65 V/us, so the precharge runs past the
 release of rst_n at 3 us and the loop pumps into the source until the switch opens (see the note
 on the comparator's clock shifter in `doc/failures/`). The targets used for the precharge levels
