@@ -68,10 +68,13 @@ CPU hours, so it would take about 155 minutes on 2 cores, more than CI allows.
 
 ### Precharged benches
 
-Since that CI run, the regulation, noload and rowline benches precharge vout and run only as long
-as their windows need. The table gives what `signoff sim signoff/ronboost.toml BENCH --corner
-CORNER --samples 0` printed on commit a400923, on the schematic. The mismatch samples of
-regulation_mismatch were not run on these benches.
+Since that CI run, the regulation, noload and rowline benches precharge vout and run only as
+long as their windows need. The table gives what `signoff sim signoff/ronboost.toml BENCH
+--corner CORNER --samples 0` printed on commit a400923, on the schematic. The mismatch run of
+regulation_mismatch was not made through signoff. Copies of the typ regulation deck with the
+kit's mismatch model sections and seeds 1, 2, 5 and 7, run by plain ngspice, all reached 37 us
+and printed `error_mv` of -8.8, -2.9, +1.6 and -2.5 mV. Whether signoff draws its samples 1, 2,
+5 and 7 with those seeds was not checked.
 
 | Bench | Figure | typ | slow | fast |
 |---|---|---|---|---|
