@@ -1,30 +1,168 @@
 ngspice stops at a clock edge
 =============================
 
-The first whole-circuit runs stopped at a rising clock edge with "Timestep too small ... trouble
-with node vdd", so no figure came out. In the first CI run, 5 of the 15 powerup, regulation and
-noload runs stopped this way, each at an edge between 31.5 and 44.5 us. The blocks' own benches ran to the end.
+Whole-circuit runs stopped with "Timestep too small ... trouble with node vdd" at the start of a
+rising clock edge, so no figure came out. With vdd fed through 1 Ohm, the power-up at typical of
+commit a49fb4e stopped at 31.5 us after 318 CPU s. The same happened in 4 of the 8 mismatch
+samples and in the planted-fault run. A supply of 1 mOhm, ``minbreak=1e-11``, decoupling on vdd
+and the other options tried only moved the stop to another edge.
 
 Cause
 -----
 
-The stop is numerical and not a fault of the circuit. Up to the stop, vdd stayed between 1.199 and
-1.200 V, and no device was outside its range. The same run stops at the same edge every time, and
-a restart from the saved node voltages passed that edge. In the one run that saved every node,
-the last accepted time point lies one floating-point step before the clock's breakpoint, so the
-next step is a few attoseconds long, and Newton's method does not converge on a step that short.
+The stop comes from the controller's kit cells, and two small decks reproduce it.
 
-These changes did not help: 20 pF of decoupling on vdd, a largest step of 100 ns, 20 ns or 10 ns,
-rshunt, a larger gmin, a looser vntol or abstol, a clock built without breakpoints, a clock
-shifted by a quarter period, and integration of order 1.
+.. list-table::
+   :header-rows: 1
+
+   * - Deck
+     - Stop
+     - CPU
+   * - rb_ctrl alone, supply ramp through 1 Ohm, clk and rst_n through 1 kOhm, dec high from
+       1.1 us, rdy high from 25 us
+     - 34.5 us
+     - 177 s
+   * - one sg13g2_dfrbpq_1 toggled through sg13g2_inv_1, same supply, clock without breakpoints
+     - 4 to 45 us, in 8 of 8 runs
+     - 3 s
+
+With ``set ngdebug`` the log shows "non-convergence, node vdd is nan". The Newton solution has
+turned into NaN, and ngspice then keeps the trouble node of the last ordinary failure in its
+message. vdd (or rst_n with an ideal supply) is named only because it is the first node that
+ngspice checks. With KLU the matrix is reported singular at xsb_flop.net5, the slave node of the
+flip-flop that toggles at that edge.
+
+A copy of the kit's PSP103 source, compiled with OpenVAF so that it prints every evaluation with
+a terminal beyond 3 V, shows how the NaN arises. In the stopping runs the last accepted point
+lies one rounding step before the clock's breakpoint (3.449999999999999e-05 s for the edge at
+34.5 us). ngspice then does not start the edge with a short step, and its next attempt goes 1 ns
+into the edge, to 34.501 us. The gated clock count_clk switches within that one step, and the
+first Newton iterate puts the internal clock node clkneg of every sg13g2_dfrbpq_1 and
+sg13g2_dfrbp_1, and net3 of the sg13g2_lgcp_1, at -4 to -6 V. A few iterates later the nodes of
+the toggling flip-flop reach kilovolts, where the PSP gate-channel tunnelling current evaluates to
+1e59 A and more, overflows, and makes the solution NaN. The OSDI models are evaluated at the
+previous iterate, so every retry with a smaller step starts from the NaN again, down to a step
+of 1.25e-20 s. Note that PSP, unlike the built-in SPICE models, limits no voltage between Newton
+iterates, so nothing stops such an excursion.
+
+These changes did not remove the stop in the single flip-flop deck. Each was run with supply
+resistances of 1.000 to 1.089 Ohm, 8 runs each.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Change
+     - Runs that stopped
+   * - none
+     - 8
+   * - 100 pF on vdd
+     - 8
+   * - 1 pF on clk
+     - 3
+   * - clk straight from the source
+     - 6
+   * - ideal supply
+     - 3
+   * - ``method=trap``
+     - 4
+   * - JUNCAP2 level 1 (``swjuncap=1``) in a model copy
+     - 1
+   * - gate tunnelling off (``swigate=0``) in a model copy
+     - 0
+
+Gate tunnelling off is no cure for the whole circuit. The power-up at typical with it off in every
+lv device still stopped at 31.5 us, because other parts of the model overflow at the same
+iterates. A clock without breakpoints made the whole circuit stop at 3.5 us.
 
 Fix
 ---
 
-``minbreak=1e-11`` in the sign-off configuration's ngspice options merges breakpoints closer than
-10 ps. The power-up at typical that had stopped at 36.5 us then ran to its end with the same
-figures as a run that had not stopped. Before this was found, the benches' supply resistor was
-lowered from 1 Ohm to 1 mOhm, which let one run through by chance. The lower value was kept,
-because it is the one that every later run used. The supply drop across 1 Ohm at the largest
-supply current seen, 0.9 mA, is under 1 mV, so the change does not affect what the benches
-measure. A run with 1 Ohm and minbreak was not made.
+The bench builds each 2 ns clock edge from eight stacked pulse sources of vdd/8, 0.25 ns apart
+(``benches/ronboost_bench.inc``). The pin still sees a 1 MHz clock through 1 kOhm with 2 ns
+edges, but ngspice now has a breakpoint every 0.25 ns along each edge. A point that lands short
+of one breakpoint can step at most to the next, during which the source moves by vdd/8, and no
+too little for a kit cell to switch within one step. vdd is fed through 1 Ohm again. ``minbreak=1e-11`` stays in
+the options because every run here used it, but it does not prevent the stop.
+
+The fix changes only the clock source, so it holds for any netlist of sg13g2 cells.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Run
+     - Before
+     - After
+   * - rb_ctrl alone, as above
+     - stopped at 34.5 us
+     - ran to 60 us, 300.6 CPU s, 34,050 points
+   * - powerup, typ
+     - stopped at 31.5 us
+     - ran to 75 us, ``error_mv`` -0.96, ``startup_us`` 46.5, 809 CPU s
+   * - powerup, slow
+     - not run with 1 Ohm
+     - ran to 100 us, ``error_mv`` -5.92, ``startup_us`` 66.5, 1,165 CPU s
+   * - powerup, fast
+     - not run with 1 Ohm
+     - ran to 75 us, ``error_mv`` 2.94, ``startup_us`` 36.5, 696 CPU s
+   * - regulation, mismatch sample 1
+     - stopped at 44.5 us
+     - ran to 72 us, ``error_mv`` -7.18, 687 CPU s
+   * - regulation, mismatch sample 2
+     - stopped at 4.5 us
+     - ran to 72 us, ``error_mv`` -3.98, 712 CPU s
+
+The powerup runs come from ``signoff sim signoff/ronboost.toml powerup --corner C`` with
+``reltol=1e-4``, and the mismatch samples from the decks that signoff writes for seeds 1 and 2
+of the regulation bench at typical, rerun by hand. Mismatch samples 3 to 8 and the planted fault
+were not rerun.
+
+Once no run stopped, ``reltol`` was relaxed from 1e-4 to 1e-3, with ``abstol=1e-13`` and
+``chgtol=1e-16`` as before. On the powerup bench at typical every printed figure moved by less
+than 0.2 mV or not at all, and the cost fell by more than half.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - ``reltol=1e-4``
+     - ``reltol=1e-3``
+   * - ``error_mv``
+     - -0.964
+     - -0.817
+   * - ``ripple_mv``
+     - 25.242
+     - 25.353
+   * - ``target_v``
+     - 2.702
+     - 2.702
+   * - ``startup_us``
+     - 46.502
+     - 46.502
+   * - ``stress_v``
+     - 2.7947
+     - 2.7946
+   * - CPU s a simulated microsecond
+     - 10.8
+     - 4.4
+   * - time points a simulated microsecond
+     - 860
+     - 437
+
+The relaxed tolerance was run at typical alone. The other corners and the mismatch samples have
+not been rerun with it.
+   * - powerup at typ, 1 Ohm supply, ``reltol=1e-4``
+     - stopped at 31.5 us
+     - ran to 75 us, 809 CPU s, error_mv -0.96, startup_us 46.5
+   * - powerup at slow, same
+     - not run before
+     - ran to 100 us, 1,165 CPU s, error_mv -5.92, startup_us 66.5
+   * - powerup at fast, same
+     - not run before
+     - ran to 75 us, 696 CPU s, error_mv 2.94, startup_us 36.5
+   * - powerup at typ, ``reltol=1e-3``
+     - stopped at 8.0 us (ideal supply)
+     - ran to 75 us, 333 CPU s, error_mv -0.82, startup_us 46.5
+
+The powerup rows come from ``signoff sim signoff/ronboost.toml powerup --corner C`` on the first
+transistor cut (472-transistor controller) with this clock. The tolerance is now ``reltol=1e-3``,
+which halves the time points and moves error_mv by 0.15 mV at typical.

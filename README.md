@@ -116,7 +116,7 @@ prints.
 Every bench is a plain ngspice deck in `benches/`, run by signoff at the corners of
 `signoff/ronboost.limits.toml` (typ: tt, 1.2 V, 27 C; slow: ss, 1.08 V, 0 C, wcs passives; fast:
 ff, 1.32 V, 70 C, bcs passives). The whole-circuit decks include `benches/ronboost_bench.inc`,
-which ramps vdd from 0 V in 2 us through 1 mOhm, releases rst_n at 3 us, drives clk at 1 MHz and
+which ramps vdd from 0 V in 2 us through 1 Ohm, releases rst_n at 3 us, drives clk at 1 MHz and
 rst_n through 1 kOhm with 2 ns edges, feeds vrst from 1.8 V through 10 kOhm with 1 pF on the pin,
 and sources 10 nA into ibias with 1 GOhm beside it. Each writes its waveforms to `waves.dat`, and
 `benches/measure.tcl` turns them into figures as the measurement definitions below give them.
