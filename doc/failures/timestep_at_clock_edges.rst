@@ -80,8 +80,8 @@ Fix
 The bench builds each 2 ns clock edge from eight stacked pulse sources of vdd/8, 0.25 ns apart
 (``benches/ronboost_bench.inc``). The pin still sees a 1 MHz clock through 1 kOhm with 2 ns
 edges, but ngspice now has a breakpoint every 0.25 ns along each edge. A point that lands short
-of one breakpoint can step at most to the next, during which the source moves by vdd/8, and no
-too little for a kit cell to switch within one step. vdd is fed through 1 Ohm again. ``minbreak=1e-11`` stays in
+of one breakpoint can step at most to the next, during which the source moves by vdd/8, too
+little for a kit cell to switch within one step. vdd is fed through 1 Ohm again. ``minbreak=1e-11`` stays in
 the options because every run here used it, but it does not prevent the stop.
 
 The fix changes only the clock source, so it holds for any netlist of sg13g2 cells.
@@ -150,19 +150,3 @@ than 0.2 mV or not at all, and the cost fell by more than half.
 
 The relaxed tolerance was run at typical alone. The other corners and the mismatch samples have
 not been rerun with it.
-   * - powerup at typ, 1 Ohm supply, ``reltol=1e-4``
-     - stopped at 31.5 us
-     - ran to 75 us, 809 CPU s, error_mv -0.96, startup_us 46.5
-   * - powerup at slow, same
-     - not run before
-     - ran to 100 us, 1,165 CPU s, error_mv -5.92, startup_us 66.5
-   * - powerup at fast, same
-     - not run before
-     - ran to 75 us, 696 CPU s, error_mv 2.94, startup_us 36.5
-   * - powerup at typ, ``reltol=1e-3``
-     - stopped at 8.0 us (ideal supply)
-     - ran to 75 us, 333 CPU s, error_mv -0.82, startup_us 46.5
-
-The powerup rows come from ``signoff sim signoff/ronboost.toml powerup --corner C`` on the first
-transistor cut (472-transistor controller) with this clock. The tolerance is now ``reltol=1e-3``,
-which halves the time points and moves error_mv by 0.15 mV at typical.
