@@ -7,6 +7,7 @@ namespace eval measure {
     variable noload_pulse_periods 2
     variable row_hold_s 3e-6
     variable min_settle_s 400e-9
+    variable same_edge_s 100e-9
 }
 
 # Read a wrdata file written with wr_singlescale and wr_vecnames
@@ -177,6 +178,25 @@ proc measure::pulse_window {edges after {before 1e99} {periods {}}} {
     return [list [lindex $usable 0] [lindex $usable end]]
 }
 
+# Power-up window: whole pulse periods from the settling time after pgood last rose. When pgood
+# never rose, or is low at the end of the run, vout never settled, and the window is the last
+# pulse periods of the run instead, so that a loop that fails still gives its error. The third
+# element says which: 1 settled, 0 not.
+proc measure::powerup_window {data edges settle} {
+    variable min_pulse_periods
+    set times [dict get $data time]
+    set pgood [dict get $data v(pgood)]
+    set half [expr {[lindex [dict get $data v(vdd_src)] end] / 2.0}]
+    set rises [crossings $times $pgood $half rise]
+    if {[llength $rises] > 0 && [lindex $pgood end] > $half} {
+        return [concat [pulse_window $edges [expr {[lindex $rises end] + $settle}]] 1]
+    }
+    if {[llength $edges] < $min_pulse_periods + 1} {
+        error "pgood is low at the end of the run, and the run has only [expr {max(0, [llength $edges] - 1)}] pulse periods, at least $min_pulse_periods are needed"
+    }
+    return [list [lindex $edges end-$min_pulse_periods] [lindex $edges end] 0]
+}
+
 # Target: vrst plus the replica's Vgs sampled ahead of each decision
 proc measure::target {data from to} {
     variable decision_lead_s
@@ -195,13 +215,22 @@ proc measure::target {data from to} {
     return [expr {$vrst + $sum / [llength $decisions]}]
 }
 
+# Pump edges: the toggles of sr and sb. When both slices move in the same period their toggles,
+# a few nanoseconds apart, are one pump edge, so toggles closer than same_edge_s are merged.
 proc measure::pump_edges {data} {
+    variable same_edge_s
     set times [dict get $data time]
     set half [expr {[lindex [dict get $data v(vdd_src)] end] / 2.0}]
-    set edges [concat \
+    set edges [lsort -real [concat \
         [crossings $times [dict get $data v(xdut.sr)] $half] \
-        [crossings $times [dict get $data v(xdut.sb)] $half]]
-    return [lsort -real $edges]
+        [crossings $times [dict get $data v(xdut.sb)] $half]]]
+    set merged {}
+    foreach edge $edges {
+        if {[llength $merged] == 0 || $edge - [lindex $merged end] >= $same_edge_s} {
+            lappend merged $edge
+        }
+    }
+    return $merged
 }
 
 # Mean error and ripple over a window
@@ -442,7 +471,7 @@ proc measure::bench {name folder settle} {
     # Find the last rise of pgood
     set half [expr {[lindex [dict get $data v(vdd_src)] end] / 2.0}]
     set rises [crossings $times [dict get $data v(pgood)] $half rise]
-    if {[llength $rises] == 0} {
+    if {[llength $rises] == 0 && $name ne "powerup"} {
         puts "measure: pgood never rose"
         report $figures
         return
@@ -451,10 +480,15 @@ proc measure::bench {name folder settle} {
 
     switch -- $name {
         powerup {
-            lassign [pulse_window $edges [expr {$pgood_at + $settle}]] from to
+            lassign [powerup_window $data $edges $settle] from to settled
+            if {!$settled} {
+                puts [format "measure: pgood is low at the end of the run, so vout never settled; error_mv and ripple_mv are taken over the last pulse periods of the run, %.3f to %.3f us" [expr {1e6 * $from}] [expr {1e6 * $to}]]
+            }
             set figures [dict merge $figures [regulation $data $from $to]]
             set target [dict get $figures target_v]
-            dict set figures pgood_band_mv [expr {1000.0 * [band_distance [sample $times [dict get $data v(vout)] $pgood_at] $target]}]
+            if {$pgood_at ne ""} {
+                dict set figures pgood_band_mv [expr {1000.0 * [band_distance [sample $times [dict get $data v(vout)] $pgood_at] $target]}]
+            }
             set ready [startup $data $target]
             if {$ready eq ""} {
                 puts "measure: vout or pgood is out at the end of the run"

@@ -16,6 +16,8 @@ rsupply vdd_src vdd 1
 * Each edge is stacked from eight sources of vdd/8, 0.25 ns apart, so ngspice has a breakpoint
 * every 0.25 ns along it. A single source let a time point land one rounding step short of the
 * edge, ngspice then stepped about 1 ns into it, and the kit cells' models returned NaN.
+* clk comes from the system's vdd domain, so its high level follows the supply ramp: a 1.2 V
+* clock on cells powered at 0.47 V stopped mismatch sample 5 of the regulation bench at 0.79 us.
 vclock0 clk_step0 0 pulse(0 {vdd/8} 500n 0.25n 0.25n 499.75n 1u)
 vclock1 clk_step1 clk_step0 pulse(0 {vdd/8} 500.25n 0.25n 0.25n 499.75n 1u)
 vclock2 clk_step2 clk_step1 pulse(0 {vdd/8} 500.5n 0.25n 0.25n 499.75n 1u)
@@ -23,7 +25,8 @@ vclock3 clk_step3 clk_step2 pulse(0 {vdd/8} 500.75n 0.25n 0.25n 499.75n 1u)
 vclock4 clk_step4 clk_step3 pulse(0 {vdd/8} 501n 0.25n 0.25n 499.75n 1u)
 vclock5 clk_step5 clk_step4 pulse(0 {vdd/8} 501.25n 0.25n 0.25n 499.75n 1u)
 vclock6 clk_step6 clk_step5 pulse(0 {vdd/8} 501.5n 0.25n 0.25n 499.75n 1u)
-vclock7 clk_src clk_step6 pulse(0 {vdd/8} 501.75n 0.25n 0.25n 499.75n 1u)
+vclock7 clk_full clk_step6 pulse(0 {vdd/8} 501.75n 0.25n 0.25n 499.75n 1u)
+bclock clk_src 0 v=v(clk_full)*v(vdd_src)/{vdd}
 rclock clk_src clk 1k
 vreset rst_src 0 pwl(0 0 3u 0 3.002u {vdd})
 rreset rst_src rst_n 1k

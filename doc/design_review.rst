@@ -79,3 +79,123 @@ in the design, and the bench or sign-off row that now covers it.
      - minor
      - Device stress is judged between the terminals of each sg13_hv device.
      - pump bench (``stress_v``); the powerup and rowline benches print ``stress_v``
+
+Review of the first transistor cut
+----------------------------------
+
+The first cut was reviewed again once it ran. These are the findings of that review (R1 to R8 and
+9 to 15), with what was done about each. Figures named "the CI run" are those of the README's
+results table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 30 24
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - Whole circuit, every corner. ngspice stopped with "Timestep too small" 0 to 0.6 ns into a
+       clock edge, in 4 of 8 mismatch samples, the planted-fault run and 4 of 5 runs with a 1 Ohm
+       supply.
+     - serious
+     - Bisected to the kit flip-flops and clock gate: a step of about 1 ns into an edge lets the
+       first Newton iterate drive their internal clock nodes to -4 to -6 V, and PSP, which limits
+       no voltage, overflows to NaN. Each clock edge is now stacked from eight sources 0.25 ns
+       apart, and the clock's high level follows the supply ramp, after a mismatch sample
+       stopped in the ramp with a 1.2 V clock on cells at 0.47 V. vdd is fed through 1 Ohm. Note
+       on clock-edge stops in ``doc/failures/``.
+     - every whole-circuit run of the CI run, at three corners, the 8 samples and the fault
+   * - R2
+     - CI. 13.4 CPU s a simulated microsecond, 17 CPU minutes a power-up, 65 minutes of CI.
+     - serious
+     - Only powerup starts unprepared; regulation, noload and rowline precharge vout through a
+       kit switch. ``reltol`` relaxed from 1e-4 to 1e-3, moving the powerup figures at typical
+       by at most 0.15 mV.
+     - each whole-circuit run prints ``sim_cpu_s``, ``sim_points``, ``sim_length_us`` and
+       ``cpu_s_per_us``; the README gives them and the CI duration
+   * - R3
+     - Fast, 200 nA. The controller drew 473 nA, more than the load.
+     - serious
+     - Controller rebuilt (R4). Its current is still over the limits, 177 nA at typical and
+       474 nA at fast against 100 and 330, after three recorded attempts (note on controller
+       current). Listed in ``signoff/pending``.
+     - ctrl bench ``ctrl_vdd_na`` and ``ctrl_transistors``; efficiency row at fast, met in the
+       CI run
+   * - R4
+     - Flow. Counter stages and pgood clocked by flip-flop outputs, clears made from logic that
+       includes the gated clock.
+     - serious
+     - ``rtl/rb_ctrl.sv`` is one synchronous design: eight sg13g2_dfrbpq_1 on one sg13g2_lgcp_1,
+       rst_n the only asynchronous reset. ``rtl/synth.tcl`` stops if a flip-flop is clocked or
+       reset from any other net.
+     - ctrl bench sequence counts at three corners; ``tests/netlist.test``; the flow slack rows
+       (not built yet, in ``signoff/pending``)
+   * - R5
+     - Every corner. With both bottom plates low in the dead time a falling plate is held by no
+       switch, and its junction into the isolated well forward-biases by up to 1.1 V.
+     - serious
+     - Not done yet (see 10). The pump's drive is the next part of the work.
+     - pump bench junction figures, not built yet
+   * - R6
+     - Mismatch or extracted run. The row line closed at a fixed time and could step before the
+       loop regulates.
+     - minor
+     - The rowline measurement fails unless pgood is high and rose at least 3 us before the
+       switch closes.
+     - rowline measurement; ``tests/measure.test`` (row-hold cases)
+   * - R7
+     - Slow. ``edges_per_crossing`` read 2 for two legitimate high decisions in a row.
+     - minor
+     - See 12.
+     - regulation bench
+   * - R8
+     - Every corner. The comparator's offset is +4.6 mV because vrst carries 1 pF against
+       150 fF on vfb.
+     - minor
+     - Accepted and documented in the note on the comparator's kickback offset.
+     - the model bench, not built yet
+   * - 9
+     - Fast. The clock gate and eight kit flip-flops alone take 193 nA, and the mode table
+       needed 9 flip-flops.
+     - serious
+     - One shared five-bit count serves the full-strength run, the arming of pgood and its
+       32-period fall; 8 flip-flops, 462 transistors. The current limit is still missed (R3).
+     - ctrl bench ``ctrl_transistors`` and ``ctrl_vdd_na`` at fast; ctrl_clock bench for the
+       clock floor
+   * - 10
+     - Fast, regulation. A falling plate lands 0.66 V below its rail; no phase order keeps its
+       junction off.
+     - serious
+     - Not done yet: complementary plate edges and level-shifted output switch drivers are the
+       next part of the work.
+     - pump bench junction figures, not built yet
+   * - 11
+     - CI. 5 CPU minutes bought 22 to 57 us of simulation.
+     - serious
+     - Precharged benches (R2); noload at typical only, precharged 60 mV under its target, with
+       two pulse periods.
+     - each run's cost figures; CI duration in the README
+   * - 12
+     - Any corner. ``edges_per_decision`` is 1 by construction.
+     - minor
+     - ``settle_ns``, the shortest time from a pump edge to the next decision, replaces it.
+     - regulation bench prints ``settle_ns`` and warns below 400 ns
+   * - 13
+     - Mismatch. With precharged benches, start-up and rdy's hand-over run only in powerup.
+     - minor
+     - The comparator bench over the 8 samples, outside CI. Not run yet.
+     - not run yet
+   * - 14
+     - Reset released on a clock edge takes a different first edge at each corner.
+     - minor
+     - Belongs to the controller's reset test in Icarus, not built yet.
+     - controller reset test, in ``signoff/pending``
+   * - 15
+     - The controller's budget assumed the gate open in 4 of 20 periods; clears and arming open
+       it in about 8.
+     - minor
+     - The ctrl bench runs 20 periods with 4 high decisions and prints how often the gate opens.
+     - ctrl bench ``regulation_gate_open``

@@ -101,6 +101,10 @@ proc edge_data {sr_edges sb_edges} {
     synth 12e-6 1e-9 $signals
 }
 
+test pump-edges-merged {sr and sb toggling 3 ns apart are one pump edge, a later sb alone another} -body {
+    lmap edge [measure::pump_edges [edge_data {2.005e-6 4.005e-6} {2.008e-6 4.008e-6 6.005e-6}]] {format %.3f [expr {$edge * 1e6}]}
+} -result {2.005 4.005 6.005}
+
 test settle-rising-edge {edges 5 ns after the rising clock edge settle for 495 ns} -body {
     set data [edge_data {3.005e-6 6.005e-6 9.005e-6} {6.005e-6}]
     close_to 495.0 [expr {1e9 * [measure::settle_time $data 2e-6 10e-6]}] 2.0
@@ -239,6 +243,34 @@ test pulse-window-noload {two pulse periods are enough where the bench asks for 
 test pulse-window-noload-short {one pulse period is not enough for two} -body {
     measure::pulse_window {5e-6 17e-6} 1e-6 1e99 2
 } -returnCodes error -match glob -result {only 1 pulse periods*}
+
+# Power-up window: pump edges every 2 us from 1 to 19 us in a 20 us run, printed as from and to
+# in us and the settled flag
+proc window_us {window} {
+    lassign $window from to settled
+    list [expr {$from * 1e6}] [expr {$to * 1e6}] $settled
+}
+set powerup_edges {1e-6 3e-6 5e-6 7e-6 9e-6 11e-6 13e-6 15e-6 17e-6 19e-6}
+
+test powerup-window-settled {pgood high at the end: five or more periods from 3 us after its rise} -body {
+    window_us [measure::powerup_window [hold_data 4e-6 99] $powerup_edges 3e-6]
+} -result {7.0 19.0 1}
+
+test powerup-window-fell {pgood that rose and fell: the last five periods of the run} -body {
+    window_us [measure::powerup_window [hold_data 4e-6 10e-6] $powerup_edges 3e-6]
+} -result {9.0 19.0 0}
+
+test powerup-window-never {pgood that never rose: the last five periods of the run} -body {
+    window_us [measure::powerup_window [hold_data 99 99] [lrange $powerup_edges 0 end-1] 3e-6]
+} -result {7.0 17.0 0}
+
+test powerup-window-late {pgood high at the end but risen too late fails} -body {
+    measure::powerup_window [hold_data 12e-6 99] $powerup_edges 3e-6
+} -returnCodes error -match glob -result {only 2 pulse periods*}
+
+test powerup-window-few {pgood low at the end with only four pulse periods fails} -body {
+    measure::powerup_window [hold_data 99 99] [lrange $powerup_edges 0 4] 3e-6
+} -returnCodes error -match glob -result {*only 4 pulse periods*}
 
 test read-missing {a missing waveform file fails} -body {
     measure::read_waves [file join $here cases no_such.dat] {time}

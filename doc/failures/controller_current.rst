@@ -76,3 +76,36 @@ each time the gate opens. Meeting them needs a budget that starts from the measu
 (about 95 nA at typical and 257 nA at fast for this sequence), or a plan that clocks fewer
 flip-flops in a regulation period than all eight. The fast-corner current is carried by the
 efficiency row at fast.
+
+Attempts
+--------
+
+Three controllers have been built and measured on the ctrl bench at typical, none under the
+100 nA limit. The limit stays unmet and is listed in ``signoff/pending`` with the best figure.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Attempt
+     - Transistors
+     - ``ctrl_vdd_na`` typ
+     - fast
+     - Run
+   * - three clock gates and a synchronous five-bit counter
+     - 664
+     - 186
+     - not run
+     - ctrl bench on the first synthesis, before commit 73324b4
+   * - one clock gate, two-bit Gray run counter, rippled three-bit period counter
+     - 472
+     - 158.6
+     - 473.5
+     - ctrl bench at commit 73324b4
+   * - one synchronous design on one gated clock, shared shift-register count
+     - 462
+     - 177.2
+     - 474.4
+     - ``signoff sim signoff/ronboost.toml ctrl`` at commit 583e7d8
+
+The second is the lowest figure, but its counter stages and pgood were clocked by flip-flop
+outputs, which the stock flow cannot time (review finding R4), so the third is the one built.

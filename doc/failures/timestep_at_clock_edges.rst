@@ -150,3 +150,61 @@ than 0.2 mV or not at all, and the cost fell by more than half.
 
 The relaxed tolerance was run at typical alone. The other corners and the mismatch samples have
 not been rerun with it.
+
+Stops away from the clock edges
+-------------------------------
+
+With the stacked clock edges and ``reltol=1e-3``, the whole sign-off run (``signoff run
+signoff/ronboost.toml`` on commit 7fdda12 with the synchronous controller) still had one run of
+16 stop: mismatch sample 5 of the regulation bench, at 0.79 us, inside the supply ramp, with the
+same message. Its deck, rerun by plain ngspice to 0.8 us with every node saved, shows where. In
+the last accepted step, of 6.5 ns, the output of the controller's sg13g2_lgcp_1 (the gated clock
+into all eight flip-flops) moved from 0.12 to 0.20 V: its latch was resolving, with vdd at
+0.47 V and clk at its full 1.2 V. The next step of 6.5 ns failed, and every smaller retry failed
+after it, which is the NaN of the edges above. A latch that resolves is a fast event that no
+source breakpoint marks.
+
+Two changes followed. clk now comes from the vdd domain, as the port table has it, so its high
+level follows the supply ramp (``benches/ronboost_bench.inc``). That alone only moved the stops:
+the next whole run had all 8 mismatch samples finish, but the regulation bench at typical stopped
+at 0.78 us in the ramp and the powerup at slow at 70.01 us, 10 ns after a falling clock edge,
+where the comparator and the clock gate's latch resolve. Both stops follow a run of steps that
+ngspice's truncation-error control let grow to 6 to 10 ns while a latch was starting to move.
+ngspice's default ``trtol=7`` allows seven times the estimated truncation error. A smaller
+``trtol`` shrinks the step as soon as a latch's node starts to accelerate, so that no Newton
+iteration starts far from its solution.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Deck, plain ngspice
+     - committed options
+     - ``trtol=1``
+     - ``trtol=2``
+     - ``trtol=3``
+     - ``reltol=1e-4``
+   * - regulation, typ, clock following the ramp, to 3 us
+     - stopped at 0.780 us
+     - ran
+     - ran
+     - ran
+     - ran
+   * - regulation, typ, mismatch sample 5, clock at 1.2 V, to 3 us
+     - stopped at 0.790 us
+     - ran
+     - ran
+     - ran
+     - ran
+   * - powerup, slow, clock following the ramp, to 100 us
+     - stopped at 70.01 us
+     - ran (in the whole run below)
+     - not run
+     - ran, 540 CPU s
+     - not run
+
+The whole sign-off run with ``trtol=1`` (all 16 whole-circuit runs: powerup and rowline at three
+corners, regulation at three corners and 8 mismatch samples, noload) finished every run, but at
+10 to 14 CPU s a simulated microsecond, as dear as ``reltol=1e-4``: powerup 797 to 1,292 CPU s,
+the others 331 to 529, and the figures part of the run took 1,412 s on 8 cores. ``trtol=3`` is
+the one committed, as the cheapest of the values that ran every deck above. Whether it finishes
+every run is shown only by the sign-off run named in the README.

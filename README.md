@@ -146,8 +146,8 @@ prints.
 Every bench is a plain ngspice deck in `benches/`, run by signoff at the corners of
 `signoff/ronboost.limits.toml` (typ: tt, 1.2 V, 27 C; slow: ss, 1.08 V, 0 C, wcs passives; fast:
 ff, 1.32 V, 70 C, bcs passives). The whole-circuit decks include `benches/ronboost_bench.inc`,
-which ramps vdd from 0 V in 2 us through 1 Ohm, releases rst_n at 3 us, drives clk at 1 MHz and
-rst_n through 1 kOhm with 2 ns edges, feeds vrst from 1.8 V through 10 kOhm with 1 pF on the pin,
+which ramps vdd from 0 V in 2 us through 1 Ohm, releases rst_n at 3 us, drives clk at 1 MHz (its high level following the supply ramp, as a
+clock of the vdd domain) and rst_n through 1 kOhm with 2 ns edges, feeds vrst from 1.8 V through 10 kOhm with 1 pF on the pin,
 and sources 10 nA into ibias with 1 GOhm beside it. Each writes its waveforms to `waves.dat`, and
 `benches/measure.tcl` turns them into figures as the measurement definitions below give them.
 
@@ -186,7 +186,7 @@ The block benches are not run by `signoff run`, because no row of the specificat
 | Figure | Definition |
 |---|---|
 | target | vrst's source value plus v(vout) - v(vfb), sampled 10 ns before each falling clock edge in the window and averaged |
-| window | whole pulse periods, from one pump edge to a later one, at least five (two in noload). In powerup it starts 3 us after pgood last rose, and in the precharged benches at the first low decision after the precharge switch opens |
+| window | whole pulse periods, from one pump edge to a later one, at least five (two in noload); toggles of sr and sb less than 100 ns apart are one pump edge. In powerup it starts 3 us after pgood last rose, or, when pgood never rose or is low at the end, it is the last five pulse periods of the run. In the precharged benches it starts at the first low decision after the precharge switch opens |
 | `error_mv` | mean Vout over the window minus the target |
 | `ripple_mv` | largest minus smallest Vout over the window |
 | `efficiency_pct` | mean load power over mean vdd power, over the window |
