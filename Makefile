@@ -64,5 +64,5 @@ plot-tools:
 
 powerup: all plot-tools
 	@command -v signoff >/dev/null || { echo "error: the signoff command is not on PATH" >&2; exit 1; }
-	signoff sim signoff/ronboost.toml powerup --corner typ --out $(BUILD)/powerup
+	signoff sim signoff/ronboost.toml powerup --corner typ --samples 0 --out $(BUILD)/powerup
 	$(TCLSH) benches/plot.tcl $(BUILD)/powerup/spec/powerup/typ/waves.dat $(BUILD)/powerup/powerup_typ.png

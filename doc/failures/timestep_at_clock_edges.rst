@@ -208,3 +208,15 @@ corners, regulation at three corners and 8 mismatch samples, noload) finished ev
 the others 331 to 529, and the figures part of the run took 1,412 s on 8 cores. ``trtol=3`` is
 the one committed, as the cheapest of the values that ran every deck above. Whether it finishes
 every run is shown only by the sign-off run named in the README.
+
+It does not. The CI run of commit b037529 on a clean clone, with ``trtol=3``, finished 15 of its
+16 whole-circuit runs and the fault run, but the regulation bench at typical stopped at
+19.0087 us, 8.6 ns after a falling clock edge, where the comparator decides. That run had
+finished with ``trtol=7`` (the whole run of the clock-following bench) and with ``trtol=1``. The
+stops are therefore not removed: each change of step control moves them to another run, at a
+rate of one or two runs in 16. The cause that remains is the one above: the kit's PSP model,
+through OSDI, limits no voltage between Newton iterates, so an iterate that starts far from its
+solution can overflow to NaN, and ngspice then retries every smaller step from the NaN. A
+circuit-level cure would have to keep every latch of the kit cells and the comparator from
+resolving within one long step. The regulation, ripple and efficiency rows at typical stay in
+``signoff/pending`` with this reason.

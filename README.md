@@ -26,80 +26,66 @@ controller either lets the two-stage cross-coupled pump move by one edge or skip
 ## Results
 
 All figures are on the schematic (no block is drawn yet), from the sign-off run of `.ci/run` on
-a clean clone of commit 474f24c, on 8 cores. Each row of the specification is judged at the
-corners it names, and the worst corner is shown.
+a clean clone of commit b037529, on 8 cores (its `spec/table.md` and each run's `post.log` and
+`run.log`). Each row of the specification is judged at the corners it names.
 
 | Row | Limit | typ | slow | fast | Status |
 |---|---|---|---|---|---|
-| function_typ, powerup `error_mv` | +-75 mV | -0.95 | | | met |
-| function, powerup `error_mv` | +-75 mV | -0.95 | -5.84 | 2.95 | met |
-| startup, powerup `startup_us` | at most 120 us, slow | 46.5 | 66.5 | 36.5 | met |
-| regulation, regulation `error_mv` | +-75 mV | -0.93 | -5.64 | 2.95 | met |
-| regulation_mismatch, 8 samples at typ | +-75 mV | -6.5 to +0.6 in 4 samples | | | open: 4 samples stopped in ngspice |
-| ripple, regulation `ripple_mv` | at most 80 mV | 25.2 | 17.4 | 44.9 | met |
-| efficiency, regulation `efficiency_pct` | at least 25 % | 38.1 | 43.3 | 27.1 | met |
-| efficiency_stretch | at least 45 % at typ | 38.1 | | | stretch, missed |
-| supply_current, noload `supply_ua` | at most 1.2 uA at typ | 0.336 | | | met (see below) |
-| supply_current_stretch | at most 0.6 uA at typ | 0.336 | | | stretch, met (see below) |
-| droop, rowline `droop_mv` | at most 120 mV | 79.2 | 75.3 | 88.7 | met |
+| function_typ, powerup `error_mv` | +-75 mV | -2.29 | | | met |
+| function, powerup `error_mv` | +-75 mV | -2.29 | -5.95 | 2.96 | met |
+| startup, powerup `startup_us` | at most 120 us, slow | 46.5 | 67.5 | 36.5 | met |
+| regulation, regulation `error_mv` | +-75 mV | no value | -6.94 | 2.72 | open: the run at typ stopped in ngspice at 19.0 us |
+| regulation_mismatch, 8 samples at typ | +-75 mV | -9.14 to +1.36 | | | met |
+| ripple, regulation `ripple_mv` | at most 80 mV | no value (samples 24.6 to 31.0) | 15.8 | 44.0 | open at typ, as above |
+| efficiency, regulation `efficiency_pct` | at least 25 % | no value (samples 35.4 to 37.4) | 42.2 | 27.3 | open at typ, as above |
+| efficiency_stretch | at least 45 % at typ | no value | | | stretch, not measured |
+| supply_current, noload `supply_ua` | at most 1.2 uA at typ | 0.342 | | | met |
+| supply_current_stretch | at most 0.6 uA at typ | 0.342 | | | stretch, met |
+| droop, rowline `droop_mv` | at most 120 mV | 79.9 | 76.2 | 84.8 | met |
 | recovery, rowline `recovery_us` | at most 30 us | 0 | 0 | 0 | met |
 | model_agreement | at most 25 mV | | | | open: the model is not built |
 | controller_bench, controller_reset | 0 | | | | open: not built |
 | flow_violations, slack_slow, slack_fast | 0, at least 0 ns | | | | open: the flow is not run |
 
-In that CI run the noload bench stopped at 95 us, after only two pulse periods at no load, and
-gave no figure. The supply current above came from a later 135 us run of `signoff sim
-signoff/ronboost.toml noload --corner typ`. The planted fault (comparator inputs swapped) was
-not caught, because the patched power-up stopped in ngspice before it could fail the row. Both
-it and the four mismatch samples that stopped are listed in `signoff/pending`.
+The verdict of that run was SIGNOFF FAIL, because the regulation run at typical stopped in
+ngspice ("Timestep too small" at 19.0087 us, 8.6 ns after a falling clock edge) and its three
+rows were not yet in `signoff/pending`; they are listed there now. Runs stopping in ngspice are
+review finding R1, which is not fully fixed (see the note on clock-edge stops in
+`doc/failures/`). The other 15 whole-circuit runs and the fault run finished. The planted fault
+(comparator inputs swapped) was caught: its power-up at typical never settled, pgood was low at
+the end, and `error_mv` over the last five pulse periods (23.5 to 72.5 us) was -574 mV.
 
 A recovery of 0 us means that the mean Vout of every clock period after the row-line step stayed
-in the band. The regulation bench of that run printed `edges_per_crossing`, 1 at typical and
-fast and 2 at slow, where one run of two high decisions fired two edges because one edge of the
-regulation slice (0.4 pC) did not cover the load for that period. It now prints `settle_ns`
-instead (below). `pgood_band_mv` is 0 at every corner, so Vout was inside the band whenever
-pgood rose. `stress_v`, the largest voltage between two terminals of any sg13_hv device, was at
-most 2.87 V (slow) in the powerup and rowline benches, against 3.3 V.
+in the band. `settle_ns` was 499.0 to 499.6 ns in every regulation run, against at least 400.
+`pgood_band_mv` was 0 at every corner, so Vout was inside the band whenever pgood rose.
+`stress_v`, the largest voltage between two terminals of any sg13_hv device, was at most 2.89 V
+(powerup, slow) in the powerup and rowline benches, against 3.3 V.
 
-Each whole-circuit run cost 840 to 1,840 CPU seconds (`sim_cpu_s`), 11 to 15 CPU seconds for each
-simulated microsecond, about four times the budget (see the note on simulation cost in
-`doc/failures/`). The whole of `.ci/run` took 65 minutes (3,909 s) on 8 cores. Its ngspice runs add up to 5.1
-CPU hours, so it would take about 155 minutes on 2 cores, more than CI allows.
+Each run's cost, from its `sim_cpu_s` and `sim_length_us`, with all runs sharing the 8 cores:
 
-### Precharged benches
+| Bench | CPU s (simulated us) | CPU s a microsecond | Budget |
+|---|---|---|---|
+| powerup typ, slow, fast | 635 (75), 844 (100), 567 (75) | 8.5, 8.4, 7.6 | 480, missed |
+| regulation slow, fast | 292 (28), 350 (43) | 10.4, 8.1 | 300, fast missed |
+| regulation, 8 samples at typ | 261 to 365 (37) | 7.1 to 9.9 | 300, 3 of 8 missed |
+| rowline typ, slow, fast | 257 (35.7), 292 (38.7), 213 (34.7) | 7.2, 7.6, 6.1 | 300, met |
+| noload typ | 260 (45) | 5.8 | 300, met |
+| fault, powerup typ patched | 421 (75) | 5.6 | 480, met |
 
-Since that CI run, the regulation, noload and rowline benches precharge vout and run only as
-long as their windows need. The table gives what `signoff sim signoff/ronboost.toml BENCH
---corner CORNER --samples 0` printed on commit a400923, on the schematic. The mismatch run of
-regulation_mismatch was not made through signoff. Copies of the typ regulation deck with the
-kit's mismatch model sections and seeds 1, 2, 5 and 7, run by plain ngspice, all reached 37 us
-and printed `error_mv` of -8.8, -2.9, +1.6 and -2.5 mV. Whether signoff draws its samples 1, 2,
-5 and 7 with those seeds was not checked.
+The budgets are listed as missed in `signoff/pending`. With ngspice's default `trtol=7` the
+powerup at typical took 343 CPU s and 31,133 time points in a whole sign-off run on the same
+machine (commit 7fdda12); `trtol=3`, chosen to keep steps short where latches resolve, took
+40,401 points and 635 CPU s. The whole of `.ci/run` took 22 minutes (1,336 s) on 8 cores: the
+figures part of the sign-off 908 s and the fault 423 s. Its ngspice runs add up to about 1.8
+CPU hours, so it would take about 55 minutes on 2 cores.
 
-| Bench | Figure | typ | slow | fast |
-|---|---|---|---|---|
-| regulation | `error_mv` | -0.86 | -6.20 | 3.06 |
-| regulation | `ripple_mv` | 25.1 | 18.3 | 43.9 |
-| regulation | `efficiency_pct` | 37.3 | 40.0 | 26.1 |
-| regulation | `settle_ns` | 499.4 | 499.0 | 499.6 |
-| regulation | `sim_cpu_s` (`sim_length_us`, `cpu_s_per_us`) | 389 (37, 10.5) | 316 (28, 11.3) | 388 (43, 9.0) |
-| rowline | `droop_mv` | 80.0 | 75.5 | 84.9 |
-| rowline | `recovery_us` | 0 | 0 | 0 |
-| rowline | `stress_v` | 2.79 | 2.87 | 2.64 |
-| rowline | `sim_cpu_s` (`sim_length_us`, `cpu_s_per_us`) | 379 (35.7, 10.6) | 463 (38.7, 12.0) | 341 (34.7, 9.8) |
-| noload | `supply_ua` | 0.338 | | |
-| noload | `sim_cpu_s` (`sim_length_us`, `cpu_s_per_us`) | 389 (45, 8.6) | | |
-| powerup | `sim_cpu_s` (`sim_length_us`, `cpu_s_per_us`) | 828 (75, 11.0) | | |
-
-The powerup deck is unchanged, and its run at typ printed the same `error_mv` (-0.95) and
-`startup_us` (46.5) as the CI run, at 828 CPU s against a budget of 480 CPU s. In every rowline
-run the row-line switch closed 4.2 us after pgood rose. No run stopped in ngspice. Every other
-run is still over its budget of 300 CPU s, because each costs 9 to 12 CPU s a simulated
-microsecond and the loop first reaches its target only 12 to 16 us into the run.
+The controller draws 177 nA at typical and 474 nA at fast (`ctrl_vdd_na` of the ctrl bench,
+`signoff sim signoff/ronboost.toml ctrl` at commit 583e7d8), over its budget of 100 and 330 nA
+after three recorded attempts; see the note on controller current.
 
 ![vout and pgood powering up at the typical corner](doc/powerup_typ.png)
 
-The plot was written by `make powerup` on commit 474f24c.
+The plot was written by `benches/plot.tcl` from the powerup run at typical of that CI run.
 
 ## Principal budget
 
