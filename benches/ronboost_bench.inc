@@ -16,8 +16,9 @@ rsupply vdd_src vdd 1
 * Each edge is stacked from eight sources of vdd/8, 0.25 ns apart, so ngspice has a breakpoint
 * every 0.25 ns along it. A single source let a time point land one rounding step short of the
 * edge, ngspice then stepped about 1 ns into it, and the kit cells' models returned NaN.
-* clk comes from the system's vdd domain, so its high level follows the supply ramp: a 1.2 V
-* clock on cells powered at 0.47 V stopped mismatch sample 5 of the regulation bench at 0.79 us.
+* clk comes from the system's vdd domain, so its high level follows the supply ramp. With a
+* 1.2 V clock, mismatch sample 5 of the regulation bench stopped at 0.79 us, with the cells at
+* 0.47 V; this change alone did not end such stops (note on clock-edge stops).
 vclock0 clk_step0 0 pulse(0 {vdd/8} 500n 0.25n 0.25n 499.75n 1u)
 vclock1 clk_step1 clk_step0 pulse(0 {vdd/8} 500.25n 0.25n 0.25n 499.75n 1u)
 vclock2 clk_step2 clk_step1 pulse(0 {vdd/8} 500.5n 0.25n 0.25n 499.75n 1u)

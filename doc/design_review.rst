@@ -104,10 +104,12 @@ results table.
      - Bisected to the kit flip-flops and clock gate: a step of about 1 ns into an edge lets the
        first Newton iterate drive their internal clock nodes to -4 to -6 V, and PSP, which limits
        no voltage, overflows to NaN. Each clock edge is now stacked from eight sources 0.25 ns
-       apart, and the clock's high level follows the supply ramp, after a mismatch sample
-       stopped in the ramp with a 1.2 V clock on cells at 0.47 V. vdd is fed through 1 Ohm. Note
-       on clock-edge stops in ``doc/failures/``.
-     - every whole-circuit run of the CI run, at three corners, the 8 samples and the fault
+       apart, the clock's high level follows the supply ramp, and ``trtol=3`` keeps steps short
+       where latches resolve. vdd is fed through 1 Ohm. Stops remain (note on clock-edge stops in
+       ``doc/failures/``).
+     - every whole-circuit run of the CI run, at three corners, the 8 samples and the fault. Not
+       met: the regulation run at typical still stops, in rb_comparator's latches, and is listed
+       in ``signoff/pending``
    * - R2
      - CI. 13.4 CPU s a simulated microsecond, 17 CPU minutes a power-up, 65 minutes of CI.
      - serious

@@ -214,9 +214,21 @@ It does not. The CI run of commit b037529 on a clean clone, with ``trtol=3``, fi
 19.0087 us, 8.6 ns after a falling clock edge, where the comparator decides. That run had
 finished with ``trtol=7`` (the whole run of the clock-following bench) and with ``trtol=1``. The
 stops are therefore not removed: each change of step control moves them to another run, at a
-rate of one or two runs in 16. The cause that remains is the one above: the kit's PSP model,
-through OSDI, limits no voltage between Newton iterates, so an iterate that starts far from its
-solution can overflow to NaN, and ngspice then retries every smaller step from the NaN. A
-circuit-level cure would have to keep every latch of the kit cells and the comparator from
-resolving within one long step. The regulation, ripple and efficiency rows at typical stay in
+rate of one or two runs in 16.
+
+That stop was bisected by rerunning its deck (from the CI run of commit c283400, identical) by
+plain ngspice from 18.95 us with every node saved. It lies in rb_comparator. In the last
+accepted step, of 0.28 ns, the StrongARM's outputs ``out_fb`` and ``out_ref`` stood at 0.70 and
+0.69 V, nearly balanced because vfb was close to vrst, and were regenerating, while the ready
+detector's latch (``ready_out_vdd``, the gate of its feedback pair ``mready_latch_n_fb`` and
+``mready_latch_p_fb``) moved from 2.16 to 2.25 V and ``dec_hv_b`` from 2.62 to 2.59 V. The next
+step failed, and every smaller retry after it. This stop is a latch of the IP's own comparator
+resolving, not a kit cell.
+
+The cause that remains is the one above: the kit's PSP model, through OSDI, limits no voltage
+between Newton iterates, so an iterate that starts far from its solution can overflow to NaN,
+and ngspice then retries every smaller step from the NaN. Why the step that failed here was only
+0.28 ns long, and which node's iterate ran away first, was not found. A circuit-level cure would
+have to keep every latch of the kit cells and the comparator from resolving where ngspice's
+steps cannot follow it. The regulation, ripple and efficiency rows at typical stay in
 ``signoff/pending`` with this reason.

@@ -72,7 +72,10 @@ Each run's cost, from its `sim_cpu_s` and `sim_length_us`, with all runs sharing
 | noload typ | 260 (45) | 5.8 | 300, met |
 | fault, powerup typ patched | 421 (75) | 5.6 | 480, met |
 
-The budgets are listed as missed in `signoff/pending`. With ngspice's default `trtol=7` the
+The CPU time of a run depends on what shares the cores with it. In the CI run of commit c283400,
+with the same decks and identical figures, powerup cost 481 (typ), 676 (slow) and 413 (fast) CPU
+s, and every other run 183 to 254, all within 300; the whole `.ci/run` took 1,124 s. The
+powerup budget is listed as missed in `signoff/pending`. With ngspice's default `trtol=7` the
 powerup at typical took 343 CPU s and 31,133 time points in a whole sign-off run on the same
 machine (commit 7fdda12); `trtol=3`, chosen to keep steps short where latches resolve, took
 40,401 points and 635 CPU s. The whole of `.ci/run` took 22 minutes (1,336 s) on 8 cores: the
