@@ -167,12 +167,12 @@ source breakpoint marks.
 Two changes followed. clk now comes from the vdd domain, as the port table has it, so its high
 level follows the supply ramp (``benches/ronboost_bench.inc``). That alone only moved the stops:
 the next whole run had all 8 mismatch samples finish, but the regulation bench at typical stopped
-at 0.78 us in the ramp and the powerup at slow at 70.01 us, 10 ns after a falling clock edge,
-where the comparator and the clock gate's latch resolve. Both stops follow a run of steps that
-ngspice's truncation-error control let grow to 6 to 10 ns while a latch was starting to move.
-ngspice's default ``trtol=7`` allows seven times the estimated truncation error. A smaller
-``trtol`` shrinks the step as soon as a latch's node starts to accelerate, so that no Newton
-iteration starts far from its solution.
+at 0.78 us in the ramp and the powerup at slow at 70.01 us, 10 ns after a falling clock edge.
+Neither of these two was bisected to its cell and node; the first came in the ramp at the same
+time as sample 5's, and the second where the comparator decides. In sample 5 the stop followed
+steps of 6.5 to 10 ns while a latch began to move. ngspice's default ``trtol=7`` allows seven
+times the estimated truncation error, and a smaller ``trtol`` makes it shorten the step sooner
+when a node starts to accelerate, which is why it was tried.
 
 .. list-table::
    :header-rows: 1
