@@ -31,13 +31,16 @@ Xinput_fb vfb vss cap_cmim w=10u l=10u $ 150 fF, kickback under 5 mV
 Xinput_ref vrst vss cap_cmim w=10u l=10u $ 150 fF, equal to vfb
 
 * hold the decision
+* Each set device has its source on the opposite output, so it conducts only on the difference of
+* the outputs. Both outputs linger near 0.7 V while the StrongARM resolves a balanced input, and
+* set devices on vss then pulled the held high side down by 75 mV (note on clock-edge stops).
 Mdec_p1 dec_mid1 out_ref vout vout sg13_hv_pmos w=0.15u l=0.4u ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u $ minimum
 Mdec_p2 dec_hv dec_hv_b dec_mid1 vout sg13_hv_pmos w=0.15u l=2u ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u $ long, limits current while it flips
-Mdec_n1 dec_hv out_ref vss vss sg13_hv_nmos w=0.15u l=0.45u ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u $ minimum
+Mdec_n1 dec_hv out_ref out_fb vss sg13_hv_nmos w=0.15u l=0.45u ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u $ minimum, off while both outputs rise together
 Mdec_n2 dec_hv dec_hv_b vss vss sg13_hv_nmos w=0.15u l=0.45u ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u $ minimum
 Mdec_p3 dec_mid2 out_fb vout vout sg13_hv_pmos w=0.15u l=0.4u ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u $ minimum
 Mdec_p4 dec_hv_b dec_hv dec_mid2 vout sg13_hv_pmos w=0.15u l=2u ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u $ long, limits current while it flips
-Mdec_n3 dec_hv_b out_fb vss vss sg13_hv_nmos w=0.15u l=0.45u ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u $ minimum
+Mdec_n3 dec_hv_b out_fb out_ref vss sg13_hv_nmos w=0.15u l=0.45u ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u $ minimum, off while both outputs rise together
 Mdec_n4 dec_hv_b dec_hv vss vss sg13_hv_nmos w=0.15u l=0.45u ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u $ minimum
 
 * shift dec down to vdd
@@ -59,11 +62,11 @@ Mready_reset_vdd ready_out_vdd clk_buf vss vss sg13_hv_nmos w=0.15u l=0.45u ng=1
 * hold the ready state
 Mready_p1 ready_mid1 ready_out_fb vout vout sg13_hv_pmos w=0.15u l=0.4u ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u $ minimum
 Mready_p2 ready ready_b ready_mid1 vout sg13_hv_pmos w=0.15u l=0.4u ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u $ minimum
-Mready_n1 ready ready_out_fb vss vss sg13_hv_nmos w=0.15u l=0.45u ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u $ minimum
+Mready_n1 ready ready_out_fb ready_out_vdd vss sg13_hv_nmos w=0.15u l=0.45u ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u $ minimum, set on the difference as for dec
 Mready_n2 ready ready_b vss vss sg13_hv_nmos w=0.15u l=0.45u ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u $ minimum
 Mready_p3 ready_mid2 ready_out_vdd vout vout sg13_hv_pmos w=0.15u l=0.4u ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u $ minimum
 Mready_p4 ready_b ready ready_mid2 vout sg13_hv_pmos w=0.15u l=0.4u ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u $ minimum
-Mready_n3 ready_b ready_out_vdd vss vss sg13_hv_nmos w=0.15u l=0.45u ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u $ minimum
+Mready_n3 ready_b ready_out_vdd ready_out_fb vss sg13_hv_nmos w=0.15u l=0.45u ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u $ minimum, set on the difference as for dec
 Mready_n4 ready_b ready vss vss sg13_hv_nmos w=0.15u l=0.45u ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u $ minimum
 
 * keep ready low from the vdd side

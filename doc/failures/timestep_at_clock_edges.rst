@@ -225,10 +225,56 @@ detector's latch (``ready_out_vdd``, the gate of its feedback pair ``mready_latc
 step failed, and every smaller retry after it. This stop is a latch of the IP's own comparator
 resolving, not a kit cell.
 
-The cause that remains is the one above: the kit's PSP model, through OSDI, limits no voltage
-between Newton iterates, so an iterate that starts far from its solution can overflow to NaN,
-and ngspice then retries every smaller step from the NaN. Why the step that failed here was only
-0.28 ns long, and which node's iterate ran away first, was not found. A circuit-level cure would
-have to keep every latch of the kit cells and the comparator from resolving where ngspice's
-steps cannot follow it. The regulation, ripple and efficiency rows at typical stay in
-``signoff/pending`` with this reason.
+The PSP model, through OSDI, limits no voltage between Newton iterates, and ngspice starts each
+retry of a failed step from the last iterate of the failed one (the OSDI load reads the previous
+solution vector in every mode, and the transient loop restores nothing after a failure), so one
+iterate that overflows ends the run.
+
+The hold latch of the decision
+------------------------------
+
+The same deck, regenerated with ``signoff sim signoff/ronboost.toml regulation --corner typ`` on
+commit 69c8722, stopped at the same 19.0087 us. It was rerun by plain ngspice with a copy of the
+kit's PSP103 source compiled by OpenVAF with one added line that prints every evaluation with a
+terminal pair beyond 5 V (a diagnostic copy, never used for a figure). The first iterate of the
+failed step, 0.5 ns long, put ``dec_hv_b`` at 21.5 V and ``out_fb`` at -2.6 V, and the next
+iterates of the StrongARM and of the hold latch reached 50 to 140 V.
+
+A run of the same deck to 16.1 us saving the comparator's nodes shows why the hold latch takes
+part. While the StrongARM resolves, both of its outputs rise together to 0.6 to 0.7 V before one
+wins. The set devices of the hold latch (``mdec_n1`` and ``mdec_n3``) had their sources on vss and
+their gates on the outputs, so both conducted at that common level, against the long PMOS that
+hold the latch. At 16.0 us the held high side, ``dec_hv_b``, sagged from 2.697 to 2.622 V before
+the StrongARM resolved. With a near-balanced input, as at 19.0 us, the StrongARM and the hold
+latch were both near their trip points within one step, which is where the Newton iterate ran
+away.
+
+Each set device now has its source on the opposite output instead of vss, so it conducts on the
+difference of the outputs and stays off while they rise together. The ready detector's hold
+latch got the same change. No device was added.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Run, typical corner
+     - Set devices on vss
+     - Set devices on the opposite output
+   * - regulation (``signoff sim``)
+     - stopped at 19.0087 us
+     - ran to 37 us: ``error_mv`` -4.64, ``ripple_mv`` 25.0, ``efficiency_pct`` 36.8, 266 CPU s
+   * - comparator bench, ``ivout_na``
+     - 39.1
+     - 39.7
+   * - comparator bench, ``delay_ns``
+     - 9.44
+     - 10.34
+   * - comparator bench, ``offset_mv``
+     - 4.62
+     - 3.72
+   * - comparator bench, ``rdy_on_v``
+     - 2.0403
+     - 2.0403
+
+Whether this ends the stops in every run is shown only by a whole sign-off run, given in the
+README. The stops in the supply ramp (0.78 and 0.79 us, the controller's clock gate resolving at
+a vdd of about 0.47 V) are in kit cells and are not touched by this change.
