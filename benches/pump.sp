@@ -21,7 +21,16 @@ rpump vdd_pump_src vdd_pump 1
 * clock and slice resets through 1 kOhm
 * Both slices start up from 3 to 10 us and carry vout to the target until 17 us. Then
 * regulation alone, boost alone, both and neither follow.
-vclk clk_src 0 pulse(0 {vdd} 0.5u 2n 2n 498n 1u)
+* Each clock edge is stacked from eight sources, as in the whole-circuit benches, so that ngspice
+* never steps into an edge from a point just short of it (note on clock-edge stops).
+vclk0 clk_step0 0 pulse(0 {vdd/8} 500n 0.25n 0.25n 499.75n 1u)
+vclk1 clk_step1 clk_step0 pulse(0 {vdd/8} 500.25n 0.25n 0.25n 499.75n 1u)
+vclk2 clk_step2 clk_step1 pulse(0 {vdd/8} 500.5n 0.25n 0.25n 499.75n 1u)
+vclk3 clk_step3 clk_step2 pulse(0 {vdd/8} 500.75n 0.25n 0.25n 499.75n 1u)
+vclk4 clk_step4 clk_step3 pulse(0 {vdd/8} 501n 0.25n 0.25n 499.75n 1u)
+vclk5 clk_step5 clk_step4 pulse(0 {vdd/8} 501.25n 0.25n 0.25n 499.75n 1u)
+vclk6 clk_step6 clk_step5 pulse(0 {vdd/8} 501.5n 0.25n 0.25n 499.75n 1u)
+vclk7 clk_src clk_step6 pulse(0 {vdd/8} 501.75n 0.25n 0.25n 499.75n 1u)
 rclk clk_src clk 1k
 vrstr rstr_src 0 pwl(0 0 3u 0 3.002u {vdd} 32u {vdd} 32.002u 0 42u 0 42.002u {vdd} 47u {vdd} 47.002u 0)
 rrstr rstr_src rstr 1k
