@@ -13,7 +13,7 @@ vload vout load 0
 bload load 0 i=200n*min(1, max(0, v(load)) / 0.1)
 
 .save v(clk) v(vout) v(xdut.vfb) v(vrst_src) v(vdd_src) v(xdut.sr) v(xdut.sb) v(xdut.dec) v(pgood) i(vsupply) i(vload) v(precharge_gate)
-.param tstop={vdd < 1.1 ? 28u : vdd > 1.3 ? 43u : 37u}
+.param tstop={vdd < 1.1 ? 28u : vdd > 1.3 ? 47u : 37u}
 .tran 5n {tstop} 0 10n
 
 .control
