@@ -66,3 +66,30 @@ powerup: all plot-tools
 	@command -v signoff >/dev/null || { echo "error: the signoff command is not on PATH" >&2; exit 1; }
 	signoff sim signoff/ronboost.toml powerup --corner typ --samples 0 --out $(BUILD)/powerup
 	$(TCLSH) benches/plot.tcl $(BUILD)/powerup/spec/powerup/typ/waves.dat $(BUILD)/powerup/powerup_typ.png
+
+# rb_pump layout, drawn by Magic from the kit's device generators
+MAGIC    ?= magic
+MAGICRC  := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+
+.PHONY: layout layout-tools
+
+layout: $(BUILD)/rb_pump.gds $(BUILD)/rb_pump.lvs.spice
+
+layout-tools:
+	@if [ -z "$(PDK_ROOT)" ]; then echo "error: PDK_ROOT is not set (it must hold ihp-sg13g2)" >&2; exit 1; fi
+	@if [ ! -f "$(MAGICRC)" ]; then echo "error: kit file missing: $(MAGICRC)" >&2; exit 1; fi
+	@command -v $(MAGIC) >/dev/null || { echo "error: $(MAGIC) is not on PATH" >&2; exit 1; }
+	@if [ ! -f layout/rb_pump.tcl ]; then echo "error: layout/rb_pump.tcl is missing" >&2; exit 1; fi
+
+$(BUILD)/rb_pump.gds: layout/rb_pump.tcl | layout-tools
+	@mkdir -p $(BUILD)
+	@echo "layout: drawing rb_pump"
+	BUILD=$(BUILD) $(MAGIC) -dnull -noconsole -rcfile $(MAGICRC) layout/rb_pump.tcl > $(BUILD)/rb_pump.magic.log 2>&1 \
+		|| { tail -20 $(BUILD)/rb_pump.magic.log >&2; exit 1; }
+	@grep "^rb_pump:" $(BUILD)/rb_pump.magic.log
+	@test -s $@ || { echo "error: magic wrote no $@ (see $(BUILD)/rb_pump.magic.log)" >&2; exit 1; }
+
+# The drawn cell has no wire-load estimates, so LVS compares it with the schematic without them.
+$(BUILD)/rb_pump.lvs.spice: circuits/rb_pump.spice
+	@mkdir -p $(BUILD)
+	sed -e '/cparasitic/d' -e '/^\* wire loads/d' $< > $@
