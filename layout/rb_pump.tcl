@@ -47,8 +47,8 @@ proc square {layer x y half} {
 proc stack {x y low high} {
     for {set level $low} {$level < $high} {incr level} {
         if {$level < 5} {
-            square m$level $x $y 0.18
-            square m[expr {$level + 1}] $x $y [expr {$level == 4 ? 0.5 : 0.18}]
+            square m$level $x $y [expr {$level == $low ? 0.18 : 0.2}]
+            square m[expr {$level + 1}] $x $y [expr {$level == 4 ? 0.5 : 0.2}]
             square via$level $x $y 0.13
         } else {
             square m5 $x $y 0.5
@@ -56,6 +56,20 @@ proc stack {x y low high} {
             square via5 $x $y 0.31
         }
     }
+}
+
+# Via 2 onto the narrow metal 2 of a device contact
+proc tie {x y} {
+    rect m2 [expr {$x - 0.1}] [expr {$y - 0.15}] [expr {$x + 0.1}] [expr {$y + 0.15}]
+    square m3 $x $y 0.15
+    square via2 $x $y 0.1
+}
+
+# Via 1 onto a gate contact, moved off the pad by 0.16 so it clears the contacts beside it
+proc gatevia {x y} {
+    square m1 $x $y 0.18
+    square m2 $x $y 0.18
+    square via1 $x $y 0.13
 }
 
 # Label a net on metal; ports are made ports
@@ -157,15 +171,16 @@ proc stage {cx yc nwidth pwidth ta tb low high lowrail highrail} {
     set nhalf [expr {2 * $pn + 0.15}]
     set tapx2 [expr {$cx - $nhalf - 0.4}]
     set tapx1 [expr {$tapx2 - 0.6}]
-    set x1 [expr {$tapx1 - 1.3}]
-    set x2 [expr {$cx + $nhalf + 1.3}]
-    set y1 [expr {$yn - $nwidth / 2.0 - 1.3}]
-    set y2 [expr {$yn + $nwidth / 2.0 + 1.3}]
-    rect dnwell $x1 $y1 $x2 $y2
+    set x1 [expr {$tapx1 - 1.4}]
+    set x2 [expr {$cx + $nhalf + 1.4}]
+    set y1 [expr {$yn - $nwidth / 2.0 - 1.4}]
+    set y2 [expr {$yn + $nwidth / 2.0 + 1.4}]
     rect pwell [expr {$x1 + 0.7}] [expr {$y1 + 0.7}] [expr {$x2 - 0.7}] [expr {$y2 - 0.7}]
 
-    # n-well ring over the nBuLay edge, widened above it for the pmos pair
+    # n-well ring over the nBuLay edge, widened above it for the pmos pair.
+    # The nBuLay runs on under the pmos, where the kit's deck would make it from the wide n-well anyway.
     set ptop [expr {$yp + $pwidth / 2.0 + 1.0}]
+    rect dnwell $x1 $y1 $x2 [expr {$ptop - 1.0}]
     rect nwell [expr {$x1 - 1.0}] [expr {$y1 - 1.0}] [expr {$x1 + 0.7}] $y2
     rect nwell [expr {$x2 - 0.7}] [expr {$y1 - 1.0}] [expr {$x2 + 1.0}] $y2
     rect nwell [expr {$x1 - 1.0}] [expr {$y1 - 1.0}] [expr {$x2 + 1.0}] [expr {$y1 + 0.7}]
@@ -224,14 +239,19 @@ proc driver {x side input middle output nsmall psmall nlarge plarge} {
     set x2 [expr {$x + $side * 6.0}]
 
     # small inverter, single fingers
-    device sg13_hv_nmos $x $yn w $nsmall l $nlength nf 1 viagate 100 viasrc 100 viadrn 100 topc 1 botc 0
+    device sg13_hv_nmos $x $yn w $nsmall l $nlength nf 1 viagate 0 viasrc 0 viadrn 100 topc 1 botc 0
     set ysmall [expr {$pbottom + $psmall / 2.0 - 0.095}]
-    device sg13_hv_pmos $x $ysmall w $psmall l $plength nf 1 viagate 100 viasrc 100 viadrn 100 topc 0 botc 1
-    wire m2 $x [expr {$yn - 0.095 + $nsmall / 2.0 + 0.22}] $x [expr {$pbottom - 0.22}] 0.26
+    device sg13_hv_pmos $x $ysmall w $psmall l $plength nf 1 viagate 0 viasrc 0 viadrn 100 topc 0 botc 1
+    set ngate [expr {$yn - 0.095 + $nsmall / 2.0 + 0.38}]
+    set pgate [expr {$pbottom - 0.38}]
+    gatevia $x $ngate
+    gatevia $x $pgate
+    rect m2 [expr {$x - 0.13}] $ngate [expr {$x + 0.13}] $pgate
     set dn [expr {$x - $pn / 2.0}]
     set dp [expr {$x - $pp / 2.0}]
-    stack $dn $yn 2 3
-    stack $dp $ysmall 2 3
+    tie $dn $yn
+    tie $dp $ysmall
+    rect m2 [expr {$dn - 0.1}] [expr {$yn - $nsmall / 2.0 - 0.4}] [expr {$dn + 0.1}] $yn
     wire m3 $dn $yn $dn $ysmall 0.26
     wire m1 [expr {$x + $pn / 2.0}] [expr {$yn - 0.095}] [expr {$x + $pn / 2.0}] 1.0 0.26
     wire m1 [expr {$x + $pp / 2.0}] $ysmall [expr {$x + $pp / 2.0}] 13.8 0.26
@@ -253,18 +273,21 @@ proc driver {x side input middle output nsmall psmall nlarge plarge} {
     name $middle m3 $dn $ygate
 
     # large inverter, two nmos and four pmos fingers
-    device sg13_hv_nmos $x2 $yn w [expr {$nlarge / 2.0}] l $nlength nf 2 conn_gates 1 viagate 100 \
-        viasrc 100 viadrn 100 topc 1 botc 0
+    device sg13_hv_nmos $x2 $yn w [expr {$nlarge / 2.0}] l $nlength nf 2 conn_gates 1 viagate 0 \
+        viasrc 0 viadrn 100 topc 1 botc 0
     set ylarge [expr {$pbottom + $plarge / 8.0 - 0.095}]
-    device sg13_hv_pmos $x2 $ylarge w [expr {$plarge / 4.0}] l $plength nf 4 conn_gates 1 viagate 100 \
-        viasrc 100 viadrn 100 topc 0 botc 1
-    wire m2 $xland [expr {$yn - 0.095 + $nlarge / 4.0 + 0.22}] $xland [expr {$pbottom - 0.22}] 0.26
+    device sg13_hv_pmos $x2 $ylarge w [expr {$plarge / 4.0}] l $plength nf 4 conn_gates 1 viagate 0 \
+        viasrc 0 viadrn 100 topc 0 botc 1
+    set ngate [expr {$yn - 0.095 + $nlarge / 4.0 + 0.38}]
+    gatevia $xland $ngate
+    gatevia $xland $pgate
+    rect m2 [expr {$xland - 0.13}] $ngate [expr {$xland + 0.13}] $pgate
     foreach offset [list -$pn $pn] {
-        stack [expr {$x2 + $offset}] $yn 2 3
+        tie [expr {$x2 + $offset}] $yn
         wire m3 [expr {$x2 + $offset}] $yn [expr {$x2 + $offset}] $ydrain 0.26
     }
     foreach offset [list [expr {-2 * $pp}] 0 [expr {2 * $pp}]] {
-        stack [expr {$x2 + $offset}] $ylarge 2 3
+        tie [expr {$x2 + $offset}] $ylarge
         wire m3 [expr {$x2 + $offset}] $ylarge [expr {$x2 + $offset}] $ydrain 0.26
     }
     wire m1 $x2 [expr {$yn - 0.095}] $x2 1.0 0.26
@@ -364,14 +387,14 @@ set width [expr {$right + 1.0}]
 # Supply rails of the driver row, with their taps
 rect nwell 0 7.9 $width 14.8
 rect m1 0 0.5 $width 1.5
-tap p 0.3 0.7 [expr {$width - 0.3}] 1.3
+tap p 1.0 0.7 [expr {$width - 1.0}] 1.3
 rect m1 0 13.3 $width 14.3
-tap n 0.3 13.5 [expr {$width - 0.3}] 14.1
+tap n 1.0 13.5 [expr {$width - 1.0}] 14.1
 wire m4 0 [expr {$top + 1.25}] $width [expr {$top + 1.25}] 1.5
 
 # Ports
-name vss m1 0.15 1.0 1
-name vdd m1 0.15 13.8 1
+name vss m1 0.5 1.0 1
+name vdd m1 0.5 13.8 1
 name vout m4 0.5 [expr {$top + 1.25}] 1
 
 # Outputs
