@@ -20,7 +20,7 @@ set driverheight 15.5
 set row1 [expr {$driverheight + $pitch / 2.0}]
 set row2 [expr {$driverheight + 1.5 * $pitch}]
 set top [expr {$driverheight + 2.0 * $pitch}]
-set corewidth 20.0
+set corehalf 9.0
 
 proc fmt {value} {return [format %.3f $value]}
 
@@ -66,9 +66,9 @@ proc tie {x y} {
 }
 
 # Via 1 onto a gate contact, moved off the pad by 0.16 so it clears the contacts beside it
-proc gatevia {x y} {
+proc gatevia {x y {half 0.18}} {
     square m1 $x $y 0.18
-    square m2 $x $y 0.18
+    square m2 $x $y $half
     square via1 $x $y 0.13
 }
 
@@ -109,28 +109,25 @@ proc tap {kind x1 y1 x2 y2} {
     }
 }
 
-# Cross-coupled pair, interdigitated A B B A on one diffusion.
+# Cross-coupled nmos pair, interdigitated A B B A on one diffusion.
 # Fingers 0 and 3 are device A (drain at contacts 0 and 4, gate on tb),
 # fingers 1 and 2 are device B (drain at contact 2, gate on ta); contacts 1 and 3 are
 # the shared source. The ta bar lies on side (-1 below, +1 above), tb on the other.
-# Returns the y of the ta bar, the tb bar and the source bar.
-proc pair {kind x y width length side} {
-    device $kind $x $y w $width l $length nf 4 conn_gates 0 viagate 0 \
+# Returns the y of the ta bar and the tb bar.
+proc pair {x y width} {
+    set length 0.45
+    device sg13_hv_nmos $x $y w $width l $length nf 4 conn_gates 0 viagate 0 \
         viasrc 100 viadrn 100 topc 1 botc 1
     set p [fingerpitch $length]
     set pad [expr {$width / 2.0 + 0.22}]
     set bar [expr {$pad + 0.16}]
-    set ta [expr {$y + $side * $bar}]
-    set tb [expr {$y - $side * $bar}]
+    set ta [expr {$y - $bar}]
+    set tb [expr {$y + $bar}]
 
-    # gates: A to the tb bar, B to the ta bar; unused pads grow for area
-    foreach finger {0 1 2 3} {
+    # gates: A up to the tb bar, B down to the ta bar; unused pads grow for area
+    foreach finger {0 1 2 3} toward {1 -1 -1 1} {
         set xg [expr {$x + ($finger - 1.5) * $p}]
-        set toward [expr {$finger == 0 || $finger == 3 ? -$side : $side}]
-        set ybar [expr {$y + $toward * $bar}]
-        square m1 $xg $ybar 0.18
-        square m2 $xg $ybar 0.18
-        square via1 $xg $ybar 0.13
+        gatevia $xg [expr {$y + $toward * $bar}]
         set yfree [expr {$y - $toward * $pad}]
         rect m1 [expr {$xg - 0.205}] $yfree [expr {$xg + 0.205}] [expr {$yfree - $toward * 0.18}]
     }
@@ -141,8 +138,6 @@ proc pair {kind x y width length side} {
         rect m2 [expr {$xc - 0.13}] $y [expr {$xc + 0.13}] $ta
     }
     rect m2 [expr {$x - 0.13}] $y [expr {$x + 0.13}] $tb
-
-    # bars
     wire m2 [expr {$x - 2 * $p}] $ta [expr {$x + 2 * $p}] $ta 0.36
     wire m2 [expr {$x - 1.5 * $p}] $tb [expr {$x + 1.5 * $p}] $tb 0.36
 
@@ -154,20 +149,105 @@ proc pair {kind x y width length side} {
         square via2 $xc $y 0.13
     }
     wire m3 [expr {$x - $p}] $y [expr {$x + $p}] $y 0.36
-    return [list $ta $tb $y]
+    return [list $ta $tb]
 }
 
-# One pump stage: nmos pair in an isolated p-well, pmos pair in the n-well around it.
-# Returns the y of the ta and tb connection points.
-proc stage {cx yc nwidth pwidth ta tb low high lowrail highrail} {
-    set nlength 0.45
-    set plength 0.4
-    set yn [expr {$yc - 3.0}]
-    set yp [expr {$yn + $nwidth / 2.0 + 1.9 + $pwidth / 2.0}]
-    set pn [fingerpitch $nlength]
-    set pp [fingerpitch $plength]
+# Output paths of a stage on one pmos diffusion, mirrored about the upper rail:
+#   ta | ca | ma | ga | rail | gb | mb | cb | tb | cb | mb | gb | rail | ga | ma | ca | ta
+# The cross-coupled ca and cb sit A B B A. ta is the bar above, tb the bar below,
+# the phase gates ga and gb have bars above ta. Returns the y of the ta, tb, ga and gb bars.
+proc outputs {x y width net} {
+    set length 0.4
+    device sg13_hv_pmos $x $y w $width l $length nf 8 conn_gates 0 viagate 0 \
+        viasrc 100 viadrn 100 topc 1 botc 1
+    set p [fingerpitch $length]
+    set pad [expr {$width / 2.0 + 0.22}]
+    set ta [expr {$y + $pad + 0.16}]
+    set tb [expr {$y - $pad - 0.16}]
+    set gb [expr {$y + $pad + 0.75}]
+    set ga [expr {$y + $pad + 1.35}]
 
-    # isolated p-well: diffusion of the pair and its tap, nBuLay 1.3 around it
+    # gates: ca at 0 and 7 to tb, cb at 3 and 4 to ta, ga at 1 and 6, gb at 2 and 5
+    foreach finger {0 1 2 3 4 5 6 7} bar [list $tb $ga $gb $ta $ta $gb $ga $tb] {
+        set xg [expr {$x + ($finger - 3.5) * $p}]
+        set toward [expr {$bar > $y ? 1 : -1}]
+        if {$bar != $ta && $bar != $tb} {
+            rect m1 [expr {$xg - 0.13}] [expr {$y + $pad}] [expr {$xg + 0.13}] $bar
+        }
+        gatevia $xg $bar
+        set yfree [expr {$y - $toward * $pad}]
+        rect m1 [expr {$xg - 0.205}] $yfree [expr {$xg + 0.205}] [expr {$yfree - $toward * 0.18}]
+    }
+    wire m2 [expr {$x - 4 * $p}] $ta [expr {$x + 4 * $p}] $ta 0.36
+    wire m2 [expr {$x - 3.5 * $p}] $tb [expr {$x + 3.5 * $p}] $tb 0.36
+    wire m2 [expr {$x - 1.5 * $p}] $gb [expr {$x + 1.5 * $p}] $gb 0.36
+    wire m2 [expr {$x - 2.5 * $p}] $ga [expr {$x + 2.5 * $p}] $ga 0.36
+
+    # contacts: ta at the ends, tb in the middle, the m nodes and the rail on metal 3
+    foreach contact {0 8} {
+        set xc [expr {$x + ($contact - 4) * $p}]
+        rect m2 [expr {$xc - 0.13}] $y [expr {$xc + 0.13}] $ta
+    }
+    rect m2 [expr {$x - 0.13}] $y [expr {$x + 0.13}] $tb
+    foreach contact {1 7 3 5 2 6} offset {1.0 1.0 -1.0 -1.0 0 0} {
+        set xc [expr {$x + ($contact - 4) * $p}]
+        square m2 $xc [expr {$y + $offset}] 0.18
+        square m3 $xc [expr {$y + $offset}] 0.18
+        square via2 $xc [expr {$y + $offset}] 0.13
+    }
+    wire m3 [expr {$x - 3 * $p}] [expr {$y + 1.0}] [expr {$x + 3 * $p}] [expr {$y + 1.0}] 0.36
+    wire m3 [expr {$x - $p}] [expr {$y - 1.0}] [expr {$x + $p}] [expr {$y - 1.0}] 0.36
+    wire m3 [expr {$x - 2 * $p}] $y [expr {$x + 2 * $p}] $y 0.36
+    return [list $ta $tb $ga $gb]
+}
+
+# Clamps of the phase gates to the upper rail: ka drains ga, kb drains gb, each gated by the other.
+# Their drains drop to the phase bars, their sources share a metal 3 bar to the rail and
+# their gates cross over on metal 3 and 4 to the phase connections at x -+ 6.5 from the core.
+proc clamps {cx y ga gb railx} {
+    set p 0.84
+    foreach side {-1 1} bar [list $ga $gb] gate [list [expr {$y + 1.0}] [expr {$y + 1.6}]] {
+        set xk [expr {$cx + $side * 3.2}]
+        device sg13_hv_pmos $xk $y w 0.15 l 0.4 nf 1 viagate 0 viasrc 0 viadrn 0 topc 1 botc 0
+        set xd [expr {$xk - $p / 2.0}]
+        set xs [expr {$xk + $p / 2.0}]
+        set ylow [expr {$y - 1.0}]
+        rect m1 [expr {$xd - 0.13}] [expr {$y - 0.1}] [expr {$xd + 0.13}] $ylow
+        rect m1 [expr {$xs - 0.13}] [expr {$y - 0.1}] [expr {$xs + 0.13}] $ylow
+        stack $xd $ylow 1 2
+        wire m2 $xd $ylow $xd $bar 0.26
+        stack $xs $ylow 1 3
+        set ypad [expr {$y + 0.365}]
+        gatevia $xk $ypad 0.2
+        set xcross [expr {$cx - $side * 6.5}]
+        if {$side < 0} {
+            stack $xk $ypad 2 4
+            wire m4 $xk $ypad $xk $gate 0.36
+            wire m4 $xk $gate $xcross $gate 0.36
+        } else {
+            stack $xk $ypad 2 3
+            wire m3 $xk $ypad $xk $gate 0.36
+            wire m3 $xk $gate $xcross $gate 0.36
+            stack $xcross $gate 3 4
+        }
+        wire m4 $xcross $gate $xcross [expr {$side < 0 ? $gb : $ga}] 0.36
+    }
+    wire m3 [expr {$cx - 3.2 + $p / 2.0}] [expr {$y - 1.0}] $railx [expr {$y - 1.0}] 0.36
+    wire m3 [expr {$cx + 3.2 + $p / 2.0}] [expr {$y - 1.0}] [expr {$cx - 3.2 + $p / 2.0}] [expr {$y - 1.0}] 0.36
+    stack $railx [expr {$y - 1.0}] 3 4
+}
+
+# One pump stage: nmos pair in an isolated p-well, output paths and clamps in the n-well
+# around it, the two phase capacitors beside. Returns the y of the ta and tb connections.
+proc stage {cx yc nwidth pwidth shifter nets low high lowrail highrail} {
+    global corehalf
+    lassign $nets ta tb ma mb ga gb
+    set yn [expr {$yc - 8.0}]
+    set yp [expr {$yn + $nwidth / 2.0 + 1.9 + $pwidth / 2.0}]
+    set pn [fingerpitch 0.45]
+    set pp [fingerpitch 0.4]
+
+    # isolated p-well: diffusion of the pair and its tap, nBuLay 1.4 around it
     set nhalf [expr {2 * $pn + 0.15}]
     set tapx2 [expr {$cx - $nhalf - 0.4}]
     set tapx1 [expr {$tapx2 - 0.6}]
@@ -177,26 +257,29 @@ proc stage {cx yc nwidth pwidth ta tb low high lowrail highrail} {
     set y2 [expr {$yn + $nwidth / 2.0 + 1.4}]
     rect pwell [expr {$x1 + 0.7}] [expr {$y1 + 0.7}] [expr {$x2 - 0.7}] [expr {$y2 - 0.7}]
 
-    # n-well ring over the nBuLay edge, widened above it for the pmos pair.
-    # The nBuLay runs on under the pmos, where the kit's deck would make it from the wide n-well anyway.
-    set ptop [expr {$yp + $pwidth / 2.0 + 1.0}]
-    rect dnwell $x1 $y1 $x2 [expr {$ptop - 1.0}]
-    rect nwell [expr {$x1 - 1.0}] [expr {$y1 - 1.0}] [expr {$x1 + 0.7}] $y2
-    rect nwell [expr {$x2 - 0.7}] [expr {$y1 - 1.0}] [expr {$x2 + 1.0}] $y2
-    rect nwell [expr {$x1 - 1.0}] [expr {$y1 - 1.0}] [expr {$x2 + 1.0}] [expr {$y1 + 0.7}]
-    rect nwell [expr {$x1 - 1.0}] [expr {$y2 - 0.7}] [expr {$x2 + 1.0}] $ptop
+    # devices
+    lassign [pair $cx $yn $nwidth] nta ntb
+    lassign [outputs $cx $yp $pwidth $high] pta ptb pga pgb
+    set yk [expr {$pga + 1.6}]
+    clamps $cx $yk $pga $pgb $highrail
 
-    # pairs
-    lassign [pair sg13_hv_nmos $cx $yn [expr {$nwidth / 2.0}] $nlength -1] nta ntb nsource
-    lassign [pair sg13_hv_pmos $cx $yp [expr {$pwidth / 2.0}] $plength 1] pta ptb psource
+    # n-well ring over the nBuLay edge, widened above it for the pmos.
+    # The nBuLay runs on under the pmos, where the kit's deck would make it from the wide n-well anyway.
+    set phalf [expr {4 * $pp + 0.15}]
+    set ntapx2 [expr {$cx - $phalf - 0.4}]
+    set wx1 [expr {min($x1, $ntapx2 - 1.6) - 1.0}]
+    set wx2 [expr {max($x2, $cx + $phalf + 1.0) + 1.0}]
+    set ptop [expr {$yk + 1.2}]
+    rect nwell $wx1 [expr {$y1 - 1.0}] [expr {$x1 + 0.7}] $y2
+    rect nwell [expr {$x2 - 0.7}] [expr {$y1 - 1.0}] $wx2 $y2
+    rect nwell $wx1 [expr {$y1 - 1.0}] $wx2 [expr {$y1 + 0.7}]
+    rect nwell $wx1 [expr {$y2 - 0.7}] $wx2 $ptop
+    rect dnwell [expr {$wx1 + 1.0}] $y1 [expr {$wx2 - 1.0}] [expr {$ptop - 1.0}]
 
     # well taps to the stage rails
     tap p $tapx1 [expr {$yn - $nwidth / 4.0}] $tapx2 [expr {$yn + $nwidth / 4.0}]
-    set ptapx [expr {($tapx1 + $tapx2) / 2.0}]
-    stack $ptapx $yn 1 3
-    set phalf [expr {2 * $pp + 0.15}]
-    set ntapx2 [expr {$cx - $phalf - 0.4}]
-    tap n [expr {$ntapx2 - 0.6}] [expr {$yp - $pwidth / 4.0}] $ntapx2 [expr {$yp + $pwidth / 4.0}]
+    stack [expr {$tapx1 + 0.3}] $yn 1 3
+    tap n [expr {$ntapx2 - 0.6}] [expr {$yp - 0.5}] $ntapx2 [expr {$yp + 0.5}]
     set ntapx [expr {$ntapx2 - 0.3}]
     stack $ntapx $yp 1 3
 
@@ -212,6 +295,20 @@ proc stage {cx yc nwidth pwidth ta tb low high lowrail highrail} {
     stack [expr {$cx - 5.5}] $pta 2 4
     wire m4 [expr {$cx - 5.5}] $nta [expr {$cx - 5.5}] $pta 0.36
 
+    # phase gates out to their capacitors, one on each side
+    set yks [expr {$yc + 13.1 - ($shifter + 1.2) / 2.0}]
+    set xks [expr {$corehalf + 0.6 + ($shifter + 1.2) / 2.0}]
+    foreach side {-1 1} bar [list $pga $pgb] {
+        set xg [expr {$cx + $side * 6.5}]
+        wire m2 $cx $bar $xg $bar 0.36
+        stack $xg $bar 2 6
+        wire m6 $xg $bar $xg $yks 2.0
+        wire m6 $xg $yks [expr {$cx + $side * $xks}] $yks 2.0
+        set cell [magic::gencell_makecell sg13g2::cap_cmim w $shifter l $shifter doports 0]
+        box values [fmt [expr {$cx + $side * $xks}]]um [fmt $yks]um [fmt [expr {$cx + $side * $xks}]]um [fmt $yks]um
+        getcell $cell child 0 0
+    }
+
     # sources to the rails
     wire m3 $lowrail $yn $cx $yn 0.36
     stack $lowrail $yn 3 4
@@ -221,90 +318,107 @@ proc stage {cx yc nwidth pwidth ta tb low high lowrail highrail} {
 
     name $ta m4 [expr {$cx - 5.5}] [expr {($nta + $pta) / 2.0}]
     name $tb m2 $cx [expr {($ntb + $ptb) / 2.0}]
-    return [list $nta $ntb $yn $yp]
+    name $ma m3 $cx [expr {$yp + 1.0}]
+    name $mb m3 $cx [expr {$yp - 1.0}]
+    name $ga m2 [expr {$cx - 6.0}] $pga
+    name $gb m2 [expr {$cx + 6.0}] $pgb
+    return [list $nta $ntb]
 }
 
-# Plate driver: a small and a large inverter from in to out, on the driver row.
-# Side +1 puts the large inverter to the right of the small one, -1 to the left.
-# Returns the x of the output's plate connection.
-proc driver {x side input middle output nsmall psmall nlarge plarge} {
+# Inverter of single fingers on the driver row, input gate at x.
+# Drains leave through metal 1 stubs beyond the diffusion, so a narrow device needs no via on it.
+# Returns the x of the nmos and pmos drains.
+proc inverter {x nwidth nlength pwidth plength} {
     set yn 4.0
     set ydrain 6.3
-    set ygate 7.1
     set pbottom 8.6
-    set nlength 0.45
-    set plength 0.4
     set pn [fingerpitch $nlength]
     set pp [fingerpitch $plength]
-    set x2 [expr {$x + $side * 6.0}]
+    device sg13_hv_nmos $x $yn w $nwidth l $nlength nf 1 viagate 0 viasrc 0 viadrn 0 topc 1 botc 0
+    set yp [expr {$pbottom + $pwidth / 2.0 - 0.095}]
+    device sg13_hv_pmos $x $yp w $pwidth l $plength nf 1 viagate 0 viasrc 0 viadrn 0 topc 0 botc 1
 
-    # small inverter, single fingers
-    device sg13_hv_nmos $x $yn w $nsmall l $nlength nf 1 viagate 0 viasrc 0 viadrn 100 topc 1 botc 0
-    set ysmall [expr {$pbottom + $psmall / 2.0 - 0.095}]
-    device sg13_hv_pmos $x $ysmall w $psmall l $plength nf 1 viagate 0 viasrc 0 viadrn 100 topc 0 botc 1
-    set ngate [expr {$yn - 0.095 + $nsmall / 2.0 + 0.38}]
+    # gate
+    set ngate [expr {$yn - 0.095 + $nwidth / 2.0 + 0.52}]
     set pgate [expr {$pbottom - 0.38}]
-    gatevia $x $ngate
-    gatevia $x $pgate
+    gatevia $x $ngate 0.2
+    gatevia $x $pgate 0.2
+    set half [expr {($nlength - 0.04) / 2.0}]
+    rect m1 [expr {$x - $half}] [expr {$ngate - 0.38}] [expr {$x + $half}] $ngate
     rect m2 [expr {$x - 0.13}] $ngate [expr {$x + 0.13}] $pgate
+
+    # drains
     set dn [expr {$x - $pn / 2.0}]
     set dp [expr {$x - $pp / 2.0}]
-    tie $dn $yn
-    tie $dp $ysmall
-    rect m2 [expr {$dn - 0.1}] [expr {$yn - $nsmall / 2.0 - 0.4}] [expr {$dn + 0.1}] $yn
-    wire m3 $dn $yn $dn $ysmall 0.26
-    wire m1 [expr {$x + $pn / 2.0}] [expr {$yn - 0.095}] [expr {$x + $pn / 2.0}] 1.0 0.26
-    wire m1 [expr {$x + $pp / 2.0}] $ysmall [expr {$x + $pp / 2.0}] 13.8 0.26
+    set nstub [expr {$yn - 0.095 - $nwidth / 2.0 - 0.6}]
+    set pstub [expr {$pbottom + $pwidth + 0.6}]
+    rect m1 [expr {$dn - 0.13}] [expr {$yn - 0.095}] [expr {$dn + 0.13}] $nstub
+    rect m1 [expr {$dp - 0.13}] [expr {$yp + 0.095}] [expr {$dp + 0.13}] $pstub
+    stack $dn $nstub 1 3
+    stack $dp $pstub 1 3
+    wire m3 $dn $nstub $dn $ydrain 0.26
+    wire m3 $dp $pstub $dp $ydrain 0.26
+    wire m3 $dn $ydrain $dp $ydrain 0.26
 
-    # input from the bottom edge
-    set xin [expr {$x - $side * 1.5}]
+    # sources to the rails
+    set sn [expr {$x + $pn / 2.0}]
+    set sp [expr {$x + $pp / 2.0}]
+    rect m1 [expr {$sn - 0.13}] 1.0 [expr {$sn + 0.13}] [expr {$yn - 0.095}]
+    rect m1 [expr {$sp - 0.13}] [expr {$yp + 0.095}] [expr {$sp + 0.13}] 13.8
+    return [list $dn $dp]
+}
+
+# Input of an inverter from the bottom edge, on metal 3 at x + offset
+proc input {x offset net} {
+    set ygate 7.1
+    set xin [expr {$x + $offset}]
     wire m2 $x $ygate $xin $ygate 0.36
     stack $xin $ygate 2 3
     wire m3 $xin $ygate $xin 0.0 0.36
-    name $input m3 $xin 0.2 1
-
-    # small output over metal 4 to the large gate
-    set xhop [expr {$x + $side * 1.5}]
-    set xland [expr {$x2 - $pp}]
-    wire m3 $dn $ygate $xhop $ygate 0.36
-    stack $xhop $ygate 3 4
-    wire m4 $xhop $ygate $xland $ygate 0.36
-    stack $xland $ygate 2 4
-    name $middle m3 $dn $ygate
-
-    # large inverter, two nmos and four pmos fingers
-    device sg13_hv_nmos $x2 $yn w [expr {$nlarge / 2.0}] l $nlength nf 2 conn_gates 1 viagate 0 \
-        viasrc 0 viadrn 100 topc 1 botc 0
-    set ylarge [expr {$pbottom + $plarge / 8.0 - 0.095}]
-    device sg13_hv_pmos $x2 $ylarge w [expr {$plarge / 4.0}] l $plength nf 4 conn_gates 1 viagate 0 \
-        viasrc 0 viadrn 100 topc 0 botc 1
-    set ngate [expr {$yn - 0.095 + $nlarge / 4.0 + 0.38}]
-    gatevia $xland $ngate
-    gatevia $xland $pgate
-    rect m2 [expr {$xland - 0.13}] $ngate [expr {$xland + 0.13}] $pgate
-    foreach offset [list -$pn $pn] {
-        tie [expr {$x2 + $offset}] $yn
-        wire m3 [expr {$x2 + $offset}] $yn [expr {$x2 + $offset}] $ydrain 0.26
-    }
-    foreach offset [list [expr {-2 * $pp}] 0 [expr {2 * $pp}]] {
-        tie [expr {$x2 + $offset}] $ylarge
-        wire m3 [expr {$x2 + $offset}] $ylarge [expr {$x2 + $offset}] $ydrain 0.26
-    }
-    wire m1 $x2 [expr {$yn - 0.095}] $x2 1.0 0.26
-    foreach offset [list -$pp $pp] {
-        wire m1 [expr {$x2 + $offset}] $ylarge [expr {$x2 + $offset}] 13.8 0.26
-    }
-
-    # output up to the bottom plates
-    set xout [expr {$x2 + $side * 2.5}]
-    wire m3 [expr {$x2 - $side * 2 * $pp}] $ydrain $xout $ydrain 0.36
-    wire m3 $xout $ydrain $xout 12.0 0.36
-    stack $xout 12.0 3 5
-    name $output m3 $xout $ydrain
-    return $xout
+    name $net m3 $xin 0.2 1
 }
 
-# A row of flying capacitor units from x outward in direction side, top plates joined
+# Output of an inverter up to metal 5 at x
+proc output {dp x net} {
+    set ydrain 6.3
+    wire m3 $dp $ydrain $x $ydrain 0.26
+    wire m3 $x $ydrain $x 12.0 0.36
+    stack $x 12.0 3 5
+    name $net m3 $x $ydrain
+}
+
+# Drivers of one side: plate phase into the flying capacitors at xplate,
+# switch phase into the phase capacitors at xshift. Side +1 has the core to the right.
+proc drivers {xa xs side nets sizes} {
+    lassign $nets plate middle bottom switch switchbar
+    lassign $sizes nweak pweak
+    set ygate 7.1
+
+    # plate driver: phase, then the weak inverter
+    set x1 [expr {$xa - $side * 10.0}]
+    set x2 [expr {$xa - $side * 5.0}]
+    lassign [inverter $x1 0.6 0.45 1.2 0.4] dn1 dp1
+    input $x1 [expr {-$side * 1.5}] $plate
+    lassign [inverter $x2 $nweak 0.5 $pweak 0.4] dn2 dp2
+    set xhop [expr {$x1 + $side * 1.5}]
+    set xland [expr {$x2 + 0.8}]
+    wire m3 $dp1 $ygate $xhop $ygate 0.26
+    stack $xhop $ygate 3 4
+    wire m4 $xhop $ygate $xland $ygate 0.36
+    wire m2 $x2 $ygate $xland $ygate 0.36
+    stack $xland $ygate 2 4
+    name $middle m3 $dp1 $ygate
+    output $dp2 [expr {$x2 + $side * 2.0}] $bottom
+
+    # switch phase inverter under the phase capacitors
+    set x3 [expr {$xs - $side * 1.5}]
+    lassign [inverter $x3 0.6 0.45 1.2 0.4] dn3 dp3
+    input $x3 [expr {-$side * 1.5}] $switch
+    output $dp3 [expr {$x3 + $side * 2.0}] $switchbar
+    return [list [expr {$x2 + $side * 2.0}] [expr {$x3 + $side * 2.0}]]
+}
+
+# A row of flying capacitor units from x outward in direction side, plates joined
 proc capacitors {x y side count} {
     global capside plate pitch
     set xs {}
@@ -324,64 +438,68 @@ proc capacitors {x y side count} {
     return $xs
 }
 
-# One slice: drivers, two stages and their capacitors, mirrored about the core column
+# One slice: drivers, two stages and their capacitors, mirrored about the core
 proc slice {x0 count names sizes} {
-    global corewidth plate pitch row1 row2 top driverheight
-    lassign $names p1 p2 k1n k1 k2n k2 t1a t1b t2a t2b mid
-    lassign $sizes nsmall psmall nlarge plarge nstage pstage
+    global corehalf plate pitch row1 row2 top
+    lassign $names p1 p2 s1 s2 k1n k1 k2n k2 s1n s2n t1 t2 mid
+    lassign $sizes nweak pweak nstage pstage shifter
     set span [expr {$count * $pitch - 0.6}]
+    set side [expr {$shifter + 1.2 + 1.6}]
     set xa [expr {$x0 + $span}]
-    set cx [expr {$xa + $corewidth / 2.0}]
-    set xb [expr {$xa + $corewidth}]
+    set cx [expr {$xa + $side + $corehalf}]
+    set xb [expr {$cx + $corehalf + $side}]
+    set xsa [expr {$cx - $corehalf - 0.6 - ($shifter + 1.2) / 2.0}]
+    set xsb [expr {$cx + $corehalf + 0.6 + ($shifter + 1.2) / 2.0}]
 
-    # plate drivers under their capacitors
-    set outa [driver [expr {$xa - 12.0}] 1 $p1 $k1n $k1 $nsmall $psmall $nlarge $plarge]
-    set outb [driver [expr {$xb + 12.0}] -1 $p2 $k2n $k2 $nsmall $psmall $nlarge $plarge]
+    # drivers under their capacitors
+    lassign [drivers $xa $xsa 1 [list $p1 $k1n $k1 $s1 $s1n] [list $nweak $pweak]] outa shifta
+    lassign [drivers $xb $xsb -1 [list $p2 $k2n $k2 $s2 $s2n] [list $nweak $pweak]] outb shiftb
 
     # stages
     set vddrail [expr {$cx - 8.5}]
     set midrail [expr {$cx - 7.5}]
     set voutrail [expr {$cx + 8.0}]
-    lassign [stage $cx $row1 $nstage $pstage $t1a $t1b vdd $mid $vddrail $midrail] ta1 tb1 yn1 yp1
-    lassign [stage $cx $row2 $nstage $pstage $t2a $t2b $mid vout $midrail $voutrail] ta2 tb2 yn2 yp2
+    set nets1 [list ${t1}a ${t1}b m[string range $t1 1 end]a m[string range $t1 1 end]b \
+        g[string range $t1 1 end]a g[string range $t1 1 end]b]
+    set nets2 [list ${t2}a ${t2}b m[string range $t2 1 end]a m[string range $t2 1 end]b \
+        g[string range $t2 1 end]a g[string range $t2 1 end]b]
+    lassign [stage $cx $row1 $nstage $pstage $shifter $nets1 vdd $mid $vddrail $midrail] ta1 tb1
+    lassign [stage $cx $row2 $nstage $pstage $shifter $nets2 $mid vout $midrail $voutrail] ta2 tb2
     stack $vddrail 13.8 1 4
-    wire m4 $vddrail 13.8 $vddrail $yn1 0.5
-    wire m4 $midrail $yp1 $midrail $yn2 0.5
-    wire m4 $voutrail $yp2 $voutrail [expr {$top + 1.25}] 0.5
-    name $mid m4 $midrail [expr {($yp1 + $yn2) / 2.0}]
+    wire m4 $vddrail 13.8 $vddrail [expr {$row1 - 8.0}] 0.5
+    wire m4 $midrail [expr {$row1 - 8.0 + 2.0}] $midrail [expr {$row2 - 8.0}] 0.5
+    wire m4 $voutrail [expr {$row2 - 4.0}] $voutrail [expr {$top + 1.25}] 0.5
+    name $mid m4 $midrail [expr {($row1 + $row2) / 2.0}]
 
-    # capacitors, a on the left and b on the right
+    # flying capacitors, a on the left and b on the right
     foreach row [list $row1 $row2] ta [list $ta1 $ta2] tb [list $tb1 $tb2] {
         set left [capacitors $xa $row -1 $count]
         set right [capacitors $xb $row 1 $count]
         wire m6 [expr {$cx - 5.5}] $ta [lindex $left 0] $ta 2.0
         wire m6 [expr {$cx + 5.5}] $tb [lindex $right 0] $tb 2.0
+        set edges [list [lindex $left 0] [lindex $right 0]]
     }
 
     # bottom plates of both rows joined, and fed from the drivers
-    foreach xs [list [capacitors_x $xa -1 $count] [capacitors_x $xb 1 $count]] {
-        foreach xc $xs {
+    foreach x [list $xa $xb] direction {-1 1} {
+        for {set unit 0} {$unit < $count} {incr unit} {
+            set xc [expr {$x + $direction * ($plate / 2.0 + $unit * $pitch)}]
             wire m5 $xc $row1 $xc $row2 2.0
         }
     }
-    wire m5 $outa 12.0 $outa [expr {$row1 - $plate / 2.0 + 1.0}] 2.0
-    wire m5 $outb 12.0 $outb [expr {$row1 - $plate / 2.0 + 1.0}] 2.0
-    return [expr {$xb + $span}]
-}
-
-proc capacitors_x {x side count} {
-    global plate pitch
-    set xs {}
-    for {set unit 0} {$unit < $count} {incr unit} {
-        lappend xs [expr {$x + $side * ($plate / 2.0 + $unit * $pitch)}]
+    set yks1 [expr {$row1 + 13.1 - ($shifter + 1.2) / 2.0}]
+    set yks2 [expr {$row2 + 13.1 - ($shifter + 1.2) / 2.0}]
+    foreach out [list $outa $outb] shift [list $shifta $shiftb] {
+        wire m5 $out 12.0 $out [expr {$row1 - $plate / 2.0 + 1.0}] 2.0
+        wire m5 $shift 12.0 $shift $yks2 1.0
     }
-    return $xs
+    return [expr {$xb + $span}]
 }
 
 # Slices side by side
 set left 1.0
-set right [slice $left 2 {p1r p2r kr1n kr1 kr2n kr2 tr1a tr1b tr2a tr2b midr} {0.6 1.2 4 8 2 4}]
-set right [slice [expr {$right + 4.0}] 3 {p1b p2b kb1n kb1 kb2n kb2 tb1a tb1b tb2a tb2b midb} {0.6 1.2 6 12 3 6}]
+set right [slice $left 2 {p1r p2r s1r s2r kr1n kr1 kr2n kr2 s1rn s2rn tr1 tr2 midr} {0.3 0.7 1.5 5 8}]
+set right [slice [expr {$right + 4.0}] 3 {p1b p2b s1b s2b kb1n kb1 kb2n kb2 s1bn s2bn tb1 tb2 midb} {0.45 1.05 2.25 7.5 10}]
 set width [expr {$right + 1.0}]
 
 # Supply rails of the driver row, with their taps
