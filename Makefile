@@ -71,7 +71,7 @@ powerup: all plot-tools
 MAGIC    ?= magic
 MAGICRC  := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 
-.PHONY: layout layout-tools
+.PHONY: layout layout-tools layout-plot
 
 layout: $(BUILD)/rb_pump.gds $(BUILD)/rb_pump.lvs.spice
 
@@ -81,7 +81,7 @@ layout-tools:
 	@command -v $(MAGIC) >/dev/null || { echo "error: $(MAGIC) is not on PATH" >&2; exit 1; }
 	@if [ ! -f layout/rb_pump.tcl ]; then echo "error: layout/rb_pump.tcl is missing" >&2; exit 1; fi
 
-$(BUILD)/rb_pump.gds: layout/rb_pump.tcl | layout-tools
+$(BUILD)/rb_pump.gds: $(wildcard layout/rb_pump.tcl) | layout-tools
 	@mkdir -p $(BUILD)
 	@echo "layout: drawing rb_pump"
 	BUILD=$(BUILD) $(MAGIC) -dnull -noconsole -rcfile $(MAGICRC) layout/rb_pump.tcl > $(BUILD)/rb_pump.magic.log 2>&1 \
@@ -93,3 +93,9 @@ $(BUILD)/rb_pump.gds: layout/rb_pump.tcl | layout-tools
 $(BUILD)/rb_pump.lvs.spice: circuits/rb_pump.spice
 	@mkdir -p $(BUILD)
 	sed -e '/cparasitic/d' -e '/^\* wire loads/d' $< > $@
+
+# Plot of the drawn cell for the documentation, made from the GDS by layout/plot.tcl
+layout-plot: $(BUILD)/rb_pump.gds | layout-tools
+	BUILD=$(BUILD) PLOT=doc/rb_pump_layout.png $(MAGIC) -dnull -noconsole -rcfile $(MAGICRC) layout/plot.tcl \
+		> $(BUILD)/rb_pump.plot.log 2>&1 || { tail -20 $(BUILD)/rb_pump.plot.log >&2; exit 1; }
+	@grep "^plot:" $(BUILD)/rb_pump.plot.log

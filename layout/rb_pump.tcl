@@ -520,7 +520,6 @@ select top cell
 puts "rb_pump: [fmt $width] x [fmt [expr {$top + 2.0}]] um"
 file mkdir $build
 cd $build
-save rb_pump
 gds write rb_pump.gds
 puts "rb_pump: wrote $build/rb_pump.gds"
 quit -noprompt
