@@ -10,12 +10,12 @@ load rb_pump -force
 select top cell
 units microns
 
-# Flying capacitor unit and its pitch
+# Set the flying capacitor unit and its pitch
 set capside 25.0
 set plate [expr {$capside + 1.2}]
 set pitch [expr {$plate + 0.6}]
 
-# Driver row and the two stage rows above it
+# Place the driver row and two stage rows above it
 set driverheight 15.5
 set row1 [expr {$driverheight + $pitch / 2.0}]
 set row2 [expr {$driverheight + 1.5 * $pitch}]
@@ -32,7 +32,7 @@ proc rect {layer x1 y1 x2 y2} {
     paint $layer
 }
 
-# Paint a straight wire between two points
+# Paint a straight wire between two points, ends included
 proc wire {layer x1 y1 x2 y2 {width 0.26}} {
     set half [expr {$width / 2.0}]
     rect $layer [expr {min($x1, $x2) - $half}] [expr {min($y1, $y2) - $half}] \
@@ -72,7 +72,7 @@ proc gatevia {x y {half 0.18}} {
     square via1 $x $y 0.13
 }
 
-# Label a net on metal; ports are made ports
+# Label a net on metal, as a port if asked
 proc name {net layer x y {port 0}} {
     box values [fmt $x]um [fmt $y]um [fmt $x]um [fmt $y]um
     label $net c $layer
@@ -109,11 +109,10 @@ proc tap {kind x1 y1 x2 y2} {
     }
 }
 
-# Cross-coupled nmos pair, interdigitated A B B A on one diffusion.
+# Draw a cross-coupled nmos pair, interdigitated A B B A on one diffusion.
 # Fingers 0 and 3 are device A (drain at contacts 0 and 4, gate on tb),
-# fingers 1 and 2 are device B (drain at contact 2, gate on ta); contacts 1 and 3 are
-# the shared source. The ta bar lies on side (-1 below, +1 above), tb on the other.
-# Returns the y of the ta bar and the tb bar.
+# fingers 1 and 2 are device B (drain at contact 2, gate on ta), and contacts 1 and 3
+# are the shared source. The ta bar lies below, the tb bar above.
 proc pair {x y width} {
     set length 0.45
     device sg13_hv_nmos $x $y w $width l $length nf 4 conn_gates 0 viagate 0 \
@@ -124,7 +123,7 @@ proc pair {x y width} {
     set ta [expr {$y - $bar}]
     set tb [expr {$y + $bar}]
 
-    # gates: A up to the tb bar, B down to the ta bar; unused pads grow for area
+    # Join gates A to tb and B to ta, and grow the unused pads to the minimum area
     foreach finger {0 1 2 3} toward {1 -1 -1 1} {
         set xg [expr {$x + ($finger - 1.5) * $p}]
         gatevia $xg [expr {$y + $toward * $bar}]
@@ -132,7 +131,7 @@ proc pair {x y width} {
         rect m1 [expr {$xg - 0.205}] $yfree [expr {$xg + 0.205}] [expr {$yfree - $toward * 0.18}]
     }
 
-    # drains: A at both ends to ta, B in the middle to tb
+    # Join drains A to ta and B to tb
     foreach contact {0 4} {
         set xc [expr {$x + ($contact - 2) * $p}]
         rect m2 [expr {$xc - 0.13}] $y [expr {$xc + 0.13}] $ta
@@ -141,7 +140,7 @@ proc pair {x y width} {
     wire m2 [expr {$x - 2 * $p}] $ta [expr {$x + 2 * $p}] $ta 0.36
     wire m2 [expr {$x - 1.5 * $p}] $tb [expr {$x + 1.5 * $p}] $tb 0.36
 
-    # sources up to metal 3
+    # Lift the sources to metal 3
     foreach contact {1 3} {
         set xc [expr {$x + ($contact - 2) * $p}]
         square m2 $xc $y 0.18
@@ -152,11 +151,11 @@ proc pair {x y width} {
     return [list $ta $tb]
 }
 
-# Output paths of a stage on one pmos diffusion, mirrored about the upper rail:
+# Draw the output paths of a stage on one pmos diffusion, mirrored about the upper rail:
 #   ta | ca | ma | ga | rail | gb | mb | cb | tb | cb | mb | gb | rail | ga | ma | ca | ta
-# The cross-coupled ca and cb sit A B B A. ta is the bar above, tb the bar below,
-# the phase gates ga and gb have bars above ta. Returns the y of the ta, tb, ga and gb bars.
-proc outputs {x y width net} {
+# The cross-coupled ca and cb sit A B B A. The ta bar lies above, the tb bar below,
+# and the bars of the phase gates ga and gb above ta.
+proc outputs {x y width} {
     set length 0.4
     device sg13_hv_pmos $x $y w $width l $length nf 8 conn_gates 0 viagate 0 \
         viasrc 100 viadrn 100 topc 1 botc 1
@@ -167,7 +166,7 @@ proc outputs {x y width net} {
     set gb [expr {$y + $pad + 0.75}]
     set ga [expr {$y + $pad + 1.35}]
 
-    # gates: ca at 0 and 7 to tb, cb at 3 and 4 to ta, ga at 1 and 6, gb at 2 and 5
+    # Join gates ca to tb, cb to ta, and each phase gate pair to its bar
     foreach finger {0 1 2 3 4 5 6 7} bar [list $tb $ga $gb $ta $ta $gb $ga $tb] {
         set xg [expr {$x + ($finger - 3.5) * $p}]
         set toward [expr {$bar > $y ? 1 : -1}]
@@ -183,7 +182,7 @@ proc outputs {x y width net} {
     wire m2 [expr {$x - 1.5 * $p}] $gb [expr {$x + 1.5 * $p}] $gb 0.36
     wire m2 [expr {$x - 2.5 * $p}] $ga [expr {$x + 2.5 * $p}] $ga 0.36
 
-    # contacts: ta at the ends, tb in the middle, the m nodes and the rail on metal 3
+    # Join ta at the ends, tb in the middle, the m nodes and the rail on metal 3
     foreach contact {0 8} {
         set xc [expr {$x + ($contact - 4) * $p}]
         rect m2 [expr {$xc - 0.13}] $y [expr {$xc + 0.13}] $ta
@@ -201,9 +200,8 @@ proc outputs {x y width net} {
     return [list $ta $tb $ga $gb]
 }
 
-# Clamps of the phase gates to the upper rail: ka drains ga, kb drains gb, each gated by the other.
-# Their drains drop to the phase bars, their sources share a metal 3 bar to the rail and
-# their gates cross over on metal 3 and 4 to the phase connections at x -+ 6.5 from the core.
+# Draw the clamps of the phase gates to the upper rail. ka drains ga and kb drains gb,
+# each gated by the other, so their gates cross over on metal 3 and 4.
 proc clamps {cx y ga gb railx} {
     set p 0.84
     foreach side {-1 1} bar [list $ga $gb] gate [list [expr {$y + 1.0}] [expr {$y + 1.6}]] {
@@ -237,9 +235,9 @@ proc clamps {cx y ga gb railx} {
     stack $railx [expr {$y - 1.0}] 3 4
 }
 
-# One pump stage: nmos pair in an isolated p-well, output paths and clamps in the n-well
-# around it, the two phase capacitors beside. Returns the y of the ta and tb connections.
-proc stage {cx yc nwidth pwidth shifter nets low high lowrail highrail} {
+# Draw one stage: the nmos pair in an isolated p-well, the output paths and clamps in the
+# n-well around it, and the two phase capacitors beside them
+proc stage {cx yc nwidth pwidth shifter nets lowrail highrail} {
     global corehalf
     lassign $nets ta tb ma mb ga gb
     set yn [expr {$yc - 8.0}]
@@ -247,7 +245,7 @@ proc stage {cx yc nwidth pwidth shifter nets low high lowrail highrail} {
     set pn [fingerpitch 0.45]
     set pp [fingerpitch 0.4]
 
-    # isolated p-well: diffusion of the pair and its tap, nBuLay 1.4 around it
+    # Isolate the p-well: nBuLay 1.4 around the pair and its tap
     set nhalf [expr {2 * $pn + 0.15}]
     set tapx2 [expr {$cx - $nhalf - 0.4}]
     set tapx1 [expr {$tapx2 - 0.6}]
@@ -257,13 +255,13 @@ proc stage {cx yc nwidth pwidth shifter nets low high lowrail highrail} {
     set y2 [expr {$yn + $nwidth / 2.0 + 1.4}]
     rect pwell [expr {$x1 + 0.7}] [expr {$y1 + 0.7}] [expr {$x2 - 0.7}] [expr {$y2 - 0.7}]
 
-    # devices
+    # Place the devices
     lassign [pair $cx $yn $nwidth] nta ntb
-    lassign [outputs $cx $yp $pwidth $high] pta ptb pga pgb
+    lassign [outputs $cx $yp $pwidth] pta ptb pga pgb
     set yk [expr {$pga + 1.6}]
     clamps $cx $yk $pga $pgb $highrail
 
-    # n-well ring over the nBuLay edge, widened above it for the pmos.
+    # Ring the nBuLay edge with n-well, widened above for the pmos.
     # The nBuLay runs on under the pmos, where the kit's deck would make it from the wide n-well anyway.
     set phalf [expr {4 * $pp + 0.15}]
     set ntapx2 [expr {$cx - $phalf - 0.4}]
@@ -276,26 +274,26 @@ proc stage {cx yc nwidth pwidth shifter nets low high lowrail highrail} {
     rect nwell $wx1 [expr {$y2 - 0.7}] $wx2 $ptop
     rect dnwell [expr {$wx1 + 1.0}] $y1 [expr {$wx2 - 1.0}] [expr {$ptop - 1.0}]
 
-    # well taps to the stage rails
+    # Tap the wells to the stage rails
     tap p $tapx1 [expr {$yn - $nwidth / 4.0}] $tapx2 [expr {$yn + $nwidth / 4.0}]
     stack [expr {$tapx1 + 0.3}] $yn 1 3
     tap n [expr {$ntapx2 - 0.6}] [expr {$yp - 0.5}] $ntapx2 [expr {$yp + 0.5}]
     set ntapx [expr {$ntapx2 - 0.3}]
     stack $ntapx $yp 1 3
 
-    # tb: nmos and pmos bars joined in the middle, out to the right
+    # Join tb in the middle and lead it out to the right
     wire m2 $cx $ntb $cx $ptb 0.26
     wire m2 $cx $ntb [expr {$cx + 5.5}] $ntb 0.36
     stack [expr {$cx + 5.5}] $ntb 2 6
 
-    # ta: a metal 4 trunk on the left joins both bars, out to the left
+    # Join ta on a metal 4 trunk and lead it out to the left
     wire m2 [expr {$cx - 5.5}] $nta $cx $nta 0.36
     wire m2 [expr {$cx - 5.5}] $pta $cx $pta 0.36
     stack [expr {$cx - 5.5}] $nta 2 6
     stack [expr {$cx - 5.5}] $pta 2 4
     wire m4 [expr {$cx - 5.5}] $nta [expr {$cx - 5.5}] $pta 0.36
 
-    # phase gates out to their capacitors, one on each side
+    # Lead the phase gates out to their capacitors, one on each side
     set yks [expr {$yc + 13.1 - ($shifter + 1.2) / 2.0}]
     set xks [expr {$corehalf + 0.6 + ($shifter + 1.2) / 2.0}]
     foreach side {-1 1} bar [list $pga $pgb] {
@@ -309,13 +307,14 @@ proc stage {cx yc nwidth pwidth shifter nets low high lowrail highrail} {
         getcell $cell child 0 0
     }
 
-    # sources to the rails
+    # Join the sources to the rails
     wire m3 $lowrail $yn $cx $yn 0.36
     stack $lowrail $yn 3 4
     wire m3 $highrail $yp $cx $yp 0.36
     if {$highrail > $cx} {wire m3 $ntapx $yp $cx $yp 0.36}
     stack $highrail $yp 3 4
 
+    # Label the inner nets
     name $ta m4 [expr {$cx - 5.5}] [expr {($nta + $pta) / 2.0}]
     name $tb m2 $cx [expr {($ntb + $ptb) / 2.0}]
     name $ma m3 $cx [expr {$yp + 1.0}]
@@ -325,9 +324,8 @@ proc stage {cx yc nwidth pwidth shifter nets low high lowrail highrail} {
     return [list $nta $ntb]
 }
 
-# Inverter of single fingers on the driver row, input gate at x.
-# Drains leave through metal 1 stubs beyond the diffusion, so a narrow device needs no via on it.
-# Returns the x of the nmos and pmos drains.
+# Draw an inverter of single fingers on the driver row, gate at x.
+# The drains leave through metal 1 stubs beyond the diffusion, so a narrow device needs no via on it.
 proc inverter {x nwidth nlength pwidth plength} {
     set yn 4.0
     set ydrain 6.3
@@ -338,7 +336,7 @@ proc inverter {x nwidth nlength pwidth plength} {
     set yp [expr {$pbottom + $pwidth / 2.0 - 0.095}]
     device sg13_hv_pmos $x $yp w $pwidth l $plength nf 1 viagate 0 viasrc 0 viadrn 0 topc 0 botc 1
 
-    # gate
+    # Join the gates
     set ngate [expr {$yn - 0.095 + $nwidth / 2.0 + 0.52}]
     set pgate [expr {$pbottom - 0.38}]
     gatevia $x $ngate 0.2
@@ -347,7 +345,7 @@ proc inverter {x nwidth nlength pwidth plength} {
     rect m1 [expr {$x - $half}] [expr {$ngate - 0.38}] [expr {$x + $half}] $ngate
     rect m2 [expr {$x - 0.13}] $ngate [expr {$x + 0.13}] $pgate
 
-    # drains
+    # Join the drains on metal 3
     set dn [expr {$x - $pn / 2.0}]
     set dp [expr {$x - $pp / 2.0}]
     set nstub [expr {$yn - 0.095 - $nwidth / 2.0 - 0.6}]
@@ -360,7 +358,7 @@ proc inverter {x nwidth nlength pwidth plength} {
     wire m3 $dp $pstub $dp $ydrain 0.26
     wire m3 $dn $ydrain $dp $ydrain 0.26
 
-    # sources to the rails
+    # Join the sources to the rails
     set sn [expr {$x + $pn / 2.0}]
     set sp [expr {$x + $pp / 2.0}]
     rect m1 [expr {$sn - 0.13}] 1.0 [expr {$sn + 0.13}] [expr {$yn - 0.095}]
@@ -368,7 +366,7 @@ proc inverter {x nwidth nlength pwidth plength} {
     return [list $dn $dp]
 }
 
-# Input of an inverter from the bottom edge, on metal 3 at x + offset
+# Bring an inverter's input up from the bottom edge on metal 3
 proc input {x offset net} {
     set ygate 7.1
     set xin [expr {$x + $offset}]
@@ -378,7 +376,7 @@ proc input {x offset net} {
     name $net m3 $xin 0.2 1
 }
 
-# Output of an inverter up to metal 5 at x
+# Take an inverter's output up to metal 5 at x
 proc output {dp x net} {
     set ydrain 6.3
     wire m3 $dp $ydrain $x $ydrain 0.26
@@ -387,19 +385,19 @@ proc output {dp x net} {
     name $net m3 $x $ydrain
 }
 
-# Drivers of one side: plate phase into the flying capacitors at xplate,
-# switch phase into the phase capacitors at xshift. Side +1 has the core to the right.
+# Draw the drivers of one side: the plate phase into the flying capacitors,
+# the switch phase into the phase capacitors. Side +1 has the core to the right.
 proc drivers {xa xs side nets sizes} {
     lassign $nets plate middle bottom switch switchbar
     lassign $sizes nweak pweak
     set ygate 7.1
 
-    # plate driver: phase, then the weak inverter
+    # Drive the plates through the weak inverter
     set x1 [expr {$xa - $side * 10.0}]
     set x2 [expr {$xa - $side * 5.0}]
-    lassign [inverter $x1 0.6 0.45 1.2 0.4] dn1 dp1
+    set dp1 [lindex [inverter $x1 0.6 0.45 1.2 0.4] 1]
     input $x1 [expr {-$side * 1.5}] $plate
-    lassign [inverter $x2 $nweak 0.5 $pweak 0.4] dn2 dp2
+    set dp2 [lindex [inverter $x2 $nweak 0.5 $pweak 0.4] 1]
     set xhop [expr {$x1 + $side * 1.5}]
     set xland [expr {$x2 + 0.8}]
     wire m3 $dp1 $ygate $xhop $ygate 0.26
@@ -410,15 +408,15 @@ proc drivers {xa xs side nets sizes} {
     name $middle m3 $dp1 $ygate
     output $dp2 [expr {$x2 + $side * 2.0}] $bottom
 
-    # switch phase inverter under the phase capacitors
+    # Invert the switch phase under the phase capacitors
     set x3 [expr {$xs - $side * 1.5}]
-    lassign [inverter $x3 0.6 0.45 1.2 0.4] dn3 dp3
+    set dp3 [lindex [inverter $x3 0.6 0.45 1.2 0.4] 1]
     input $x3 [expr {-$side * 1.5}] $switch
     output $dp3 [expr {$x3 + $side * 2.0}] $switchbar
     return [list [expr {$x2 + $side * 2.0}] [expr {$x3 + $side * 2.0}]]
 }
 
-# A row of flying capacitor units from x outward in direction side, plates joined
+# Place a row of flying capacitor units outward from x, plates joined
 proc capacitors {x y side count} {
     global capside plate pitch
     set xs {}
@@ -438,7 +436,7 @@ proc capacitors {x y side count} {
     return $xs
 }
 
-# One slice: drivers, two stages and their capacitors, mirrored about the core
+# Draw one slice: drivers, two stages and their capacitors, mirrored about the core
 proc slice {x0 count names sizes} {
     global corehalf plate pitch row1 row2 top
     lassign $names p1 p2 s1 s2 k1n k1 k2n k2 s1n s2n t1 t2 mid
@@ -451,11 +449,11 @@ proc slice {x0 count names sizes} {
     set xsa [expr {$cx - $corehalf - 0.6 - ($shifter + 1.2) / 2.0}]
     set xsb [expr {$cx + $corehalf + 0.6 + ($shifter + 1.2) / 2.0}]
 
-    # drivers under their capacitors
+    # Place the drivers under their capacitors
     lassign [drivers $xa $xsa 1 [list $p1 $k1n $k1 $s1 $s1n] [list $nweak $pweak]] outa shifta
     lassign [drivers $xb $xsb -1 [list $p2 $k2n $k2 $s2 $s2n] [list $nweak $pweak]] outb shiftb
 
-    # stages
+    # Stack the stages on the supply trunks
     set vddrail [expr {$cx - 8.5}]
     set midrail [expr {$cx - 7.5}]
     set voutrail [expr {$cx + 8.0}]
@@ -463,31 +461,29 @@ proc slice {x0 count names sizes} {
         g[string range $t1 1 end]a g[string range $t1 1 end]b]
     set nets2 [list ${t2}a ${t2}b m[string range $t2 1 end]a m[string range $t2 1 end]b \
         g[string range $t2 1 end]a g[string range $t2 1 end]b]
-    lassign [stage $cx $row1 $nstage $pstage $shifter $nets1 vdd $mid $vddrail $midrail] ta1 tb1
-    lassign [stage $cx $row2 $nstage $pstage $shifter $nets2 $mid vout $midrail $voutrail] ta2 tb2
+    lassign [stage $cx $row1 $nstage $pstage $shifter $nets1 $vddrail $midrail] ta1 tb1
+    lassign [stage $cx $row2 $nstage $pstage $shifter $nets2 $midrail $voutrail] ta2 tb2
     stack $vddrail 13.8 1 4
     wire m4 $vddrail 13.8 $vddrail [expr {$row1 - 8.0}] 0.5
     wire m4 $midrail [expr {$row1 - 8.0 + 2.0}] $midrail [expr {$row2 - 8.0}] 0.5
     wire m4 $voutrail [expr {$row2 - 4.0}] $voutrail [expr {$top + 1.25}] 0.5
     name $mid m4 $midrail [expr {($row1 + $row2) / 2.0}]
 
-    # flying capacitors, a on the left and b on the right
+    # Place the flying capacitors, a on the left and b on the right
     foreach row [list $row1 $row2] ta [list $ta1 $ta2] tb [list $tb1 $tb2] {
         set left [capacitors $xa $row -1 $count]
         set right [capacitors $xb $row 1 $count]
         wire m6 [expr {$cx - 5.5}] $ta [lindex $left 0] $ta 2.0
         wire m6 [expr {$cx + 5.5}] $tb [lindex $right 0] $tb 2.0
-        set edges [list [lindex $left 0] [lindex $right 0]]
     }
 
-    # bottom plates of both rows joined, and fed from the drivers
+    # Join the bottom plates of both rows and feed them from the drivers
     foreach x [list $xa $xb] direction {-1 1} {
         for {set unit 0} {$unit < $count} {incr unit} {
             set xc [expr {$x + $direction * ($plate / 2.0 + $unit * $pitch)}]
             wire m5 $xc $row1 $xc $row2 2.0
         }
     }
-    set yks1 [expr {$row1 + 13.1 - ($shifter + 1.2) / 2.0}]
     set yks2 [expr {$row2 + 13.1 - ($shifter + 1.2) / 2.0}]
     foreach out [list $outa $outb] shift [list $shifta $shiftb] {
         wire m5 $out 12.0 $out [expr {$row1 - $plate / 2.0 + 1.0}] 2.0
@@ -496,13 +492,13 @@ proc slice {x0 count names sizes} {
     return [expr {$xb + $span}]
 }
 
-# Slices side by side
+# Draw the slices side by side
 set left 1.0
 set right [slice $left 2 {p1r p2r s1r s2r kr1n kr1 kr2n kr2 s1rn s2rn tr1 tr2 midr} {0.3 0.7 1.5 5 8}]
 set right [slice [expr {$right + 4.0}] 3 {p1b p2b s1b s2b kb1n kb1 kb2n kb2 s1bn s2bn tb1 tb2 midb} {0.45 1.05 2.25 7.5 10}]
 set width [expr {$right + 1.0}]
 
-# Supply rails of the driver row, with their taps
+# Run the supply rails of the driver row over their taps
 rect nwell 0 7.9 $width 14.8
 rect m1 0 0.5 $width 1.5
 tap p 1.0 0.7 [expr {$width - 1.0}] 1.3
@@ -510,12 +506,12 @@ rect m1 0 13.3 $width 14.3
 tap n 1.0 13.5 [expr {$width - 1.0}] 14.1
 wire m4 0 [expr {$top + 1.25}] $width [expr {$top + 1.25}] 1.5
 
-# Ports
+# Label the ports
 name vss m1 0.5 1.0 1
 name vdd m1 0.5 13.8 1
 name vout m4 0.5 [expr {$top + 1.25}] 1
 
-# Outputs
+# Write the GDS
 select top cell
 puts "rb_pump: [fmt $width] x [fmt [expr {$top + 2.0}]] um"
 file mkdir $build
