@@ -36,7 +36,7 @@ kit:
 
 clean:
 	rm -f $(BUILD)/rb_ctrl.v $(BUILD)/rb_ctrl.spice $(BUILD)/rb_ctrl_transistors.spice $(BUILD)/rb_ctrl.stat \
-		$(BUILD)/rb_ctrl.synth.log
+		$(BUILD)/rb_ctrl.synth.log $(BUILD)/rb_pump.gds $(BUILD)/rb_pump.magic.log
 
 # Device-stress lists for the whole-circuit benches
 BLOCKS := circuits/ronboost.spice circuits/rb_replica.spice circuits/rb_comparator.spice \
@@ -73,7 +73,9 @@ MAGICRC  := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 
 .PHONY: layout layout-tools layout-plot
 
-layout: $(BUILD)/rb_pump.gds $(BUILD)/rb_pump.lvs.spice
+all: layout
+
+layout: $(BUILD)/rb_pump.gds
 
 layout-tools:
 	@if [ -z "$(PDK_ROOT)" ]; then echo "error: PDK_ROOT is not set (it must hold ihp-sg13g2)" >&2; exit 1; fi
@@ -88,11 +90,6 @@ $(BUILD)/rb_pump.gds: $(wildcard layout/rb_pump.tcl) | layout-tools
 		|| { tail -20 $(BUILD)/rb_pump.magic.log >&2; exit 1; }
 	@grep "^rb_pump:" $(BUILD)/rb_pump.magic.log
 	@test -s $@ || { echo "error: magic wrote no $@ (see $(BUILD)/rb_pump.magic.log)" >&2; exit 1; }
-
-# The drawn cell has no wire-load estimates, so LVS compares it with the schematic without them.
-$(BUILD)/rb_pump.lvs.spice: circuits/rb_pump.spice
-	@mkdir -p $(BUILD)
-	sed -e '/cparasitic/d' -e '/^\* wire loads/d' $< > $@
 
 # Plot of the drawn cell for the documentation, made from the GDS by layout/plot.tcl
 layout-plot: $(BUILD)/rb_pump.gds | layout-tools

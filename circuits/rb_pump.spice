@@ -111,44 +111,4 @@ Xkb2a gb2a s1bn cap_cmim w=10u l=10u $ 150 fF, four times the gate
 Xkb2b gb2b s2bn cap_cmim w=10u l=10u $ 150 fF, four times the gate
 Mkb2a gb2a gb2b vout vout sg13_hv_pmos w=0.15u l=0.4u ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u $ minimum
 Mkb2b gb2b gb2a vout vout sg13_hv_pmos w=0.15u l=0.4u ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u $ minimum
-
-* wire loads
-Xwr1 kr1 vss cparasitic c=12f
-Xwr2 kr2 vss cparasitic c=12f
-Xwr3 kr1n vss cparasitic c=2f
-Xwr4 kr2n vss cparasitic c=2f
-Xwr5 s1rn vss cparasitic c=4f
-Xwr6 s2rn vss cparasitic c=4f
-Xwr7 tr1a vss cparasitic c=3f
-Xwr8 tr1b vss cparasitic c=3f
-Xwr9 tr2a vss cparasitic c=3f
-Xwr10 tr2b vss cparasitic c=3f
-Xwr11 mr1a vss cparasitic c=2f
-Xwr12 mr1b vss cparasitic c=2f
-Xwr13 gr1a vss cparasitic c=2f
-Xwr14 gr1b vss cparasitic c=2f
-Xwr15 mr2a vss cparasitic c=2f
-Xwr16 mr2b vss cparasitic c=2f
-Xwr17 gr2a vss cparasitic c=2f
-Xwr18 gr2b vss cparasitic c=2f
-Xwr19 midr vss cparasitic c=4f
-Xwb1 kb1 vss cparasitic c=18f
-Xwb2 kb2 vss cparasitic c=18f
-Xwb3 kb1n vss cparasitic c=2f
-Xwb4 kb2n vss cparasitic c=2f
-Xwb5 s1bn vss cparasitic c=4f
-Xwb6 s2bn vss cparasitic c=4f
-Xwb7 tb1a vss cparasitic c=4f
-Xwb8 tb1b vss cparasitic c=4f
-Xwb9 tb2a vss cparasitic c=4f
-Xwb10 tb2b vss cparasitic c=4f
-Xwb11 mb1a vss cparasitic c=2f
-Xwb12 mb1b vss cparasitic c=2f
-Xwb13 gb1a vss cparasitic c=2f
-Xwb14 gb1b vss cparasitic c=2f
-Xwb15 mb2a vss cparasitic c=2f
-Xwb16 mb2b vss cparasitic c=2f
-Xwb17 gb2a vss cparasitic c=2f
-Xwb18 gb2b vss cparasitic c=2f
-Xwb19 midb vss cparasitic c=4f
 .ends rb_pump
