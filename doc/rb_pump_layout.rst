@@ -57,7 +57,7 @@ midr, midb                                   Metal4                   middle rai
 Building and checking
 ---------------------
 
-You build the GDS with ``make layout``, which also writes ``build/rb_pump.lvs.spice``. It stops
+You build the GDS with ``make layout`` (also part of ``make all``). It stops
 with a message when PDK_ROOT, magic or the script is missing. ``make layout-plot`` renews the
 figure above.
 
@@ -81,11 +81,11 @@ phases and holds vout at the top of the band. A row whose bench instantiates rb_
 rb_reservoir is not measured while those blocks have no layout, so the whole pump bench cannot
 serve here.
 
-Wire loads
-----------
+Extracted core in the whole circuit
+-----------------------------------
 
-The schematic carries wire-load estimates as ``cparasitic`` instances, which signoff treats as
-ideal elements that no layout can match. LVS therefore compares the layout with
-``build/rb_pump.lvs.spice``, which is ``circuits/rb_pump.spice`` without them. Once the whole-circuit
-benches simulate the extracted core, the schematic drops its wire loads and the configuration can
-point at ``circuits/rb_pump.spice`` again.
+The whole-circuit benches of ``signoff/ronboost.toml`` simulate rb_pump from this layout, with
+the capacitance that Magic extracts (``parasitics = "c"``), so ``circuits/rb_pump.spice`` carries
+no wire-load estimates and LVS compares the layout with it directly. The other blocks are still
+simulated from their schematics with their estimates. The pump bench probes devices by their
+schematic names, so it runs with ``signoff sim ... pump --schematic``.
