@@ -12,7 +12,7 @@ bload load 0 i=200n*min(1, max(0, v(load)) / 0.1)
 
 * row line, 1 pF from 0 V, switched by a row-driver PMOS
 * close it at least 3 us after pgood rises, 0.2 us after a pump edge
-.param trow={vdd < 1.1 ? 28.7u : vdd > 1.3 ? 24.7u : 25.7u}
+.param trow={vdd < 1.1 ? 31.7u : vdd > 1.3 ? 26.7u : 27.7u}
 vrow row_gate 0 pwl(0 2.8 {trow} 2.8 {trow + 10n} 0)
 xrow row row_gate vout vout sg13_hv_pmos w=10u l=0.45u ng=1 ad=3.4p as=3.4p pd=20.7u ps=20.7u
 crow row 0 1p
