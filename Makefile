@@ -66,3 +66,13 @@ powerup: all plot-tools
 	@command -v signoff >/dev/null || { echo "error: the signoff command is not on PATH" >&2; exit 1; }
 	signoff sim signoff/ronboost.toml powerup --corner typ --samples 0 --out $(BUILD)/powerup
 	$(TCLSH) benches/plot.tcl $(BUILD)/powerup/spec/powerup/typ/waves.dat $(BUILD)/powerup/powerup_typ.png
+
+# Block benches at the crossings of the corners, outside CI
+CROSSINGS_OUT ?= $(BUILD)/crossings
+
+.PHONY: crossings
+
+crossings: all
+	@command -v ngspice >/dev/null || { echo "error: ngspice is not on PATH" >&2; exit 1; }
+	$(TCLSH) benches/crossings.tcl run $(CROSSINGS_OUT)
+	$(TCLSH) benches/crossings.tcl report $(CROSSINGS_OUT) doc/crossings.rst

@@ -1,0 +1,607 @@
+# ronboost block benches at the crossings
+
+namespace eval crossings {
+    variable benches {replica comparator pump phases ctrl}
+    variable jobs 2
+
+    # The typical case is run beside the crossings as a reference.
+    variable cases {
+        typ {process tt vdd 1.2 temp 27 passives typ}
+        slow_cold_bcs {process ss vdd 1.08 temp 0 passives bcs}
+        fast_hot_1v08 {process ff vdd 1.08 temp 70 passives bcs}
+        fast_cold_1v32 {process ff vdd 1.32 temp 0 passives bcs}
+    }
+
+    # Checks as {figure kind limit cases reason}, kind max, min or equal
+    variable checks {
+        replica {
+            {target_v max 3.0 * "the slow headroom rests on a target of at most 3.0 V"}
+            {target_v min 2.525 * "the band's lower edge stays above rdy's 2.45 V ceiling"}
+        }
+        comparator {
+            {vfb_err_mv max 5 * "vfb within 5 mV of its settled value at each decision"}
+            {rdy_on_v max 2.45 * "rdy rises at no more than 2.45 V"}
+            {rdy_margin_v min 0 * "rdy rises above the lowest Vout that decides correctly"}
+            {rdy_early_v max 0.54 * "rdy low while vout ramps up, below half of 1.08 V"}
+            {offset_mv max 25 * "offset 20 mV and kickback 5 mV of the regulation budget"}
+            {offset_mv min -25 * "offset 20 mV and kickback 5 mV of the regulation budget"}
+            {delay_ns max 500 * "dec settled before the rising edge that registers it"}
+            {stress_v max 3.3 * "no terminal pair of an sg13_hv device above 3.3 V"}
+        }
+        pump {
+            {q_reg_pc max 1.2 * "regulation slice charge per edge, 40 mV on 29.7 pF"}
+            {i_reg_ua min 0.37 {slow_cold_bcs fast_hot_1v08} "headroom at 1.08 V, regulation slice alone"}
+            {i_both_ua min 0.7 {slow_cold_bcs fast_hot_1v08} "headroom at 1.08 V, both slices at the top of the band"}
+            {stress_v max 3.3 * "no terminal pair of an sg13_hv device above 3.3 V"}
+        }
+        phases {
+            {dead_min_ns min 0 * "non-overlapping phases"}
+            {runt_ns min 900 * "every phase complete, a clock period less its dead times"}
+            {frozen equal 0 * "no slice held in the dead time"}
+        }
+        ctrl {
+            {ctrl_vdd_na max 100 {typ} "controller budget at typical"}
+            {ctrl_vdd_na max 330 {fast_hot_1v08 fast_cold_1v32} "controller budget at fast"}
+            {reset_edges equal 0 * "sequence count of the three sign-off corners"}
+            {startup_sr_edges equal 6 * "sequence count of the three sign-off corners"}
+            {startup_sb_edges equal 6 * "sequence count of the three sign-off corners"}
+            {handover_sr_edges equal 5 * "sequence count of the three sign-off corners"}
+            {handover_sb_edges equal 2 * "sequence count of the three sign-off corners"}
+            {arming_sr_edges equal 6 * "sequence count of the three sign-off corners"}
+            {arming_sb_edges equal 0 * "sequence count of the three sign-off corners"}
+            {pgood_rise_edge equal 23 * "sequence count of the three sign-off corners"}
+            {full_sb_edges equal 2 * "sequence count of the three sign-off corners"}
+            {regulation_sr_per_dec_high equal 1 * "sequence count of the three sign-off corners"}
+            {regulation_sb_edges equal 0 * "sequence count of the three sign-off corners"}
+            {regulation_gate_open equal 8 * "sequence count of the three sign-off corners"}
+            {pgood_fall_edge equal 50 * "sequence count of the three sign-off corners"}
+            {rdy_low_sr_edges equal 4 * "sequence count of the three sign-off corners"}
+            {rdy_low_sb_edges equal 4 * "sequence count of the three sign-off corners"}
+        }
+    }
+
+    # Figures shown beside the checked ones
+    variable shown {
+        replica {vgs_mv ifollow_a}
+        comparator {dec_min_v ivout_na ivdd_na}
+        pump {q_boost_pc ratio_reg pump_eff_pct}
+        phases {dead_max_ns iphases_na}
+        ctrl {ctrl_idle_na sr_clk_to_q_ns ctrl_transistors}
+    }
+
+    variable number {[-+]?(?:[0-9]+\.?[0-9]*|\.[0-9]+)(?:[eE][-+]?[0-9]+)?}
+}
+
+# Read a small text file, failing plainly when it is missing
+proc crossings::slurp {path} {
+    if {![file readable $path]} {
+        error "$path is missing"
+    }
+    set channel [open $path r]
+    set text [read $channel]
+    close $channel
+    return $text
+}
+
+# Take the simulator options from the [spice] table of the sign-off configuration
+proc crossings::spice_options {config} {
+    set section ""
+    foreach line [split [slurp $config] "\n"] {
+        set line [string trim $line]
+        if {[regexp {^\[+([^\]]+)\]+$} $line -> section]} {
+            continue
+        }
+        if {$section eq "spice" && [regexp {^options\s*=\s*"([^"]*)"} $line -> options]} {
+            return $options
+        }
+    }
+    error "$config has no options in its \[spice\] table"
+}
+
+# Take the parameters of the first corner of the limits file, as name value pairs
+proc crossings::corner_params {limits} {
+    set text [slurp $limits]
+    if {![regexp {(?n)^\s*params\s*=\s*\{([^\}]*)\}} $text -> body]} {
+        error "$limits has no corner params"
+    }
+    set params {}
+    foreach entry [split $body ,] {
+        if {![regexp {^\s*([A-Za-z_]\w*)\s*=\s*(\S+)\s*$} $entry -> name value]} {
+            error "$limits: cannot read the corner parameter '$entry'"
+        }
+        lappend params $name $value
+    }
+    return $params
+}
+
+# Write the model, option and parameter lines of one case
+# A seed of 1 or more loads the kit's mismatch sections, as a sign-off sample does.
+proc crossings::header {models case options params {seed 0}} {
+    foreach key {process vdd temp passives} {
+        if {![dict exists $case $key]} {
+            error "the case lacks $key"
+        }
+    }
+    set process [dict get $case process]
+    set passives [dict get $case passives]
+    if {$process ni {tt ss ff sf fs}} {
+        error "unknown process $process"
+    }
+    if {$passives ni {typ bcs wcs}} {
+        error "unknown passive corner $passives"
+    }
+    set end [expr {$seed > 0 ? "_mismatch" : ""}]
+    set diode [expr {$process in {ss ff} ? $process : "tt"}]
+    set lines {}
+    foreach {file section} [list MOSlv mos_$process$end MOShv mos_$process$end RES res_$passives$end \
+            CAP cap_$passives$end HBT hbt_$passives$end DIO dio_$diode] {
+        lappend lines ".lib $models/corner$file.lib $section"
+    }
+    lappend lines ".include $models/sg13g2_bondpad.lib"
+    lappend lines ".option seed=[expr {$seed > 0 ? $seed : 1}] $options"
+    lappend lines ".temp [dict get $case temp]"
+    lappend lines ".param vdd=[dict get $case vdd]"
+    foreach {name value} $params {
+        lappend lines ".param $name=$value"
+    }
+    return [join $lines "\n"]
+}
+
+# List the kit's device subcircuits, which a schematic may place as M, R, C, D or Q elements
+proc crossings::kit_devices {models} {
+    set devices {}
+    foreach path [glob -nocomplain -directory $models *.lib] {
+        foreach {-> name} [regexp -all -inline -line {^\s*\.subckt\s+(\S+)} [slurp $path]] {
+            lappend devices [string tolower $name]
+        }
+    }
+    if {![llength $devices]} {
+        error "no device subcircuits in $models"
+    }
+    return [lsort -unique $devices]
+}
+
+# Place a kit device written the schematic way as the subcircuit instance that ngspice needs
+proc crossings::element {line devices} {
+    set first [string index [string trimleft $line] 0]
+    if {$first eq "" || [string first [string toupper $first] "MRCDQ"] < 0} {
+        return $line
+    }
+    regsub {\s+(\$\s|;).*$} $line "" line
+    set positional [lmap word [regexp -all -inline {\S+} $line] {
+        if {[string first = $word] >= 0} continue
+        set word
+    }]
+    if {[string tolower [lindex $positional end]] in $devices} {
+        return "X[string trimleft $line]"
+    }
+    return $line
+}
+
+# Read a file of the project with its own includes written out in place
+# Includes outside the project (the kit's) stay as absolute includes.
+proc crossings::expand {path root devices {parents {}}} {
+    if {$path in $parents} {
+        error "$path includes itself"
+    }
+    set text [string map [list "\n+" " "] [slurp $path]]
+    set lines {}
+    set body [split $text "\n"]
+
+    # Keep a deck's title line as it is
+    if {![llength $parents]} {
+        set body [lassign $body title]
+        lappend lines $title
+    }
+    foreach line $body {
+        if {[regexp -nocase {^\s*\.(include|inc|lib)\s+["']?([^"'\s]+)["']?} $line -> card file]} {
+            if {[string tolower $card] eq "lib"} {
+                error "$path loads a model library of its own: $line"
+            }
+            set file [string map [list "\$ROOT" $root "\${ROOT}" $root] $file]
+            if {[file pathtype $file] ne "absolute"} {
+                set file [file normalize [file join [file dirname $path] $file]]
+            }
+            if {![file readable $file]} {
+                error "$path includes $file, which is missing"
+            }
+            if {[string first "$root/" $file] == 0} {
+                lappend lines "* $file"
+                lappend lines {*}[expand $file $root $devices [list {*}$parents $path]]
+            } else {
+                lappend lines ".include $file"
+            }
+            continue
+        }
+        lappend lines [element $line $devices]
+    }
+    return $lines
+}
+
+# Turn a bench into a deck that runs on its own, with the project's files written out in it
+proc crossings::deck {root bench header cells devices} {
+    set path [file join $root benches $bench.sp]
+    set lines [expand $path $root $devices]
+    set title [string trim [lindex $lines 0]]
+    if {$title eq "" || [string index $title 0] eq "."} {
+        error "$path has no title line"
+    }
+    return [join [list "$title, generated for a crossing" $header ".include $cells" {*}[lrange $lines 1 end]] "\n"]
+}
+
+# List the figures that a deck prints, from its measures and echoes
+proc crossings::deck_figures {text} {
+    set names {}
+    foreach line [split $text "\n"] {
+        if {[regexp -nocase {^\s*\.meas\w*\s+\w+\s+(\w+)} $line -> name]
+                || [regexp {^\s*echo\s+"(\w+)\s*=} $line -> name]} {
+            lappend names [string tolower $name]
+        }
+    }
+    return [lsort -unique $names]
+}
+
+# Read one run's log into {status figures message}
+# status is ok, stopped (ngspice gave up in the transient) or failed (any other error).
+proc crossings::read_log {log names} {
+    variable number
+    set text [slurp $log]
+    if {[string trim $text] eq ""} {
+        error "$log is empty"
+    }
+    set figures [dict create]
+    foreach line [split $text "\n"] {
+        if {[regexp "^\\s*(\[A-Za-z_\]\\w*)\\s*=\\s*($number)(\\s|,|$)" $line -> name value]} {
+            set name [string tolower $name]
+            if {$name in $names} {
+                dict set figures $name $value
+            }
+        }
+    }
+    set status ok
+    set message ""
+    if {[regexp {Timestep too small[^\n]*} $text stop]} {
+        set status stopped
+        set message "timestep too small"
+        if {[regexp "time = ($number)" $stop -> time]} {
+            append message [format " at %.4f us" [expr {$time * 1e6}]]
+        }
+        if {[regexp {trouble with node "?([^"\s]+)"?} $text -> node]} {
+            append message ", node $node"
+        }
+    } elseif {[regexp -line {^\s*(Error|ERROR|Fatal|FATAL)\b[^\n]*|simulation\(s\) aborted} $text line]
+            && ![regexp -nocase {measure} $line]} {
+        set status failed
+        set message [string trim $line]
+    } elseif {[dict size $figures] == 0} {
+        set status failed
+        set message "no figure was printed"
+    }
+    return [list $status $figures $message]
+}
+
+# Judge one run against the checks of its bench: a list of {figure value verdict limit reason}
+proc crossings::judge {bench case figures} {
+    variable checks
+    if {![dict exists $checks $bench]} {
+        error "no checks for bench $bench"
+    }
+    set verdicts {}
+    foreach check [dict get $checks $bench] {
+        lassign $check figure kind limit cases reason
+        if {$cases ne "*" && $case ni $cases} {
+            continue
+        }
+        set sign [dict get {max "at most" min "at least" equal "exactly"} $kind]
+        if {![dict exists $figures $figure]} {
+            lappend verdicts [list $figure "" "no value" "$sign $limit" $reason]
+            continue
+        }
+        set value [dict get $figures $figure]
+        switch -- $kind {
+            max {set met [expr {$value <= $limit}]}
+            min {set met [expr {$value >= $limit}]}
+            equal {set met [expr {$value == $limit}]}
+            default {error "unknown kind of check $kind"}
+        }
+        lappend verdicts [list $figure $value [expr {$met ? "met" : "missed"}] "$sign $limit" $reason]
+    }
+    return $verdicts
+}
+
+# Start a plain ngspice run in its folder, returning at once
+proc crossings::launch {folder} {
+    set script "cd '$folder' && PDK=ihp-sg13g2 OMP_NUM_THREADS=1 /usr/bin/time -f %U -o cpu_s ngspice -b deck.sp > run.log 2>&1; echo \$? > exit_code"
+    exec sh -c $script &
+}
+
+# Write every deck, then run them with at most $jobs at once
+proc crossings::run {root out {only {}}} {
+    variable benches
+    variable cases
+    variable jobs
+    set models [file join $::env(PDK_ROOT) ihp-sg13g2 libs.tech ngspice models]
+    set cells [file join $::env(PDK_ROOT) ihp-sg13g2 libs.ref sg13g2_stdcell spice sg13g2_stdcell.spice]
+    set init [file join $::env(PDK_ROOT) ihp-sg13g2 libs.tech ngspice .spiceinit]
+    set options [spice_options [file join $root signoff ronboost.toml]]
+    set params [corner_params [file join $root signoff ronboost.limits.toml]]
+    set devices [kit_devices $models]
+
+    # write the decks
+    set queue {}
+    dict for {name case} $cases {
+        if {$only ne {} && $name ni $only} {
+            continue
+        }
+        set header [header $models $case $options $params]
+        foreach bench $benches {
+            set folder [file join $out $name $bench]
+            file delete -force $folder
+            file mkdir $folder
+            set channel [open [file join $folder deck.sp] w]
+            puts $channel [deck $root $bench $header $cells $devices]
+            close $channel
+
+            # Copy the kit's start-up file, then hold ngspice to one thread.
+            file copy -force $init [file join $folder .spiceinit]
+            set channel [open [file join $folder .spiceinit] a]
+            puts $channel "set num_threads=1"
+            close $channel
+            lappend queue $folder
+        }
+    }
+
+    # run them
+    set running {}
+    set total [llength $queue]
+    set done 0
+    while {[llength $queue] || [llength $running]} {
+        while {[llength $running] < $jobs && [llength $queue]} {
+            set queue [lassign $queue folder]
+            puts "crossings: starting [file tail [file dirname $folder]] [file tail $folder]"
+            launch $folder
+            lappend running $folder
+        }
+        after 1000
+        set still {}
+        foreach folder $running {
+            if {[file exists [file join $folder exit_code]]} {
+                incr done
+                puts "crossings: finished [file tail [file dirname $folder]] [file tail $folder] ($done of $total)"
+            } else {
+                lappend still $folder
+            }
+        }
+        set running $still
+    }
+}
+
+# Collect every run of a folder into {case {bench {status figures message cpu}}}
+proc crossings::collect {root out} {
+    variable benches
+    variable cases
+    set results [dict create]
+    dict for {name case} $cases {
+        foreach bench $benches {
+            set folder [file join $out $name $bench]
+            if {![file exists [file join $folder deck.sp]]} {
+                continue
+            }
+            set names [deck_figures [slurp [file join $folder deck.sp]]]
+            if {![file exists [file join $folder run.log]]} {
+                set result [list failed {} "the run left no log"]
+            } else {
+                set result [read_log [file join $folder run.log] $names]
+            }
+            set code [string trim [expr {[file exists [file join $folder exit_code]] ? [slurp [file join $folder exit_code]] : "none"}]]
+            if {[lindex $result 0] eq "ok" && $code ne "0"} {
+                set result [lreplace $result 0 0 failed]
+                lset result 2 "ngspice exit code $code"
+            }
+            set cpu ""
+            if {[file exists [file join $folder cpu_s]]} {
+                regexp {[0-9.]+} [slurp [file join $folder cpu_s]] cpu
+            }
+            dict set results $name $bench [list {*}$result $cpu]
+        }
+    }
+    return $results
+}
+
+# Format a figure for a table
+proc crossings::show {value} {
+    if {$value eq ""} {
+        return "no value"
+    }
+    if {$value == round($value) && abs($value) < 1e6} {
+        return [expr {int(round($value))}]
+    }
+    return [format %.4g $value]
+}
+
+# Write the table of one block as RST lines
+proc crossings::block_table {bench results} {
+    variable cases
+    variable checks
+    variable shown
+    set checked {}
+    foreach check [dict get $checks $bench] {
+        if {[lindex $check 0] ni $checked} {
+            lappend checked [lindex $check 0]
+        }
+    }
+    set columns [list {*}$checked {*}[dict get $shown $bench]]
+    set lines [list ".. list-table::" "   :header-rows: 1" ""]
+    lappend lines "   * - Case"
+    foreach column $columns {
+        lappend lines "     - ``$column``"
+    }
+    lappend lines "     - CPU s"
+    set misses {}
+    dict for {name case} $cases {
+        if {![dict exists $results $name $bench]} {
+            continue
+        }
+        lassign [dict get $results $name $bench] status figures message cpu
+        set verdicts [judge $bench $name $figures]
+        lappend lines "   * - $name"
+        foreach column $columns {
+            set cell [show [expr {[dict exists $figures $column] ? [dict get $figures $column] : ""}]]
+            set marks {}
+            foreach verdict $verdicts {
+                lassign $verdict figure value verdict limit reason
+                if {$figure eq $column && $verdict ne "no value"} {
+                    lappend marks $verdict
+                }
+                if {$figure eq $column && $verdict ne "met"} {
+                    lappend misses [list $name $figure [show $value] $limit $reason $verdict]
+                }
+            }
+            if {"missed" in $marks} {
+                append cell " (missed)"
+            } elseif {"met" in $marks} {
+                append cell " (met)"
+            }
+            lappend lines "     - $cell"
+        }
+        lappend lines "     - [expr {$cpu eq "" ? "" : [format %.0f $cpu]}]"
+        if {$status ne "ok"} {
+            lappend misses [list $name run "" "" $message $status]
+        }
+    }
+    return [list $lines [lsort -unique $misses]]
+}
+
+# Write the document from the collected results
+proc crossings::write_doc {path results source command} {
+    variable benches
+    variable cases
+    variable checks
+    set titles {
+        replica "Replica"
+        comparator "Comparator"
+        pump "Pump"
+        phases "Phases"
+        ctrl "Controller"
+    }
+    set lines {}
+    lappend lines "Block benches at the crossings" "==============================" ""
+    lappend lines {*}[split [string trim {
+The corners of the sign-off run pair each process with its own supply, temperature and passive
+corner. The ranges also allow three crossings of them, so each block's shortest bench is run
+once at each crossing, outside CI, before the corners count as closed. The typical case is run
+with the same generated decks as a reference.
+    }] "\n"] ""
+    lappend lines ".. list-table::" "   :header-rows: 1" "" \
+        "   * - Case" "     - Process" "     - vdd" "     - Temperature" "     - Passives"
+    dict for {name case} $cases {
+        lappend lines "   * - $name" "     - [dict get $case process]" "     - [dict get $case vdd] V" \
+            "     - [dict get $case temp] C" "     - [dict get $case passives]"
+    }
+    lappend lines ""
+    lappend lines {*}[split [string trim "
+No corner of the sign-off configuration holds these cases, and \`\`signoff sim\`\` runs only the
+corners that the configuration names, so \`\`benches/crossings.tcl\`\` writes a plain ngspice deck for
+each case and bench. Each deck loads the kit's corner sections (cornerMOSlv, cornerMOShv, cornerRES,
+cornerCAP, cornerHBT and cornerDIO), sets the temperature, vdd and the corner parameter vrst, takes
+the simulator options of the sign-off configuration and runs the bench text unchanged. ngspice runs
+on one thread with the kit's start-up file copied beside the deck, two runs at a time.
+
+The figures below come from \`\`$command\`\` on $source. The pump and phases blocks are being
+redesigned on another branch, so their rows hold the circuits of that commit and must be
+regenerated after the merge.
+    "] "\n"] ""
+    lappend lines "Checks" "------" ""
+    lappend lines {*}[split [string trim {
+Each checked figure is judged against the budget or limit of the plan that its bench serves.
+A figure marked "no value" was not printed, which counts as missed.
+    }] "\n"] ""
+    lappend lines ".. list-table::" "   :header-rows: 1" "" \
+        "   * - Bench" "     - Figure" "     - Limit" "     - Cases" "     - Reason"
+    foreach bench $benches {
+        set seen {}
+        foreach check [dict get $checks $bench] {
+            lassign $check figure kind limit where reason
+            set sign [dict get {max "at most" min "at least" equal "exactly"} $kind]
+            if {$kind eq "equal" && [string match "sequence count*" $reason]} {
+                if {"sequence" in $seen} continue
+                lappend seen sequence
+                lappend lines "   * - $bench" "     - sequence counts" "     - as at the three sign-off corners" \
+                    "     - every case" "     - each edge count of the scripted sequence"
+                continue
+            }
+            lappend lines "   * - $bench" "     - ``$figure``" "     - $sign $limit" \
+                "     - [expr {$where eq "*" ? "every case" : [join $where ", "]}]" "     - $reason"
+        }
+    }
+    lappend lines ""
+    set all_misses {}
+    foreach bench $benches {
+        set title [dict get $titles $bench]
+        lappend lines $title [string repeat - [string length $title]] ""
+        lassign [block_table $bench $results] table misses
+        lappend lines {*}$table ""
+        foreach miss $misses {
+            lappend all_misses [list $bench {*}$miss]
+        }
+    }
+    lappend lines "Misses and stops" "----------------" ""
+    if {![llength $all_misses]} {
+        lappend lines "Every checked figure was met and every run finished." ""
+    } else {
+        lappend lines ".. list-table::" "   :header-rows: 1" "" \
+            "   * - Bench" "     - Case" "     - Figure" "     - Value" "     - Limit" "     - Outcome"
+        foreach miss $all_misses {
+            lassign $miss bench name figure value limit reason verdict
+            if {$figure eq "run"} {
+                lappend lines "   * - $bench" "     - $name" "     - the run" "     - " "     - " "     - $verdict: $reason"
+            } else {
+                lappend lines "   * - $bench" "     - $name" "     - ``$figure``" "     - $value" "     - $limit" "     - $verdict"
+            }
+        }
+        lappend lines ""
+    }
+    set channel [open $path w]
+    puts -nonewline $channel [join $lines "\n"]
+    close $channel
+}
+
+# Name the commit of the circuits, and say whether they differ from it
+proc crossings::source {root} {
+    if {[catch {exec git -C $root rev-parse --short HEAD} commit]} {
+        return "a tree outside git"
+    }
+    set changed [exec git -C $root status --porcelain -- circuits benches rtl signoff]
+    if {[string trim $changed] ne ""} {
+        return "commit $commit with uncommitted changes in circuits, benches, rtl or signoff"
+    }
+    return "commit $commit"
+}
+
+if {[info exists ::argv0] && [file normalize $::argv0] eq [file normalize [info script]]} {
+    if {[llength $::argv] < 2 || [lindex $::argv 0] ni {run report}} {
+        puts stderr "usage: tclsh benches/crossings.tcl run|report OUT \[DOC\]"
+        exit 2
+    }
+    lassign $::argv action out doc
+    set root [file normalize [file join [file dirname [info script]] ..]]
+    set out [file normalize $out]
+    if {[catch {
+        if {$action eq "run"} {
+            set source [crossings::source $root]
+            file mkdir $out
+            set channel [open [file join $out source] w]
+            puts $channel $source
+            close $channel
+            crossings::run $root $out
+        } else {
+            set source [string trim [crossings::slurp [file join $out source]]]
+            set results [crossings::collect $root $out]
+            crossings::write_doc $doc $results $source "make crossings CROSSINGS_OUT=$out"
+            puts "crossings: wrote $doc"
+        }
+    } message]} {
+        puts stderr "crossings: $message"
+        exit 1
+    }
+}
