@@ -69,10 +69,11 @@ powerup: all plot-tools
 
 # Block benches at the crossings of the corners, outside CI
 CROSSINGS_OUT ?= $(BUILD)/crossings
+CROSSINGS_JOBS ?= 2
 
 .PHONY: crossings
 
 crossings: all
 	@command -v ngspice >/dev/null || { echo "error: ngspice is not on PATH" >&2; exit 1; }
-	$(TCLSH) benches/crossings.tcl run $(CROSSINGS_OUT)
+	$(TCLSH) benches/crossings.tcl run $(CROSSINGS_OUT) $(CROSSINGS_JOBS)
 	$(TCLSH) benches/crossings.tcl report $(CROSSINGS_OUT) doc/crossings.rst

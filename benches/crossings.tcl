@@ -580,10 +580,17 @@ proc crossings::source {root} {
 
 if {[info exists ::argv0] && [file normalize $::argv0] eq [file normalize [info script]]} {
     if {[llength $::argv] < 2 || [lindex $::argv 0] ni {run report}} {
-        puts stderr "usage: tclsh benches/crossings.tcl run|report OUT \[DOC\]"
+        puts stderr "usage: tclsh benches/crossings.tcl run OUT \[JOBS\] | report OUT DOC"
         exit 2
     }
-    lassign $::argv action out doc
+    lassign $::argv action out extra
+    if {$action eq "run" && $extra ne ""} {
+        if {![string is integer -strict $extra] || $extra < 1 || $extra > 2} {
+            puts stderr "crossings: JOBS must be 1 or 2"
+            exit 2
+        }
+        set crossings::jobs $extra
+    }
     set root [file normalize [file join [file dirname [info script]] ..]]
     set out [file normalize $out]
     if {[catch {
@@ -597,8 +604,8 @@ if {[info exists ::argv0] && [file normalize $::argv0] eq [file normalize [info 
         } else {
             set source [string trim [crossings::slurp [file join $out source]]]
             set results [crossings::collect $root $out]
-            crossings::write_doc $doc $results $source "make crossings CROSSINGS_OUT=$out"
-            puts "crossings: wrote $doc"
+            crossings::write_doc $extra $results $source "make crossings CROSSINGS_OUT=$out"
+            puts "crossings: wrote $extra"
         }
     } message]} {
         puts stderr "crossings: $message"
