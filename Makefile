@@ -77,3 +77,13 @@ crossings: all
 	@command -v ngspice >/dev/null || { echo "error: ngspice is not on PATH" >&2; exit 1; }
 	$(TCLSH) benches/crossings.tcl run $(CROSSINGS_OUT) $(CROSSINGS_JOBS)
 	$(TCLSH) benches/crossings.tcl report $(CROSSINGS_OUT) doc/crossings.rst
+
+# Comparator over the 8 mismatch samples at typical, outside CI
+MISMATCH_OUT ?= $(BUILD)/comparator_mismatch
+
+.PHONY: comparator-mismatch
+
+comparator-mismatch: all
+	@command -v signoff >/dev/null || { echo "error: the signoff command is not on PATH" >&2; exit 1; }
+	$(TCLSH) benches/comparator_mismatch.tcl run $(MISMATCH_OUT)
+	$(TCLSH) benches/comparator_mismatch.tcl report $(MISMATCH_OUT) doc/comparator_mismatch.rst

@@ -315,43 +315,34 @@ proc crossings::launch {folder} {
     exec sh -c $script &
 }
 
-# Write every deck, then run them with at most $jobs at once
-proc crossings::run {root out {only {}}} {
-    variable benches
-    variable cases
+# Find the kit's files and the project's simulator settings
+proc crossings::setup {root} {
+    set kit [file join $::env(PDK_ROOT) ihp-sg13g2]
+    set models [file join $kit libs.tech ngspice models]
+    dict create models $models \
+        cells [file join $kit libs.ref sg13g2_stdcell spice sg13g2_stdcell.spice] \
+        init [file join $kit libs.tech ngspice .spiceinit] \
+        options [spice_options [file join $root signoff ronboost.toml]] \
+        params [corner_params [file join $root signoff ronboost.limits.toml]] \
+        devices [kit_devices $models]
+}
+
+# Write one run's folder: the deck, and the kit's start-up file held to one thread
+proc crossings::prepare {folder text init} {
+    file delete -force $folder
+    file mkdir $folder
+    set channel [open [file join $folder deck.sp] w]
+    puts $channel $text
+    close $channel
+    file copy -force $init [file join $folder .spiceinit]
+    set channel [open [file join $folder .spiceinit] a]
+    puts $channel "set num_threads=1"
+    close $channel
+}
+
+# Run prepared folders with at most $jobs at once
+proc crossings::run_queue {queue} {
     variable jobs
-    set models [file join $::env(PDK_ROOT) ihp-sg13g2 libs.tech ngspice models]
-    set cells [file join $::env(PDK_ROOT) ihp-sg13g2 libs.ref sg13g2_stdcell spice sg13g2_stdcell.spice]
-    set init [file join $::env(PDK_ROOT) ihp-sg13g2 libs.tech ngspice .spiceinit]
-    set options [spice_options [file join $root signoff ronboost.toml]]
-    set params [corner_params [file join $root signoff ronboost.limits.toml]]
-    set devices [kit_devices $models]
-
-    # write the decks
-    set queue {}
-    dict for {name case} $cases {
-        if {$only ne {} && $name ni $only} {
-            continue
-        }
-        set header [header $models $case $options $params]
-        foreach bench $benches {
-            set folder [file join $out $name $bench]
-            file delete -force $folder
-            file mkdir $folder
-            set channel [open [file join $folder deck.sp] w]
-            puts $channel [deck $root $bench $header $cells $devices]
-            close $channel
-
-            # Copy the kit's start-up file, then hold ngspice to one thread.
-            file copy -force $init [file join $folder .spiceinit]
-            set channel [open [file join $folder .spiceinit] a]
-            puts $channel "set num_threads=1"
-            close $channel
-            lappend queue $folder
-        }
-    }
-
-    # run them
     set running {}
     set total [llength $queue]
     set done 0
@@ -374,6 +365,26 @@ proc crossings::run {root out {only {}}} {
         }
         set running $still
     }
+}
+
+# Write every deck of the crossings, then run them
+proc crossings::run {root out {only {}}} {
+    variable benches
+    variable cases
+    set kit [setup $root]
+    set queue {}
+    dict for {name case} $cases {
+        if {$only ne {} && $name ni $only} {
+            continue
+        }
+        set header [header [dict get $kit models] $case [dict get $kit options] [dict get $kit params]]
+        foreach bench $benches {
+            set folder [file join $out $name $bench]
+            prepare $folder [deck $root $bench $header [dict get $kit cells] [dict get $kit devices]] [dict get $kit init]
+            lappend queue $folder
+        }
+    }
+    run_queue $queue
 }
 
 # Collect every run of a folder into {case {bench {status figures message cpu}}}
@@ -567,7 +578,7 @@ A figure marked "no value" was not printed, which counts as missed.
 }
 
 # Name the commit of the circuits, and say whether they differ from it
-proc crossings::source {root} {
+proc crossings::commit {root} {
     if {[catch {exec git -C $root rev-parse --short HEAD} commit]} {
         return "a tree outside git"
     }
@@ -595,7 +606,7 @@ if {[info exists ::argv0] && [file normalize $::argv0] eq [file normalize [info 
     set out [file normalize $out]
     if {[catch {
         if {$action eq "run"} {
-            set source [crossings::source $root]
+            set source [crossings::commit $root]
             file mkdir $out
             set channel [open [file join $out source] w]
             puts $channel $source
