@@ -80,10 +80,11 @@ crossings: all
 
 # Comparator over the 8 mismatch samples at typical, outside CI
 MISMATCH_OUT ?= $(BUILD)/comparator_mismatch
+MISMATCH_JOBS ?= 2
 
 .PHONY: comparator-mismatch
 
 comparator-mismatch: all
 	@command -v signoff >/dev/null || { echo "error: the signoff command is not on PATH" >&2; exit 1; }
-	$(TCLSH) benches/comparator_mismatch.tcl run $(MISMATCH_OUT)
+	$(TCLSH) benches/comparator_mismatch.tcl run $(MISMATCH_OUT) $(MISMATCH_JOBS)
 	$(TCLSH) benches/comparator_mismatch.tcl report $(MISMATCH_OUT) doc/comparator_mismatch.rst

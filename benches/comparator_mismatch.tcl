@@ -19,7 +19,7 @@ proc mismatch::run {root out} {
     # signoff sim exits non-zero when a run fails, which the report lists, so the status is kept.
     foreach {folder count} [list signoff_nominal 0 signoff_samples $samples] {
         puts "mismatch: signoff sim comparator, samples $count"
-        set status [catch {exec signoff sim signoff/ronboost.toml comparator --corner typ --samples $count -j 2 \
+        set status [catch {exec signoff sim signoff/ronboost.toml comparator --corner typ --samples $count -j $crossings::jobs \
             --out [file join $out $folder] >@ stdout 2>@ stderr}]
         puts "mismatch: signoff sim finished with status $status"
     }
@@ -209,10 +209,17 @@ The figures come from \`\`make comparator-mismatch\`\` on $source. Seed 0 is the
 
 if {[info exists ::argv0] && [file normalize $::argv0] eq [file normalize [info script]]} {
     if {[llength $::argv] < 2 || [lindex $::argv 0] ni {run report}} {
-        puts stderr "usage: tclsh benches/comparator_mismatch.tcl run OUT | report OUT DOC"
+        puts stderr "usage: tclsh benches/comparator_mismatch.tcl run OUT \[JOBS\] | report OUT DOC"
         exit 2
     }
     lassign $::argv action out doc
+    if {$action eq "run" && $doc ne ""} {
+        if {![string is integer -strict $doc] || $doc < 1 || $doc > 2} {
+            puts stderr "mismatch: JOBS must be 1 or 2"
+            exit 2
+        }
+        set crossings::jobs $doc
+    }
     set root [file normalize [file join [file dirname [info script]] ..]]
     set out [file normalize $out]
     if {[catch {
