@@ -5,8 +5,9 @@ source [file join [file dirname [file normalize [info script]]] crossings.tcl]
 namespace eval mismatch {
     variable samples 8
     variable rdy_ceiling_v 2.45
-    variable bench_figures {rdy_on_v dec_min_v rdy_margin_v rdy_early_v offset_mv vfb_err_mv delay_ns}
-    variable start_figures {start_rdy_on_v start_dec_min_v start_rdy_margin_v start_rdy_early_v start_wrong_last}
+    variable offset_budget_mv 25
+    variable bench_figures {vfb_settled rdy_on_v dec_min_v rdy_margin_v rdy_early_v offset_mv vfb_err_mv delay_ns}
+    variable start_figures {start_rdy_on_v start_dec_min_v start_rdy_margin_v start_rdy_early_v start_wrong_last start_dec_first start_offset_mv}
 }
 
 # Run the comparator bench through signoff, and the start deck as plain ngspice with the same seeds
@@ -73,6 +74,7 @@ proc mismatch::figure {result name} {
 # Judge one sample: a list of misses, empty when it holds
 proc mismatch::judge {result} {
     variable rdy_ceiling_v
+    variable offset_budget_mv
     set misses {}
     foreach part {bench start} {
         lassign [dict get $result $part] status figures message
@@ -100,6 +102,15 @@ proc mismatch::judge {result} {
     if {$last eq "" || $last > 0.5} {
         lappend misses "the last decision of the start deck was wrong or not read"
     }
+    set first [figure $start start_dec_first]
+    set offset [figure $start start_offset_mv]
+    if {$first eq "" || $first < 0.6} {
+        lappend misses "dec was not high at the start of the offset sweep"
+    } elseif {$offset eq ""} {
+        lappend misses "the offset has no value"
+    } elseif {abs($offset) > $offset_budget_mv} {
+        lappend misses "offset [format %.1f $offset] mV beyond $offset_budget_mv mV"
+    }
     return $misses
 }
 
@@ -115,6 +126,16 @@ proc mismatch::show {value digits} {
 proc mismatch::write_doc {path results source} {
     variable samples
     variable rdy_ceiling_v
+    set settled {}
+    dict for {seed result} $results {
+        if {$seed > 0 && [set value [figure [dict get $result bench] vfb_settled]] ne ""} {
+            lappend settled $value
+        }
+    }
+    set spread "no sample printed it"
+    if {[llength $settled]} {
+        set spread "its \`\`vfb_settled\`\` was [show [tcl::mathfunc::min {*}$settled] 3] to [show [tcl::mathfunc::max {*}$settled] 3] V against vrst at 1.8 V"
+    }
     set lines {}
     lappend lines "Comparator over the mismatch samples" "====================================" ""
     lappend lines {*}[split [string trim {
@@ -134,8 +155,19 @@ from decisions 0.1 to 0.5 V apart, so it is only an upper bound.
 The start deck (\`\`benches/comparator_start.sp\`\`) finds both figures more finely. Vout climbs
 20 mV a period from 0.4 V to 1.6 V while vrst alternates between 1.8 V and 0.2 V, so that both
 answers are checked at each level, then 5 mV a period from 1.95 V to 2.3 V with vrst at 1.8 V.
-Every decision is checked, and each figure is Vout 10 ns before the decision in question. No
-signoff configuration names this deck, so \`\`benches/crossings.tcl\`\` writes it out with the
+Every decision is checked, and each figure is Vout 10 ns before the decision in question. Vout
+then sweeps 2 mV a period from 80 mV below the typical target to 80 mV above, and the offset is
+vrst - vfb halfway between the last decision with dec high and the first with dec low, as in the
+comparator bench. The offset is judged against the 25 mV of the regulation budget (offset 20 mV,
+kickback 5 mV).
+
+The comparator bench centres its offset ramp (15 mV either side) and its 20 mV steps with a
+second replica held at vfb = vrst, which draws its own mismatch. In a sample the two replicas'
+Vgs differ by up to tens of mV ($spread in the run below), so its ramp can miss the threshold. Its offset then has no value,
+and where the steps miss too, neither has \`\`delay_ns\`\`. The start deck uses one replica and a
+wider sweep, so it gives the offset of every sample.
+
+No signoff configuration names the start deck, so \`\`benches/crossings.tcl\`\` writes it out with the
 kit's mismatch sections and the same seeds (\`\`.option seed=N\`\`), and runs it in plain ngspice.
 A seed draws each device in the order of the netlist, so a sample of either deck is not the
 same draw of the comparator's devices as the whole-circuit sample of that seed.
@@ -146,7 +178,7 @@ The figures come from \`\`make comparator-mismatch\`\` on $source. Seed 0 is the
     lappend lines ".. list-table::" "   :header-rows: 1" "" \
         "   * - Seed" "     - rdy threshold, V" "     - Lowest deciding Vout, V" "     - Margin, V" \
         "     - Start deck: rdy threshold, V" "     - Start deck: lowest deciding Vout, V" "     - Start deck: margin, V" \
-        "     - Offset, mV" "     - vfb error, mV" "     - Outcome"
+        "     - Start deck: offset, mV" "     - Offset, mV" "     - vfb error, mV" "     - Outcome"
     set worst_rdy ""
     set worst_margin ""
     set offsets {}
@@ -163,6 +195,7 @@ The figures come from \`\`make comparator-mismatch\`\` on $source. Seed 0 is the
             "     - [show [figure $bench rdy_margin_v] 3]" \
             "     - [show [figure $start start_rdy_on_v] 3]" "     - [show [figure $start start_dec_min_v] 3]" \
             "     - [show [figure $start start_rdy_margin_v] 3]" \
+            "     - [show [figure $start start_offset_mv] 1]" \
             "     - [show [figure $bench offset_mv] 1]" "     - [show [figure $bench vfb_err_mv] 2]" \
             "     - [expr {[llength $misses] ? [join $misses "; "] : "met"}]"
         if {$seed > 0} {
@@ -176,8 +209,8 @@ The figures come from \`\`make comparator-mismatch\`\` on $source. Seed 0 is the
                     set worst_margin $value
                 }
             }
-            if {[figure $bench offset_mv] ne ""} {
-                lappend offsets [figure $bench offset_mv]
+            if {[figure $start start_offset_mv] ne ""} {
+                lappend offsets [figure $start start_offset_mv]
             }
         }
     }
@@ -194,7 +227,7 @@ The figures come from \`\`make comparator-mismatch\`\` on $source. Seed 0 is the
             set spread [expr {$spread + ($value - $mean) ** 2}]
         }
         set sigma [expr {sqrt($spread / ([llength $offsets] - 1))}]
-        lappend summary "The offset of the $samples samples averaged [show $mean 1] mV with a standard deviation of [show $sigma 1] mV."
+        lappend summary "The offset of the start deck over [llength $offsets] samples averaged [show $mean 1] mV with a standard deviation of [show $sigma 1] mV."
     }
     if {$failed} {
         lappend summary "$failed of [dict size $results] runs missed a check or did not finish, as the table says."

@@ -4,6 +4,10 @@ namespace eval crossings {
     variable benches {replica comparator pump phases ctrl}
     variable jobs 2
 
+    # The pump bench picks its held vout from the supply, so at these cases it runs once more
+    # with vout held at the replica's target of the same case.
+    variable held {fast_hot_1v08}
+
     # The typical case is run beside the crossings as a reference.
     variable cases {
         typ {process tt vdd 1.2 temp 27 passives typ}
@@ -385,6 +389,36 @@ proc crossings::run {root out {only {}}} {
         }
     }
     run_queue $queue
+
+    # rerun the pump at the case's own target
+    variable held
+    set queue {}
+    foreach name $held {
+        if {![dict exists $cases $name] || ($only ne {} && $name ni $only)} {
+            continue
+        }
+        set replica [file join $out $name replica]
+        lassign [read_log [file join $replica run.log] {target_v}] status figures
+        set folder [file join $out $name pump_own_target]
+        if {![dict exists $figures target_v]} {
+            puts "crossings: $name has no replica target, so the pump is not rerun at it"
+            continue
+        }
+        set target [format %.3f [dict get $figures target_v]]
+        set header [header [dict get $kit models] [dict get $cases $name] [dict get $kit options] [dict get $kit params]]
+        set text [deck $root pump $header [dict get $kit cells] [dict get $kit devices]]
+        prepare $folder [hold $text $target] [dict get $kit init]
+        lappend queue $folder
+    }
+    run_queue $queue
+}
+
+# Replace the pump bench's held vout by a fixed one
+proc crossings::hold {text target} {
+    if {![regsub -line {^\.param vtarget\s*=.*$} $text ".param vtarget = $target" text]} {
+        error "the pump bench has no .param vtarget line to replace"
+    }
+    return $text
 }
 
 # Collect every run of a folder into {case {bench {status figures message cpu}}}
@@ -415,6 +449,18 @@ proc crossings::collect {root out} {
             }
             dict set results $name $bench [list {*}$result $cpu]
         }
+        set folder [file join $out $name pump_own_target]
+        if {[file exists [file join $folder deck.sp]]} {
+            set text [slurp [file join $folder deck.sp]]
+            regexp -line {^\.param vtarget = (\S+)$} $text -> target
+            set result [expr {[file exists [file join $folder run.log]] ?
+                [read_log [file join $folder run.log] [deck_figures $text]] : [list failed {} "the run left no log"]}]
+            set cpu ""
+            if {[file exists [file join $folder cpu_s]]} {
+                regexp {[0-9.]+} [slurp [file join $folder cpu_s]] cpu
+            }
+            dict set results $name pump_own_target [list {*}$result $cpu $target]
+        }
     }
     return $results
 }
@@ -435,37 +481,70 @@ proc crossings::block_table {bench results} {
     variable cases
     variable checks
     variable shown
+    variable held
+
+    # one column a checked figure, and one for every sequence count
     set checked {}
     foreach check [dict get $checks $bench] {
-        if {[lindex $check 0] ni $checked} {
-            lappend checked [lindex $check 0]
+        lassign $check figure kind limit where reason
+        set column [expr {[string match "sequence count*" $reason] ? "sequence counts" : $figure}]
+        if {$column ni $checked} {
+            lappend checked $column
         }
     }
     set columns [list {*}$checked {*}[dict get $shown $bench]]
     set lines [list ".. list-table::" "   :header-rows: 1" ""]
     lappend lines "   * - Case"
     foreach column $columns {
-        lappend lines "     - ``$column``"
+        lappend lines [expr {$column eq "sequence counts" ? "     - sequence counts" : "     - ``$column``"}]
     }
     lappend lines "     - CPU s"
-    set misses {}
+
+    # rows of the cases, then those rerun at their own target
+    set rows {}
     dict for {name case} $cases {
-        if {![dict exists $results $name $bench]} {
-            continue
+        if {[dict exists $results $name $bench]} {
+            lappend rows [list $name $name [dict get $results $name $bench]]
         }
-        lassign [dict get $results $name $bench] status figures message cpu
+    }
+    dict for {name case} $cases {
+        if {[dict exists $results $name ${bench}_own_target]} {
+            set result [dict get $results $name ${bench}_own_target]
+            lappend rows [list "$name, vout held at [lindex $result 4] V" $name [lrange $result 0 3]]
+        }
+    }
+
+    set misses {}
+    foreach row $rows {
+        lassign $row label name result
+        lassign $result status figures message cpu
         set verdicts [judge $bench $name $figures]
-        lappend lines "   * - $name"
+        lappend lines "   * - $label"
         foreach column $columns {
-            set cell [show [expr {[dict exists $figures $column] ? [dict get $figures $column] : ""}]]
             set marks {}
-            foreach verdict $verdicts {
-                lassign $verdict figure value verdict limit reason
-                if {$figure eq $column && $verdict ne "no value"} {
-                    lappend marks $verdict
+            if {$column eq "sequence counts"} {
+                set differ {}
+                foreach verdict $verdicts {
+                    lassign $verdict figure value verdict limit reason
+                    if {[string match "sequence count*" $reason]} {
+                        lappend marks $verdict
+                        if {$verdict ne "met"} {
+                            lappend differ "$figure [show $value]"
+                            lappend misses [list $label $figure [show $value] $limit $reason $verdict]
+                        }
+                    }
                 }
-                if {$figure eq $column && $verdict ne "met"} {
-                    lappend misses [list $name $figure [show $value] $limit $reason $verdict]
+                set cell [expr {[llength $differ] ? [join $differ ", "] : "as expected"}]
+            } else {
+                set cell [show [expr {[dict exists $figures $column] ? [dict get $figures $column] : ""}]]
+                foreach verdict $verdicts {
+                    lassign $verdict figure value verdict limit reason
+                    if {$figure eq $column && $verdict ne "no value"} {
+                        lappend marks $verdict
+                    }
+                    if {$figure eq $column && $verdict ne "met"} {
+                        lappend misses [list $label $figure [show $value] $limit $reason $verdict]
+                    }
                 }
             }
             if {"missed" in $marks} {
@@ -475,9 +554,9 @@ proc crossings::block_table {bench results} {
             }
             lappend lines "     - $cell"
         }
-        lappend lines "     - [expr {$cpu eq "" ? "" : [format %.0f $cpu]}]"
+        lappend lines "     - [expr {$cpu eq "" ? "" : [format [expr {$cpu < 10 ? "%.1f" : "%.0f"}] $cpu]}]"
         if {$status ne "ok"} {
-            lappend misses [list $name run "" "" $message $status]
+            lappend misses [list $label run "" "" $message $status]
         }
     }
     return [list $lines [lsort -unique $misses]]
@@ -514,13 +593,25 @@ with the same generated decks as a reference.
 No corner of the sign-off configuration holds these cases, and \`\`signoff sim\`\` runs only the
 corners that the configuration names, so \`\`benches/crossings.tcl\`\` writes a plain ngspice deck for
 each case and bench. Each deck loads the kit's corner sections (cornerMOSlv, cornerMOShv, cornerRES,
-cornerCAP, cornerHBT and cornerDIO), sets the temperature, vdd and the corner parameter vrst, takes
-the simulator options of the sign-off configuration and runs the bench text unchanged. ngspice runs
-on one thread with the kit's start-up file copied beside the deck, two runs at a time.
+cornerCAP, cornerHBT and cornerDIO), sets the temperature, vdd and the corner parameter vrst, and
+takes the simulator options of the sign-off configuration. The bench and the cells that it
+includes are written out in the deck, with each kit device placed as the subcircuit instance
+that the kit's ngspice models need. ngspice runs on one thread with the kit's start-up file
+copied beside the deck, at most two runs at a time. At the typical corner these decks gave the
+same figures as \`\`signoff sim\`\`, within 0.1 %, for all five benches.
+
+The pump and phases benches hold vout at a level that they pick from the supply, the slow target
+(2.83 V) at 1.08 V and the fast one (2.56 V) at 1.32 V. At fast_hot_1v08 they therefore hold
+2.83 V, above the fast process's own target (the replica's \`\`target_v\`\` below), which is the
+harder case for the headroom checks and the easier one for the charge per edge, so the pump bench
+runs there once more with vout held at that case's replica target, in a row of its own. At
+fast_cold_1v32 they hold 2.56 V, below the target of a cold fast process, which is the harder
+case for the charge per edge.
 
 The figures below come from \`\`$command\`\` on $source. The pump and phases blocks are being
 redesigned on another branch, so their rows hold the circuits of that commit and must be
-regenerated after the merge.
+regenerated after the merge. To run it again, use \`\`make crossings CROSSINGS_OUT=FOLDER\`\`, which
+writes this file.
     "] "\n"] ""
     lappend lines "Checks" "------" ""
     lappend lines {*}[split [string trim {

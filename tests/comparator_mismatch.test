@@ -14,11 +14,11 @@ proc write {path text} {
     close $channel
 }
 
-proc sample {rdy margin {start_rdy 2.03} {start_margin 1.1} {last 0}} {
+proc sample {rdy margin {start_rdy 2.03} {start_margin 1.1} {last 0} {offset 4.6} {first 1.2}} {
     dict create \
         bench [list ok [dict create rdy_on_v $rdy dec_min_v 1.05 rdy_margin_v $margin offset_mv 4.6 vfb_err_mv 0.4] ""] \
         start [list ok [dict create start_rdy_on_v $start_rdy start_rdy_margin_v $start_margin start_dec_min_v 0.9 \
-            start_wrong_last $last] ""]
+            start_wrong_last $last start_offset_mv $offset start_dec_first $first] ""]
 }
 
 test judge-holds {a sample under the ceiling with margin holds} -body {
@@ -37,11 +37,16 @@ test judge-last-wrong {a start deck whose last decision is wrong is missed} -bod
     mismatch::judge [sample 2.04 0.99 2.03 1.1 1]
 } -result {{the last decision of the start deck was wrong or not read}}
 
+test judge-offset {an offset beyond 25 mV of either sign is missed, and one outside the sweep is named} -body {
+    list [mismatch::judge [sample 2.04 0.99 2.03 1.1 0 -30]] [mismatch::judge [sample 2.04 0.99 2.03 1.1 0 30]] \
+        [mismatch::judge [sample 2.04 0.99 2.03 1.1 0 -24]] [mismatch::judge [sample 2.04 0.99 2.03 1.1 0 4.6 0.0]]
+} -result {{{offset -30.0 mV beyond 25 mV}} {{offset 30.0 mV beyond 25 mV}} {} {{dec was not high at the start of the offset sweep}}}
+
 test judge-stopped {a stopped run and its missing figures are listed} -body {
     set result [sample 2.04 0.99]
     dict set result start {stopped {} {timestep too small at 40.0000 us, node xdut.out_fb}}
     mismatch::judge $result
-} -result {{start deck stopped: timestep too small at 40.0000 us, node xdut.out_fb} {rdy threshold (start deck) has no value} {rdy margin (start deck) has no value} {the last decision of the start deck was wrong or not read}}
+} -result {{start deck stopped: timestep too small at 40.0000 us, node xdut.out_fb} {rdy threshold (start deck) has no value} {rdy margin (start deck) has no value} {the last decision of the start deck was wrong or not read} {dec was not high at the start of the offset sweep}}
 
 test collect-missing {a sample without a log is read as a failed run} -body {
     set out [file join [tcltest::temporaryDirectory] mismatch_[pid]]

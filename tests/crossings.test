@@ -186,6 +186,31 @@ test table-stop {a stopped run is listed with its message, and its figures as mi
         [llength [lsearch -all $misses {slow_cold_bcs runt_ns *}]]
 } -result {1 {slow_cold_bcs run {} {} {timestep too small at 3.1 us, node p1r} stopped} 1}
 
+test hold {the pump's held vout is replaced, and a deck without one fails} -body {
+    list [crossings::hold "x\n.param vtarget = '(vdd < 1.14) ? 2.83 : 2.70'\n.param vlow = 'vtarget - 0.075'\n" 2.563] \
+        [catch {crossings::hold "x\n.param vlow = 1\n" 2.563}]
+} -result [list "x\n.param vtarget = 2.563\n.param vlow = 'vtarget - 0.075'\n" 1]
+
+test table-sequence {sequence counts share one column that names a count that differs} -body {
+    set figures {ctrl_vdd_na 340 reset_edges 0 startup_sr_edges 6 startup_sb_edges 6 handover_sr_edges 5
+        handover_sb_edges 2 arming_sr_edges 6 arming_sb_edges 0 pgood_rise_edge 24 full_sb_edges 2
+        regulation_sr_per_dec_high 1 regulation_sb_edges 0 regulation_gate_open 8 pgood_fall_edge 50
+        rdy_low_sr_edges 4 rdy_low_sb_edges 4}
+    set results [dict create fast_hot_1v08 [dict create ctrl [list ok $figures "" 180]]]
+    lassign [crossings::block_table ctrl $results] lines misses
+    list [expr {"     - pgood_rise_edge 24 (missed)" in $lines}] [expr {"     - 340 (missed)" in $lines}] \
+        [llength $misses]
+} -result {1 1 2}
+
+test table-own-target {a pump rerun at its own target gets a row of its own, judged at its case} -body {
+    set results [dict create fast_hot_1v08 [dict create \
+        pump [list ok {q_reg_pc -0.04 i_reg_ua -0.04 i_both_ua 0.58 stress_v 1.4} "" 39] \
+        pump_own_target [list ok {q_reg_pc 0.9 i_reg_ua 0.9 i_both_ua 2.1 stress_v 1.4} "" 40 2.563]]]
+    lassign [crossings::block_table pump $results] lines misses
+    list [expr {"   * - fast_hot_1v08, vout held at 2.563 V" in $lines}] [expr {"     - 0.9 (met)" in $lines}] \
+        [lsort -unique [lmap miss $misses {lindex $miss 0}]]
+} -result {1 1 fast_hot_1v08}
+
 test options {the simulator options are read from the [spice] table} -body {
     set folder [scratch]
     write $folder/config.toml "\[library\]\noptions = \"no\"\n\n\[spice\]\noptions = \"method=gear reltol=1e-3\"\n"
