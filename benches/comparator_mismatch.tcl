@@ -7,7 +7,8 @@ namespace eval mismatch {
     variable rdy_ceiling_v 2.45
     variable offset_budget_mv 25
     variable bench_figures {vfb_settled rdy_on_v dec_min_v rdy_margin_v rdy_early_v offset_mv vfb_err_mv delay_ns}
-    variable start_figures {start_rdy_on_v start_dec_min_v start_rdy_margin_v start_rdy_early_v start_wrong_last start_dec_first start_offset_mv}
+    variable start_figures {start_rdy_on_v start_dec_min_v start_rdy_margin_v start_rdy_early_v start_wrong_last}
+    variable sweep_figures {sweep_dec_first sweep_offset_mv}
 }
 
 # Run the comparator bench through signoff, and the start deck as plain ngspice with the same seeds
@@ -25,16 +26,18 @@ proc mismatch::run {root out} {
         puts "mismatch: signoff sim finished with status $status"
     }
 
-    # run the start deck at each seed, seed 0 being the nominal models
+    # run the start and offset decks at each seed, seed 0 being the nominal models
     set kit [crossings::setup $root]
     set case [dict get $crossings::cases typ]
     set queue {}
     for {set seed 0} {$seed <= $samples} {incr seed} {
         set header [crossings::header [dict get $kit models] $case [dict get $kit options] [dict get $kit params] $seed]
-        set folder [file join $out start sample_$seed]
-        crossings::prepare $folder [crossings::deck $root comparator_start $header [dict get $kit cells] [dict get $kit devices]] \
-            [dict get $kit init]
-        lappend queue $folder
+        foreach {part deck} {start comparator_start sweep comparator_offset} {
+            set folder [file join $out $part sample_$seed]
+            crossings::prepare $folder [crossings::deck $root $deck $header [dict get $kit cells] [dict get $kit devices]] \
+                [dict get $kit init]
+            lappend queue $folder
+        }
     }
     crossings::run_queue $queue
 }
@@ -52,6 +55,7 @@ proc mismatch::collect {out} {
     variable samples
     variable bench_figures
     variable start_figures
+    variable sweep_figures
     set results [dict create]
     for {set seed 0} {$seed <= $samples} {incr seed} {
         if {$seed == 0} {
@@ -61,6 +65,7 @@ proc mismatch::collect {out} {
         }
         dict set results $seed bench [read_run $log $bench_figures]
         dict set results $seed start [read_run [file join $out start sample_$seed run.log] $start_figures]
+        dict set results $seed sweep [read_run [file join $out sweep sample_$seed run.log] $sweep_figures]
     }
     return $results
 }
@@ -76,7 +81,7 @@ proc mismatch::judge {result} {
     variable rdy_ceiling_v
     variable offset_budget_mv
     set misses {}
-    foreach part {bench start} {
+    foreach part {bench start sweep} {
         lassign [dict get $result $part] status figures message
         if {$status ne "ok"} {
             lappend misses "$part deck $status: $message"
@@ -102,8 +107,9 @@ proc mismatch::judge {result} {
     if {$last eq "" || $last > 0.5} {
         lappend misses "the last decision of the start deck was wrong or not read"
     }
-    set first [figure $start start_dec_first]
-    set offset [figure $start start_offset_mv]
+    set sweep [dict get $result sweep]
+    set first [figure $sweep sweep_dec_first]
+    set offset [figure $sweep sweep_offset_mv]
     if {$first eq "" || $first < 0.6} {
         lappend misses "dec was not high at the start of the offset sweep"
     } elseif {$offset eq ""} {
@@ -155,20 +161,22 @@ from decisions 0.1 to 0.5 V apart, so it is only an upper bound.
 The start deck (\`\`benches/comparator_start.sp\`\`) finds both figures more finely. Vout climbs
 20 mV a period from 0.4 V to 1.6 V while vrst alternates between 1.8 V and 0.2 V, so that both
 answers are checked at each level, then 5 mV a period from 1.95 V to 2.3 V with vrst at 1.8 V.
-Every decision is checked, and each figure is Vout 10 ns before the decision in question. Vout
-then sweeps 2 mV a period from 80 mV below the typical target to 80 mV above, and the offset is
+Every decision is checked, and each figure is Vout 10 ns before the decision in question. The
+offset deck (\`\`benches/comparator_offset.sp\`\`) raises Vout at 0.38 V/us and then sweeps it 2 mV a
+period from 80 mV below the typical target to 80 mV above, with vrst at 1.8 V. Its offset is
 vrst - vfb halfway between the last decision with dec high and the first with dec low, as in the
-comparator bench. The offset is judged against the 25 mV of the regulation budget (offset 20 mV,
+comparator bench. The sweep is a deck of its own because a decision taken right at the
+threshold can stop ngspice, and a stop would void the start figures of the same run. The offset is judged against the 25 mV of the regulation budget (offset 20 mV,
 kickback 5 mV).
 
 The comparator bench centres its offset ramp (15 mV either side) and its 20 mV steps with a
 second replica held at vfb = vrst, which draws its own mismatch. In a sample the two replicas'
 Vgs differ by up to tens of mV ($spread in the run below), so its ramp can miss the threshold. Its offset then has no value,
-and where the steps miss too, neither has \`\`delay_ns\`\`. The start deck uses one replica and a
-wider sweep, so it gives the offset of every sample.
+and where the steps miss too, neither has \`\`delay_ns\`\`. The offset deck uses one replica and a
+wider sweep, so it gives the offset of every sample that runs to its end.
 
-No signoff configuration names the start deck, so \`\`benches/crossings.tcl\`\` writes it out with the
-kit's mismatch sections and the same seeds (\`\`.option seed=N\`\`), and runs it in plain ngspice.
+No signoff configuration names these two decks, so \`\`benches/crossings.tcl\`\` writes them out with the
+kit's mismatch sections and the same seeds (\`\`.option seed=N\`\`), and runs them in plain ngspice.
 A seed draws each device in the order of the netlist, so a sample of either deck is not the
 same draw of the comparator's devices as the whole-circuit sample of that seed.
 
@@ -178,7 +186,7 @@ The figures come from \`\`make comparator-mismatch\`\` on $source. Seed 0 is the
     lappend lines ".. list-table::" "   :header-rows: 1" "" \
         "   * - Seed" "     - rdy threshold, V" "     - Lowest deciding Vout, V" "     - Margin, V" \
         "     - Start deck: rdy threshold, V" "     - Start deck: lowest deciding Vout, V" "     - Start deck: margin, V" \
-        "     - Start deck: offset, mV" "     - Offset, mV" "     - vfb error, mV" "     - Outcome"
+        "     - Offset deck: offset, mV" "     - Offset, mV" "     - vfb error, mV" "     - Outcome"
     set worst_rdy ""
     set worst_margin ""
     set offsets {}
@@ -186,6 +194,7 @@ The figures come from \`\`make comparator-mismatch\`\` on $source. Seed 0 is the
     dict for {seed result} $results {
         set bench [dict get $result bench]
         set start [dict get $result start]
+        set sweep [dict get $result sweep]
         set misses [judge $result]
         if {[llength $misses]} {
             incr failed
@@ -195,7 +204,7 @@ The figures come from \`\`make comparator-mismatch\`\` on $source. Seed 0 is the
             "     - [show [figure $bench rdy_margin_v] 3]" \
             "     - [show [figure $start start_rdy_on_v] 3]" "     - [show [figure $start start_dec_min_v] 3]" \
             "     - [show [figure $start start_rdy_margin_v] 3]" \
-            "     - [show [figure $start start_offset_mv] 1]" \
+            "     - [show [figure $sweep sweep_offset_mv] 1]" \
             "     - [show [figure $bench offset_mv] 1]" "     - [show [figure $bench vfb_err_mv] 2]" \
             "     - [expr {[llength $misses] ? [join $misses "; "] : "met"}]"
         if {$seed > 0} {
@@ -209,8 +218,8 @@ The figures come from \`\`make comparator-mismatch\`\` on $source. Seed 0 is the
                     set worst_margin $value
                 }
             }
-            if {[figure $start start_offset_mv] ne ""} {
-                lappend offsets [figure $start start_offset_mv]
+            if {[figure $sweep sweep_offset_mv] ne ""} {
+                lappend offsets [figure $sweep sweep_offset_mv]
             }
         }
     }
@@ -227,7 +236,7 @@ The figures come from \`\`make comparator-mismatch\`\` on $source. Seed 0 is the
             set spread [expr {$spread + ($value - $mean) ** 2}]
         }
         set sigma [expr {sqrt($spread / ([llength $offsets] - 1))}]
-        lappend summary "The offset of the start deck over [llength $offsets] samples averaged [show $mean 1] mV with a standard deviation of [show $sigma 1] mV."
+        lappend summary "The offset of the offset deck over [llength $offsets] samples averaged [show $mean 1] mV with a standard deviation of [show $sigma 1] mV."
     }
     if {$failed} {
         lappend summary "$failed of [dict size $results] runs missed a check or did not finish, as the table says."

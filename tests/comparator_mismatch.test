@@ -18,7 +18,8 @@ proc sample {rdy margin {start_rdy 2.03} {start_margin 1.1} {last 0} {offset 4.6
     dict create \
         bench [list ok [dict create rdy_on_v $rdy dec_min_v 1.05 rdy_margin_v $margin offset_mv 4.6 vfb_err_mv 0.4] ""] \
         start [list ok [dict create start_rdy_on_v $start_rdy start_rdy_margin_v $start_margin start_dec_min_v 0.9 \
-            start_wrong_last $last start_offset_mv $offset start_dec_first $first] ""]
+            start_wrong_last $last] ""] \
+        sweep [list ok [dict create sweep_offset_mv $offset sweep_dec_first $first] ""]
 }
 
 test judge-holds {a sample under the ceiling with margin holds} -body {
@@ -45,8 +46,9 @@ test judge-offset {an offset beyond 25 mV of either sign is missed, and one outs
 test judge-stopped {a stopped run and its missing figures are listed} -body {
     set result [sample 2.04 0.99]
     dict set result start {stopped {} {timestep too small at 40.0000 us, node xdut.out_fb}}
+    dict set result sweep {stopped {sweep_dec_first 1.2} {timestep too small at 50.0070 us, node vout}}
     mismatch::judge $result
-} -result {{start deck stopped: timestep too small at 40.0000 us, node xdut.out_fb} {rdy threshold (start deck) has no value} {rdy margin (start deck) has no value} {the last decision of the start deck was wrong or not read} {dec was not high at the start of the offset sweep}}
+} -result {{start deck stopped: timestep too small at 40.0000 us, node xdut.out_fb} {sweep deck stopped: timestep too small at 50.0070 us, node vout} {rdy threshold (start deck) has no value} {rdy margin (start deck) has no value} {the last decision of the start deck was wrong or not read} {the offset has no value}}
 
 test collect-missing {a sample without a log is read as a failed run} -body {
     set out [file join [tcltest::temporaryDirectory] mismatch_[pid]]
