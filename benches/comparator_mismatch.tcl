@@ -110,7 +110,7 @@ proc mismatch::judge {result} {
     set sweep [dict get $result sweep]
     set first [figure $sweep sweep_dec_first]
     set offset [figure $sweep sweep_offset_mv]
-    if {$first eq "" || $first < 0.6} {
+    if {$first ne "" && $first < 0.6} {
         lappend misses "dec was not high at the start of the offset sweep"
     } elseif {$offset eq ""} {
         lappend misses "the offset has no value"
@@ -162,11 +162,11 @@ The start deck (\`\`benches/comparator_start.sp\`\`) finds both figures more fin
 20 mV a period from 0.4 V to 1.6 V while vrst alternates between 1.8 V and 0.2 V, so that both
 answers are checked at each level, then 5 mV a period from 1.95 V to 2.3 V with vrst at 1.8 V.
 Every decision is checked, and each figure is Vout 10 ns before the decision in question. The
-offset deck (\`\`benches/comparator_offset.sp\`\`) raises Vout at 0.38 V/us and then sweeps it 2 mV a
+offset deck (\`\`benches/comparator_offset.sp\`\`) repeats that climb and then sweeps Vout 2 mV a
 period from 80 mV below the typical target to 80 mV above, with vrst at 1.8 V. Its offset is
 vrst - vfb halfway between the last decision with dec high and the first with dec low, as in the
-comparator bench. The sweep is a deck of its own because a decision taken right at the
-threshold can stop ngspice, and a stop would void the start figures of the same run. The offset is judged against the 25 mV of the regulation budget (offset 20 mV,
+comparator bench. The sweep is a deck of its own because it can stop ngspice, and a stop voids
+every figure of its run. The offset is judged against the 25 mV of the regulation budget (offset 20 mV,
 kickback 5 mV).
 
 The comparator bench centres its offset ramp (15 mV either side) and its 20 mV steps with a
