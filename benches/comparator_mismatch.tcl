@@ -236,7 +236,7 @@ The figures come from \`\`make comparator-mismatch\`\` on $source. Seed 0 is the
             set spread [expr {$spread + ($value - $mean) ** 2}]
         }
         set sigma [expr {sqrt($spread / ([llength $offsets] - 1))}]
-        lappend summary "The offset of the offset deck over [llength $offsets] samples averaged [show $mean 1] mV with a standard deviation of [show $sigma 1] mV."
+        lappend summary "The offset deck gave a mean offset of [show $mean 1] mV over [llength $offsets] samples, with a standard deviation of [show $sigma 1] mV."
     }
     if {$failed} {
         lappend summary "$failed of [dict size $results] runs missed a check or did not finish, as the table says."
