@@ -96,3 +96,25 @@ layout-plot: $(BUILD)/rb_pump.gds | layout-tools
 	BUILD=$(BUILD) PLOT=doc/rb_pump_layout.png $(MAGIC) -dnull -noconsole -rcfile $(MAGICRC) layout/plot.tcl \
 		> $(BUILD)/rb_pump.plot.log 2>&1 || { tail -20 $(BUILD)/rb_pump.plot.log >&2; exit 1; }
 	@grep "^plot:" $(BUILD)/rb_pump.plot.log
+
+# Block benches at the crossings of the corners, outside CI
+CROSSINGS_OUT ?= $(BUILD)/crossings
+CROSSINGS_JOBS ?= 2
+
+.PHONY: crossings
+
+crossings: all
+	@command -v ngspice >/dev/null || { echo "error: ngspice is not on PATH" >&2; exit 1; }
+	$(TCLSH) benches/crossings.tcl run $(CROSSINGS_OUT) $(CROSSINGS_JOBS)
+	$(TCLSH) benches/crossings.tcl report $(CROSSINGS_OUT) doc/crossings.rst
+
+# Comparator over the 8 mismatch samples at typical, outside CI
+MISMATCH_OUT ?= $(BUILD)/comparator_mismatch
+MISMATCH_JOBS ?= 2
+
+.PHONY: comparator-mismatch
+
+comparator-mismatch: all
+	@command -v signoff >/dev/null || { echo "error: the signoff command is not on PATH" >&2; exit 1; }
+	$(TCLSH) benches/comparator_mismatch.tcl run $(MISMATCH_OUT) $(MISMATCH_JOBS)
+	$(TCLSH) benches/comparator_mismatch.tcl report $(MISMATCH_OUT) doc/comparator_mismatch.rst
