@@ -608,9 +608,8 @@ runs there once more with vout held at that case's replica target, in a row of i
 fast_cold_1v32 they hold 2.56 V, below the target of a cold fast process, which is the harder
 case for the charge per edge.
 
-The figures below come from \`\`$command\`\` on $source. The pump and phases blocks are being
-redesigned on another branch, so their rows hold the circuits of that commit and must be
-regenerated after the merge. To run it again, use \`\`make crossings CROSSINGS_OUT=FOLDER\`\`, which
+The figures below come from \`\`$command\`\` on $source. The pump bench no longer prints
+\`\`stress_v\`\` since the pump drive was rebuilt, so that figure has no value. To run it again, use \`\`make crossings CROSSINGS_OUT=FOLDER\`\`, which
 writes this file.
     "] "\n"] ""
     lappend lines "Checks" "------" ""

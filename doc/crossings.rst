@@ -53,9 +53,8 @@ runs there once more with vout held at that case's replica target, in a row of i
 fast_cold_1v32 they hold 2.56 V, below the target of a cold fast process, which is the harder
 case for the charge per edge.
 
-The figures below come from ``make crossings CROSSINGS_OUT=/work/runs/crossings/run2`` on commit 956bac9. The pump and phases blocks are being
-redesigned on another branch, so their rows hold the circuits of that commit and must be
-regenerated after the merge. To run it again, use ``make crossings CROSSINGS_OUT=FOLDER``, which
+The figures below come from ``make crossings CROSSINGS_OUT=/work/runs/main/crossings`` on commit 9d684bd. The pump bench no longer prints
+``stress_v`` since the pump drive was rebuilt, so that figure has no value. To run it again, use ``make crossings CROSSINGS_OUT=FOLDER``, which
 writes this file.
 
 Checks
@@ -226,51 +225,51 @@ Comparator
    * - typ
      - 0.3636 (met)
      - 2.04 (met)
-     - 0.9917 (met)
-     - 1.945e-05 (met)
-     - 4.623 (met)
-     - 9.44 (met)
+     - 0.9918 (met)
+     - 1.902e-05 (met)
+     - 3.721 (met)
+     - 10.34 (met)
      - 2.812 (met)
      - 1.049
-     - 39.13
+     - 39.7
      - 13.84
-     - 27
+     - 30
    * - slow_cold_bcs
-     - 0.2027 (met)
-     - 2.04 (met)
-     - 0.9919 (met)
+     - 0.2026 (met)
+     - 2.041 (met)
+     - 0.992 (met)
      - 1.806e-05 (met)
-     - 4.444 (met)
-     - 14.98 (met)
+     - 3.541 (met)
+     - 16.09 (met)
      - 2.882 (met)
      - 1.049
-     - 38.41
+     - 39.22
      - 11.05
-     - 31
+     - 35
    * - fast_hot_1v08
-     - 0.4482 (met)
+     - 0.4483 (met)
      - 1.801 (met)
-     - 0.7526 (met)
-     - 2.515e-05 (met)
-     - 4.7 (met)
-     - 10.03 (met)
+     - 0.7527 (met)
+     - 2.93e-05 (met)
+     - 0.2063 (met)
+     - 11.27 (met)
      - 2.695 (met)
      - 1.049
-     - 38.21
-     - 12.51
+     - 38.22
+     - 12.52
      - 26
    * - fast_cold_1v32
      - 0.1822 (met)
      - 2.12 (met)
      - 1.072 (met)
-     - 2.785e-05 (met)
-     - 5.332 (met)
-     - 7.619 (met)
+     - 2.731e-05 (met)
+     - 4.428 (met)
+     - 8.432 (met)
      - 2.829 (met)
      - 1.049
-     - 37.27
+     - 37.85
      - 15.64
-     - 31
+     - 32
 
 Pump
 ----
@@ -288,50 +287,50 @@ Pump
      - ``pump_eff_pct``
      - CPU s
    * - typ
-     - 0.8132 (met)
-     - 0.8132
-     - 1.87
-     - 1.386 (met)
+     - 0.821 (met)
+     - 0.821
+     - 1.861
+     - no value
      - 1.231
-     - 3.198
-     - 70.36
-     - 33
+     - 3.09
+     - 72.81
+     - 82
    * - slow_cold_bcs
-     - 0.3178 (met)
-     - 0.3178 (missed)
-     - 0.6349 (missed)
-     - 1.373 (met)
-     - 0.4819
-     - 3.338
-     - 78.49
-     - 36
+     - 0.315 (met)
+     - 0.315 (missed)
+     - 0.6228 (missed)
+     - no value
+     - 0.4719
+     - 3.276
+     - 79.99
+     - 75
    * - fast_hot_1v08
-     - -0.04428 (met)
-     - -0.04428 (missed)
-     - 0.5848 (missed)
-     - 1.439 (met)
-     - 0.4546
-     - -31.74
-     - -8.257
-     - 31
+     - 0.301 (met)
+     - 0.301 (missed)
+     - 0.582 (missed)
+     - no value
+     - 0.4504
+     - 3.371
+     - 77.73
+     - 72
    * - fast_cold_1v32
-     - 1.158 (met)
-     - 1.158
-     - 2.744
-     - 1.398 (met)
-     - 1.743
-     - 3.129
-     - 61.99
-     - 32
+     - 1.164 (met)
+     - 1.164
+     - 2.727
+     - no value
+     - 1.749
+     - 3.051
+     - 63.57
+     - 90
    * - fast_hot_1v08, vout held at 2.563 V
-     - 0.4001 (met)
-     - 0.4001 (met)
-     - 1.191 (met)
-     - 1.319 (met)
-     - 0.8143
-     - 4.093
-     - 57.98
-     - 29
+     - 0.5391 (met)
+     - 0.5391 (met)
+     - 1.178 (met)
+     - no value
+     - 0.8082
+     - 3.166
+     - 74.96
+     - 75
 
 Phases
 ------
@@ -347,33 +346,33 @@ Phases
      - ``iphases_na``
      - CPU s
    * - typ
-     - 2.715 (met)
-     - 997.3 (met)
-     - 0 (met)
-     - 2.722
-     - 43.8
-     - 21
+     - no value
+     - no value
+     - no value
+     - no value
+     - no value
+     - 1.0
    * - slow_cold_bcs
-     - 3.955 (met)
+     - 3.953 (met)
      - 996 (met)
      - 0 (met)
-     - 3.962
-     - 35.3
-     - 18
+     - 3.96
+     - 59.52
+     - 30
    * - fast_hot_1v08
-     - 2.729 (met)
+     - 2.726 (met)
      - 997.3 (met)
      - 0 (met)
      - 2.731
-     - 49.94
-     - 16
+     - 98.58
+     - 24
    * - fast_cold_1v32
      - 1.721 (met)
      - 998.3 (met)
      - 0 (met)
      - 1.726
-     - 51.6
-     - 16
+     - 103.7
+     - 27
 
 Controller
 ----------
@@ -394,28 +393,28 @@ Controller
      - 24.47
      - 0.6051
      - 462
-     - 188
+     - 189
    * - slow_cold_bcs
      - 138.1
      - as expected (met)
      - 10.93
      - 1.024
      - 462
-     - 179
+     - 170
    * - fast_hot_1v08
      - 345.1 (missed)
      - as expected (met)
      - 197.3
      - 0.5843
      - 462
-     - 156
+     - 190
    * - fast_cold_1v32
      - 253.8 (met)
      - as expected (met)
      - 61.86
      - 0.4047
      - 462
-     - 166
+     - 163
 
 Misses and stops
 ----------------
@@ -430,29 +429,83 @@ Misses and stops
      - Limit
      - Outcome
    * - pump
+     - fast_cold_1v32
+     - ``stress_v``
+     - no value
+     - at most 3.3
+     - no value
+   * - pump
      - fast_hot_1v08
      - ``i_both_ua``
-     - 0.5848
+     - 0.582
      - at least 0.7
      - missed
    * - pump
      - fast_hot_1v08
      - ``i_reg_ua``
-     - -0.04428
+     - 0.301
      - at least 0.37
      - missed
    * - pump
+     - fast_hot_1v08
+     - ``stress_v``
+     - no value
+     - at most 3.3
+     - no value
+   * - pump
      - slow_cold_bcs
      - ``i_both_ua``
-     - 0.6349
+     - 0.6228
      - at least 0.7
      - missed
    * - pump
      - slow_cold_bcs
      - ``i_reg_ua``
-     - 0.3178
+     - 0.315
      - at least 0.37
      - missed
+   * - pump
+     - slow_cold_bcs
+     - ``stress_v``
+     - no value
+     - at most 3.3
+     - no value
+   * - pump
+     - typ
+     - ``stress_v``
+     - no value
+     - at most 3.3
+     - no value
+   * - pump
+     - fast_hot_1v08, vout held at 2.563 V
+     - ``stress_v``
+     - no value
+     - at most 3.3
+     - no value
+   * - phases
+     - typ
+     - ``dead_min_ns``
+     - no value
+     - at least 0
+     - no value
+   * - phases
+     - typ
+     - ``frozen``
+     - no value
+     - exactly 0
+     - no value
+   * - phases
+     - typ
+     - the run
+     - 
+     - 
+     - stopped: timestep too small, node vdd_phase
+   * - phases
+     - typ
+     - ``runt_ns``
+     - no value
+     - at least 900
+     - no value
    * - ctrl
      - fast_hot_1v08
      - ``ctrl_vdd_na``

@@ -105,11 +105,12 @@ results table.
        first Newton iterate drive their internal clock nodes to -4 to -6 V, and PSP, which limits
        no voltage, overflows to NaN. Each clock edge is now stacked from eight sources 0.25 ns
        apart, the clock's high level follows the supply ramp, and ``trtol=3`` keeps steps short
-       where latches resolve. vdd is fed through 1 Ohm. Stops remain (note on clock-edge stops in
-       ``doc/failures/``).
+       where latches resolve. vdd is fed through 1 Ohm. A later stop was bisected to the
+       comparator's hold latch, whose set devices conducted on the StrongARM's common level; each
+       now has its source on the opposite output. Stops remain where the StrongARM or the pump
+       resolves within one long step (note on clock-edge stops in ``doc/failures/``).
      - every whole-circuit run of the CI run, at three corners, the 8 samples and the fault. Not
-       met: the regulation run at typical still stops, in rb_comparator's latches, and is listed
-       in ``signoff/pending``
+       met: runs that still stop are listed in ``signoff/pending``
    * - R2
      - CI. 13.4 CPU s a simulated microsecond, 17 CPU minutes a power-up, 65 minutes of CI.
      - serious
@@ -139,8 +140,12 @@ results table.
      - Every corner. With both bottom plates low in the dead time a falling plate is held by no
        switch, and its junction into the isolated well forward-biases by up to 1.1 V.
      - serious
-     - Not done yet (see 10). The pump's drive is the next part of the work.
-     - pump bench junction figures, not built yet
+     - Plate phases complementary with aligned edges, switch phases non-overlapping, and each
+       output path a cross-coupled PMOS in series with a PMOS driven by a capacitor-coupled
+       level shifter clamped to its rail (note on pump junctions). Met in regulation and at full
+       strength; the first start-up edges still reach 0.9 V, listed in ``signoff/pending``.
+     - pump bench ``junction_fwd_reg_v``, ``junction_fwd_full_v``, ``junction_fwd_start_v`` and
+       the well charges, at three corners
    * - R6
      - Mismatch or extracted run. The row line closed at a fixed time and could step before the
        loop regulates.
@@ -171,9 +176,9 @@ results table.
      - Fast, regulation. A falling plate lands 0.66 V below its rail; no phase order keeps its
        junction off.
      - serious
-     - Not done yet: complementary plate edges and level-shifted output switch drivers are the
-       next part of the work.
-     - pump bench junction figures, not built yet
+     - See R5. The falling plate is caught by the cross-coupled NMOS that the rising plate
+       gates, in plate edges of about 60 ns at typical.
+     - pump bench ``junction_fwd_reg_v`` at fast
    * - 11
      - CI. 5 CPU minutes bought 22 to 57 us of simulation.
      - serious
@@ -188,8 +193,9 @@ results table.
    * - 13
      - Mismatch. With precharged benches, start-up and rdy's hand-over run only in powerup.
      - minor
-     - The comparator bench over the 8 samples, outside CI. Not run yet.
-     - not run yet
+     - The comparator over the 8 samples, outside CI: rdy's threshold, the lowest deciding Vout
+       and the offset (``make comparator-mismatch``).
+     - ``doc/comparator_mismatch.rst``
    * - 14
      - Reset released on a clock edge takes a different first edge at each corner.
      - minor

@@ -278,3 +278,36 @@ latch got the same change. No device was added.
 Whether this ends the stops in every run is shown only by a whole sign-off run, given in the
 README. The stops in the supply ramp (0.78 and 0.79 us, the controller's clock gate resolving at
 a vdd of about 0.47 V) are in kit cells and are not touched by this change.
+
+Stops after the hold-latch change
+---------------------------------
+
+Three whole sign-off runs followed the change, each with the other work of the day sharing the
+machine.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Run
+     - Runs that stopped
+   * - commit cc21020 (the change alone)
+     - none of 16; the planted fault was caught
+   * - the rebuilt pump drive on the schematic (commit d10038e)
+     - none of 16
+   * - the same with rb_pump drawn and extracted (commit 70db8d0)
+     - 2 of 16: mismatch sample 5 of the regulation bench at 34.008 us, and the powerup at slow
+       at 89.519 us
+
+Sample 5 was rerun by plain ngspice with the diagnostic copy of PSP. Its stop is 8 ns after a
+falling clock edge, in a step of 0.9 ns, and the first iterate of that step put the StrongARM's
+outputs at 179 V (``out_ref``) and -39 V (``out_fb``). The hold latch is no longer involved, but
+the StrongARM itself, regenerating from a nearly balanced input, is still where a long step fails.
+The same rerun also showed iterates beyond 5 V at 19.009 us (the StrongARM again) that converged
+without a stop, and the powerup at slow showed the StrongARM's ``node_ref`` at -42 V in an
+iterate at 14.03 us, which also converged. The stop of the powerup at slow lies 18.5 ns after a
+rising clock edge, while a pump edge starts; its rerun with the diagnostic copy had not reached
+it when this was written, so it is not bisected.
+
+A circuit-level cure would keep the StrongARM's regeneration slower than the steps that
+ngspice takes near a balanced decision, for example with more capacitance on its outputs, at the
+cost of current from vout. That has not been tried.
