@@ -37,7 +37,7 @@ kit's mismatch sections and the same seeds (``.option seed=N``), and runs them i
 A seed draws each device in the order of the netlist, so a sample of either deck is not the
 same draw of the comparator's devices as the whole-circuit sample of that seed.
 
-The figures come from ``make comparator-mismatch`` on commit ad0823f. Seed 0 is the nominal run.
+The figures come from ``make comparator-mismatch`` on commit 9d684bd with uncommitted changes in circuits, benches, rtl or signoff. Seed 0 is the nominal run.
 
 Results
 -------
@@ -60,87 +60,87 @@ Results
      - 2.040
      - 1.049
      - 0.992
-     - 2.030
+     - 2.035
      - 0.900
-     - 1.130
-     - no value
-     - 4.6
+     - 1.135
+     - 3.6
+     - 3.7
      - 0.36
-     - sweep deck stopped: timestep too small at 179.0070 us, node vout; the offset has no value
+     - met
    * - 1
      - 2.040
      - 1.049
      - 0.992
-     - 2.025
+     - 2.030
      - 0.900
-     - 1.125
-     - 9.5
+     - 1.130
+     - 7.7
      - no value
      - 0.24
      - met
    * - 2
-     - 2.000
+     - 2.020
      - 1.049
-     - 0.952
-     - 2.080
+     - 0.972
+     - 2.085
      - 0.900
-     - 1.180
-     - 5.7
-     - 3.7
+     - 1.185
+     - no value
+     - 1.0
      - 0.38
-     - met
+     - sweep deck stopped: timestep too small at 28.0345 us, node vout; the offset has no value
    * - 3
-     - 2.060
+     - 2.080
      - 1.049
-     - 1.012
-     - 2.040
+     - 1.032
+     - 2.045
      - 0.940
-     - 1.100
-     - 2.8
-     - 9.8
+     - 1.105
+     - 1.0
+     - 8.9
      - 0.31
      - met
    * - 4
      - 2.020
      - 1.049
      - 0.972
-     - 2.050
+     - 2.060
      - 0.900
-     - 1.150
-     - 7.1
+     - 1.160
+     - 3.5
      - no value
      - 0.36
      - met
    * - 5
-     - 1.980
-     - 1.049
-     - 0.932
-     - 1.955
-     - 0.860
-     - 1.095
-     - 1.5
-     - 3.0
-     - 0.35
-     - met
-   * - 6
-     - 2.040
-     - 1.049
-     - 0.992
-     - 2.010
-     - 0.860
-     - 1.150
      - no value
-     - 7.5
-     - 0.45
-     - sweep deck stopped: timestep too small at 171.0080 us, node vout; the offset has no value
-   * - 7
+     - no value
+     - no value
+     - 1.960
+     - 0.860
+     - 1.100
+     - -0.3
+     - no value
+     - no value
+     - bench deck stopped: timestep too small at 87.2211 us, node ibias; rdy threshold has no value; rdy margin has no value
+   * - 6
      - 2.060
      - 1.049
      - 1.012
+     - 2.010
+     - 0.860
+     - 1.150
+     - 6.8
+     - 5.7
+     - 0.45
+     - met
+   * - 7
+     - 2.080
+     - 1.049
+     - 1.032
      - 2.015
      - 0.900
      - 1.115
-     - 4.3
+     - -1.1
      - 3.9
      - 0.32
      - met
@@ -156,7 +156,7 @@ Results
      - 0.50
      - met
 
-Over the 8 samples rdy rose at 2.080 V at most, against 2.45 V,
+Over the 8 samples rdy rose at 2.085 V at most, against 2.45 V,
 and at least 0.932 V above the lowest Vout that decided correctly.
-The offset deck gave a mean offset of 5.9 mV over 7 samples, with a standard deviation of 3.4 mV.
+The offset deck gave a mean offset of 4.0 mV over 7 samples, with a standard deviation of 4.4 mV.
 2 of 9 runs missed a check or did not finish, as the table says.
