@@ -305,8 +305,12 @@ the StrongARM itself, regenerating from a nearly balanced input, is still where 
 The same rerun also showed iterates beyond 5 V at 19.009 us (the StrongARM again) that converged
 without a stop, and the powerup at slow showed the StrongARM's ``node_ref`` at -42 V in an
 iterate at 14.03 us, which also converged. The stop of the powerup at slow lies 18.5 ns after a
-rising clock edge, while a pump edge starts; its rerun with the diagnostic copy had not reached
-it when this was written, so it is not bisected.
+rising clock edge, while a pump edge starts. Its rerun with the diagnostic copy stopped at the
+same 89.5185 us, and the first iterates of the failed step put ``mr1a`` 10 to 12 V from its
+neighbours. ``mr1a`` is the node between the two series PMOS of an output path in stage 1 of the
+regulation slice (``Mr1ca``, gated by the opposite plate, and ``Mr1ga``, gated by the level
+shifter), which has no DC path while both are off and only its diffusion capacitance to hold
+it. The level shifter of that stage switches at this time.
 
 A circuit-level cure would keep the StrongARM's regeneration slower than the steps that
 ngspice takes near a balanced decision, for example with more capacitance on its outputs, at the

@@ -10,11 +10,12 @@ at its slow-corner value, the pump moves no more charge than each corner needs.
 The loop has no linear amplifier. A replica source follower drops Vout by one Vgs, a clocked
 StrongARM comparator compares the follower's output with Vrst once per clock period, and a small
 controller either lets the two-stage cross-coupled pump move by one edge or skips the pulse.
+rb_pump is drawn in Magic and simulated from its extracted layout in the whole circuit.
 
 ```
             vdd                                                     vout (33 pF)
              |                                                          |
- clk ──┬──> rb_ctrl ──sr,sb──> rb_phases ──p1r,p2r,p1b,p2b──> rb_pump ───┼──> rb_reservoir
+ clk ──┬──> rb_ctrl ──sr,sb──> rb_phases ──plate, switch──> rb_pump ────┼──> rb_reservoir
        │       ^   (toggles)                 (regulation and boost slices)|
        │       |                                                          ├──> rb_replica ── vfb
        │       └── dec, rdy ── rb_comparator <── vfb, vrst                |        ^ ibias
@@ -93,25 +94,28 @@ The plot was written by `benches/plot.tcl` from the powerup run at typical of th
 ## Principal budget
 
 Every budget rests on the target, Vrst plus the replica's Vgs at 30 nA, and on what the two pump
-slices can deliver at the corners' ends. The table was printed by
-`signoff sim signoff/ronboost.toml replica pump --corner typ,slow,fast` on the schematic, with
-the replica and pump as they are in commit 474f24c (they have not changed since that run).
+slices can deliver at the corners' ends. The target row was printed by `signoff sim
+signoff/ronboost.toml replica --corner typ,slow,fast` at commit 474f24c (the replica has not
+changed since). The pump rows were printed by `signoff sim signoff/ronboost.toml pump --corner C
+--samples 0 --schematic` on the rebuilt pump drive (circuits of commit a407e3a, the bench of
+commit fd67ad5; at typ the bench before its clock edges were stacked).
 
 | Figure | typ | slow | fast | Need |
 |---|---|---|---|---|
 | target, V (replica `target_v`) | 2.702 | 2.826 | 2.563 | slow at most 3.0 |
-| regulation slice at the target, uA at one edge a period (pump `i_reg_ua`) | 0.82 | 0.397 | 1.13 | slow at least 0.37 |
-| both slices at the top of the band, uA (pump `i_both_ua`) | 1.89 | 0.796 | 2.76 | slow at least 0.7 |
-| regulation slice charge per edge at the target, pC (pump `q_reg_pc`) | 0.820 | 0.397 | 1.133 | fast at most 1.2 |
-| vdd charge over output charge, regulation slice (pump `ratio_reg`) | 3.20 | 3.29 | 3.21 | close to 3 |
+| regulation slice at the target, uA at one edge a period (pump `i_reg_ua`) | 0.818 | 0.381 | 1.158 | slow at least 0.37 |
+| both slices at the top of the band, uA (pump `i_both_ua`) | 1.86 | 0.766 | 2.73 | slow at least 0.7 |
+| regulation slice charge per edge at the target, pC (pump `q_reg_pc`) | 0.818 | 0.381 | 1.158 | fast at most 1.2 |
+| regulation slice, energy out over energy in, % (pump `pump_eff_pct`) | 71.9 | 77.0 | 62.8 | |
 
-The slow target is 0.17 V below the 3.0 V bound, so the slow headroom holds with the plan's
-slices. The margins are thin: 7 % on the slow regulation slice, 14 % on both slices together, and
-6 % on the fast charge per edge.
+The slow target is 0.17 V below the 3.0 V bound. The margins are thin: 3 % on the slow
+regulation slice, 9 % on both slices together, and 3.5 % on the fast charge per edge. At the
+crossing of the slow process with bcs passives both slow figures fall below their need (note on
+pump headroom at the crossing).
 
 ## Getting started
 
-You need the tools of this machine's kind on PATH (ngspice, Yosys, tclsh) with the kit in
+You need the tools of this machine's kind on PATH (ngspice, Yosys, Magic, tclsh) with the kit in
 `$PDK_ROOT/ihp-sg13g2`, and the sign-off command `signoff`, which the project needs and does not
 contain. Two commands do the whole set-up and the main work:
 
@@ -120,15 +124,21 @@ make powerup    # the whole circuit powering up at typical, plot in build/poweru
 make test       # the project's own tests; .ci/run calls this after the sign-off runs
 ```
 
-`make powerup` installs gnuplot-nox from Debian if it is missing, builds the controller netlist,
-runs the powerup bench at the typical corner through `signoff sim`, and plots vout and pgood.
+`make powerup` installs gnuplot-nox from Debian if it is missing, builds the controller netlist
+and the rb_pump layout, runs the powerup bench at the typical corner through `signoff sim`, and plots vout and pgood.
 `make test` runs the tests of the project's own measurement scripts and of the build's kit
 checks, and closes with a line of the form `tests: N passed, N failed`.
 
-The full sign-off is `signoff run signoff/ronboost.toml`, which `.ci/run` runs on every
-configuration in `signoff/`. Only a run whose last line reads SIGNOFF PASS is signed off. Every
+The full sign-off is `signoff run signoff/ronboost.toml` for the whole circuit and `signoff run
+signoff/rb_pump.toml` for the drawn pump (DRC, LVS, its own row and the layout fault), which
+`.ci/run` runs as it runs every configuration in `signoff/`. Only a run whose last line reads SIGNOFF PASS is signed off. Every
 row, cell and fault that is not met or not built yet is listed in `signoff/pending`, which CI
 prints.
+
+Three longer runs stay outside CI and write their results into `doc/`: `make crossings` (each
+block bench at the three corner crossings, `doc/crossings.rst`), `make comparator-mismatch` (the
+comparator over the 8 mismatch samples, `doc/comparator_mismatch.rst`) and `make layout-plot`
+(the layout picture, `doc/rb_pump_layout.png`).
 
 ## Benches
 
@@ -148,7 +158,8 @@ and sources 10 nA into ibias with 1 GOhm beside it. Each writes its waveforms to
 | rowline | whole, 200 nA, vout precharged 90 mV under the target, a 1 pF row line switched on by an sg13_hv_pmos | `target_v`, `droop_mv`, `recovery_us`, `stress_v` |
 | replica | rb_replica into the comparator's input capacitor | `target_v`, `vgs_mv` |
 | comparator | rb_comparator, vfb driven through rb_replica | `vfb_err_mv`, `delay_ns`, `offset_mv`, `rdy_on_v`, `ivout_na`, `ivdd_na` |
-| pump | rb_phases and rb_pump from kit toggle flip-flops, vout held | `q_reg_pc`, `i_reg_ua`, `i_both_ua`, `ratio_reg`, `stress_v` |
+| pump | rb_phases and rb_pump from kit toggle flip-flops, vout held (run with `--schematic`, as it probes devices by name) | `q_reg_pc`, `i_reg_ua`, `i_both_ua`, `ratio_reg`, `junction_fwd_v` and its start, regulation and full-strength parts, `well_charge_pc` and its parts |
+| pump_core (in `signoff/rb_pump.toml`) | the extracted rb_pump alone from ideal phases, vout held at the top of the slow band | `i_both_ua` |
 | phases | rb_phases from kit flip-flops, loaded by rb_pump, mode changes | `runt_ns`, `dead_min_ns`, `frozen`, `iphases_na` |
 | ctrl | rb_ctrl at transistor level through a scripted sequence | `ctrl_vdd_na`, `ctrl_idle_na`, `ctrl_transistors`, `regulation_gate_open`, sequence counts |
 | ctrl_clock | the controller's clock gate and eight flip-flops alone, gate open then closed | `clock_open_fc`, `clock_closed_na`, `clock_floor_na` |
@@ -194,10 +205,10 @@ The band is the target plus or minus 75 mV.
 | Cell | Contents | Supply |
 |---|---|---|
 | rb_replica | sg13_hv NMOS follower like the pixel reset device (0.15 um by 0.45 um, bulk on vss), biased at 30 nA by a 1:3 mirror of ibias | vout |
-| rb_comparator | clock lifted to vout by coupling capacitors, PMOS-input StrongARM with 150 fF cap_cmim on both inputs, NOR latch, ready detector, down-shifting outputs | vout, vdd |
+| rb_comparator | clock lifted to vout by coupling capacitors, PMOS-input StrongARM with 150 fF cap_cmim on both inputs, hold latch whose set devices conduct on the difference of the outputs, ready detector, down-shifting outputs | vout, vdd |
 | rb_ctrl | pulse skipping, start-up, full strength and pgood in 8 flip-flops, synthesised from `rtl/rb_ctrl.sv` onto sg13g2 cells | vdd |
-| rb_phases | two static non-overlap generators, one for each toggle | vdd |
-| rb_pump | regulation slice (1.875 pF a flying capacitor) and boost slice (2.8 pF), two cross-coupled stages each, isolated-well NMOS | vdd to vout |
+| rb_phases | for each toggle, complementary plate phases with aligned edges, delayed about 5 ns, and non-overlapping switch phases | vdd |
+| rb_pump | regulation slice (1.875 pF a flying capacitor) and boost slice (2.8 pF), two stages each: cross-coupled NMOS in isolated p-wells, each output path a cross-coupled PMOS in series with a PMOS driven through a capacitor-coupled level shifter, weak plate drivers; drawn in `layout/rb_pump.tcl` | vdd to vout |
 | rb_reservoir | 33 pF of cap_cmim | |
 
 ## Ports
@@ -218,6 +229,7 @@ The band is the target plus or minus 75 mV.
 | Folder | Contents |
 |---|---|
 | circuits/ | one block a file, and the top cell `ronboost.spice` |
+| layout/ | the Magic script that draws rb_pump, and the script that plots it |
 | rtl/ | the controller and the scripts that turn it into a transistor-level subcircuit |
 | benches/ | ngspice decks, and the Tcl measurement and plot scripts |
 | signoff/ | the locked limits, the sign-off configuration and the pending list |
