@@ -23,3 +23,15 @@ In the CI run of commit 474f24c, each whole-circuit run cost 840 to 1,840 CPU se
 transistors. The cost is still about four times the
 plan's, and the whole-circuit benches start from power-up (see the note on regulation benches),
 so CI took 65 minutes on 8 cores, with 5.1 CPU hours of ngspice runs. Further cuts need a controller with fewer cells.
+
+With the rebuilt pump drive
+---------------------------
+
+In the CI run of commit 045934f, with rb_pump drawn and extracted, the powerup runs cost 684 and
+788 CPU s at fast and typical (budget 480), the regulation runs 312 to 459 (budget 300), and the
+whole of ``.ci/run`` took 1,780 s on 8 cores. A period of the regulation bench at typical holds
+about 270 points in the 25 ns after the falling clock edge and about 215 after the rising one,
+against about 95 in the rest of the period (commit 69c8722, before the pump drive was rebuilt).
+The rebuilt pump adds 24 sg13_hv devices and slow plate edges of about 60 ns, which ngspice
+follows in steps of a few nanoseconds. Not fixed; the row ``run_cost`` stays in
+``signoff/pending``.

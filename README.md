@@ -26,62 +26,71 @@ rb_pump is drawn in Magic and simulated from its extracted layout in the whole c
 
 ## Results
 
-All figures are on the schematic (no block is drawn yet), from the sign-off run of `.ci/run` on
-a clean clone of commit b037529, on 8 cores (its `spec/table.md` and each run's `post.log` and
-`run.log`). Each row of the specification is judged at the corners it names.
+rb_pump is simulated from its drawn layout with the capacitance that Magic extracts; the other
+blocks are simulated from their schematics with estimated wire loads. Every figure below is from
+the sign-off run of `.ci/run` on a clean clone of commit 045934f, on 8 cores with nothing else
+running (its `spec/table.md` and each run's `post.log` and `run.log`). Each row of the
+specification is judged at the corners it names. Figures marked (x) come from runs with the
+extracted rb_pump.
 
 | Row | Limit | typ | slow | fast | Status |
 |---|---|---|---|---|---|
-| function_typ, powerup `error_mv` | +-75 mV | -2.29 | | | met |
-| function, powerup `error_mv` | +-75 mV | -2.29 | -5.95 | 2.96 | met |
-| startup, powerup `startup_us` | at most 120 us, slow | 46.5 | 67.5 | 36.5 | met |
-| regulation, regulation `error_mv` | +-75 mV | no value | -6.94 | 2.72 | open: the run at typ stopped in ngspice at 19.0 us |
-| regulation_mismatch, 8 samples at typ | +-75 mV | -9.14 to +1.36 | | | met |
-| ripple, regulation `ripple_mv` | at most 80 mV | no value (samples 24.6 to 31.0) | 15.8 | 44.0 | open at typ, as above |
-| efficiency, regulation `efficiency_pct` | at least 25 % | no value (samples 35.4 to 37.4) | 42.2 | 27.3 | open at typ, as above |
-| efficiency_stretch | at least 45 % at typ | no value | | | stretch, not measured |
-| supply_current, noload `supply_ua` | at most 1.2 uA at typ | 0.342 | | | met |
-| supply_current_stretch | at most 0.6 uA at typ | 0.342 | | | stretch, met |
-| droop, rowline `droop_mv` | at most 120 mV | 79.9 | 76.2 | 84.8 | met |
-| recovery, rowline `recovery_us` | at most 30 us | 0 | 0 | 0 | met |
+| function_typ, powerup `error_mv` (x) | +-75 mV | -4.39 | | | met |
+| function, powerup `error_mv` (x) | +-75 mV | -4.39 | no value | -2.57 | open: the run at slow stopped in ngspice at 89.52 us |
+| startup, powerup `startup_us` (x) | at most 120 us, slow | 47.5 | no value | 37.5 | open at slow, as above |
+| regulation, regulation `error_mv` (x) | +-75 mV | -4.89 | -6.57 | -2.65 | met |
+| regulation_mismatch, 8 samples at typ (x) | +-75 mV | -10.41 to -1.20 in 7 samples | | | open: sample 5 stopped in ngspice at 34.01 us |
+| ripple, regulation `ripple_mv` (x) | at most 80 mV | 25.7 | 13.2 | 37.6 | met |
+| efficiency, regulation `efficiency_pct` (x) | at least 25 % | 34.3 | 39.1 | 26.4 | met |
+| efficiency_stretch | at least 45 % at typ | 34.3 | | | stretch, missed |
+| supply_current, noload `supply_ua` (x) | at most 1.2 uA at typ | 0.337 | | | met |
+| supply_current_stretch | at most 0.6 uA at typ | 0.337 | | | stretch, met |
+| droop, rowline `droop_mv` (x) | at most 120 mV | 78.9 | 75.0 | 83.0 | met |
+| recovery, rowline `recovery_us` (x) | at most 30 us | 0 | 0 | 0 | met |
 | model_agreement | at most 25 mV | | | | open: the model is not built |
 | controller_bench, controller_reset | 0 | | | | open: not built |
 | flow_violations, slack_slow, slack_fast | 0, at least 0 ns | | | | open: the flow is not run |
 
-The verdict of that run was SIGNOFF FAIL, because the regulation run at typical stopped in
-ngspice ("Timestep too small" at 19.0087 us, 8.6 ns after a falling clock edge) and its three
-rows were not yet in `signoff/pending`; they are listed there now. Runs stopping in ngspice are
-review finding R1, which is not fully fixed (see the note on clock-edge stops in
-`doc/failures/`). The other 15 whole-circuit runs and the fault run finished. The planted fault
-(comparator inputs swapped) was caught: its power-up at typical never settled, pgood was low at
-the end, and `error_mv` over the last five pulse periods (23.5 to 72.5 us) was -574 mV.
+The verdict of `signoff run signoff/ronboost.toml` was SIGNOFF OPEN, and that of `signoff run
+signoff/rb_pump.toml` SIGNOFF PASS: zero DRC errors in the kit's KLayout decks, an LVS match
+(28 nmos, 52 pmos, 28 cap_cmim), 25,397 um2, the row `pump_current_top` at slow met with
+0.771 uA against 0.7, and the layout fault (a cross-coupled pair's gates crossed) caught by LVS.
+
+Two of the 16 whole-circuit runs stopped in ngspice ("Timestep too small"), both with the
+extracted core: the powerup at slow at 89.5185 us, in the series node of a stage-1 output path
+of the pump, and mismatch sample 5 of the regulation bench at 34.0078 us, in the StrongARM's
+outputs. The runs of the same decks with the pump's schematic, and the whole run after the
+comparator's hold-latch change, had no stop. Runs stopping in ngspice are review finding R1,
+which is not fully fixed; the note on clock-edge stops in `doc/failures/` has the bisections, and
+`signoff/pending` lists the rows. The planted circuit fault (comparator inputs swapped) was
+caught: its power-up at typical never settled, pgood was low at the end, and `error_mv` over the
+last five pulse periods was -582 mV.
 
 A recovery of 0 us means that the mean Vout of every clock period after the row-line step stayed
-in the band. `settle_ns` was 499.0 to 499.6 ns in every regulation run, against at least 400.
-`pgood_band_mv` was 0 at every corner, so Vout was inside the band whenever pgood rose.
-`stress_v`, the largest voltage between two terminals of any sg13_hv device, was at most 2.89 V
-(powerup, slow) in the powerup and rowline benches, against 3.3 V.
+in the band. `settle_ns` was 498.9 to 499.6 ns in every regulation run, against at least 400.
+`pgood_band_mv` was 0 at typ and fast, so Vout was inside the band whenever pgood rose.
+`stress_v`, the largest voltage between two terminals of any sg13_hv device, was at most 2.88 V
+(rowline, slow) in the powerup and rowline benches, against 3.3 V.
 
-Each run's cost, from its `sim_cpu_s` and `sim_length_us`, with all runs sharing the 8 cores:
+Each run's cost, from its `sim_cpu_s`, `sim_points` and `sim_length_us`, with the 16 runs
+sharing the 8 cores:
 
 | Bench | CPU s (simulated us) | CPU s a microsecond | Budget |
 |---|---|---|---|
-| powerup typ, slow, fast | 635 (75), 844 (100), 567 (75) | 8.5, 8.4, 7.6 | 480, missed |
-| regulation slow, fast | 292 (28), 350 (43) | 10.4, 8.1 | 300, fast missed |
-| regulation, 8 samples at typ | 261 to 365 (37) | 7.1 to 9.9 | 300, 3 of 8 missed |
-| rowline typ, slow, fast | 257 (35.7), 292 (38.7), 213 (34.7) | 7.2, 7.6, 6.1 | 300, met |
-| noload typ | 260 (45) | 5.8 | 300, met |
-| fault, powerup typ patched | 421 (75) | 5.6 | 480, met |
+| powerup typ, slow, fast | 788 (75), stopped after 968, 684 (75) | 10.5, -, 9.1 | 480, missed |
+| regulation typ, slow, fast | 452 (37), 362 (28), 459 (47) | 12.2, 12.9, 9.8 | 300, missed |
+| regulation, samples 1 to 4 and 6 to 8 at typ | 312 to 458 (37) | 8.4 to 12.4 | 300, missed |
+| rowline typ, slow, fast | 320 (37.7), 396 (41.7), 277 (36.7) | 8.5, 9.5, 7.5 | 300, 2 of 3 missed |
+| noload typ | 288 (45) | 6.4 | 300, met |
+| fault, powerup typ patched | 588 (75) | 7.8 | 480, missed |
 
-The CPU time of a run depends on what shares the cores with it. In the CI run of commit c283400,
-with the same decks and identical figures, powerup cost 481 (typ), 676 (slow) and 413 (fast) CPU
-s, and every other run 183 to 254, all within 300; the whole `.ci/run` took 1,124 s. The
-powerup budget is listed as missed in `signoff/pending`. With ngspice's default `trtol=7` the
-powerup at typical took 343 CPU s and 31,133 time points in a whole sign-off run on the same
-machine (commit 7fdda12); `trtol=3`, chosen to keep steps short where latches resolve, took
-40,401 points and 635 CPU s. The whole of `.ci/run` took 22 minutes (1,336 s) on 8 cores: the
-figures part of the sign-off 908 s and the fault 423 s. Its ngspice runs add up to about 1.8
-CPU hours, so it would take about 55 minutes on 2 cores.
+Before the pump drive was rebuilt and rb_pump extracted, the CI run of commit c283400 took 481
+CPU s for the powerup at typical (40,401 time points then, 42,527 now), and the rebuilt pump has
+24 more sg13_hv devices to evaluate at each point. The budget is listed as missed in
+`signoff/pending`. The whole of `.ci/run` took 30 minutes (1,780 s) on 8 cores: the
+figures part of the ronboost sign-off 1,170 s, its fault 592 s, and the drawn pump's sign-off
+under a minute. Its ngspice runs add up to about 2.3 CPU hours, so it would take about 75 minutes
+on 2 cores.
 
 The controller draws 177 nA at typical and 474 nA at fast (`ctrl_vdd_na` of the ctrl bench,
 `signoff sim signoff/ronboost.toml ctrl` at commit 583e7d8), over its budget of 100 and 330 nA
