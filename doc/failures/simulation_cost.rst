@@ -32,6 +32,6 @@ In the CI run of commit 045934f, with rb_pump drawn and extracted, the powerup r
 whole of ``.ci/run`` took 1,780 s on 8 cores. A period of the regulation bench at typical holds
 about 270 points in the 25 ns after the falling clock edge and about 215 after the rising one,
 against about 95 in the rest of the period (commit 69c8722, before the pump drive was rebuilt).
-The rebuilt pump adds 24 sg13_hv devices and slow plate edges of about 60 ns, which ngspice
-follows in steps of a few nanoseconds. Not fixed; the row ``run_cost`` stays in
+The rebuilt pump adds 24 sg13_hv devices to each time point, and the powerup at typical takes
+42,527 points against 40,401 before. Not fixed; the row ``run_cost`` stays in
 ``signoff/pending``.
