@@ -275,8 +275,9 @@ latch got the same change. No device was added.
      - 2.0403
      - 2.0403
 
-Whether this ends the stops in every run is shown only by a whole sign-off run, given in the
-README. The stops in the supply ramp (0.78 and 0.79 us, the controller's clock gate resolving at
+The regulation run had the change in the decision's hold latch alone; the comparator bench
+figures include the ready detector's as well. Whether this ends the stops in every run is shown
+only by a whole sign-off run, given below. The stops in the supply ramp (0.78 and 0.79 us, the controller's clock gate resolving at
 a vdd of about 0.47 V) are in kit cells and are not touched by this change.
 
 Stops after the hold-latch change
