@@ -49,7 +49,7 @@ in the design, and the bench or sign-off row that now covers it.
        precharge vout through a switch (notes on simulation cost, on the regulation benches'
        start and on the comparator's clock shifter in ``doc/failures/``).
      - every whole-circuit bench prints ``sim_cpu_s``, ``sim_points``, ``sim_length_us`` and
-       ``cpu_s_per_us``; the README records the CI duration, 22 minutes on 8 cores in the CI run of commit b037529
+       ``cpu_s_per_us``; the README records the CI duration, 30 minutes on 8 cores in the CI run of commit 045934f
    * - 5
      - Slow corner, hand-over to regulation and entry into full strength. A mode change on the
        edge that moved the pump could cut a phase into a runt or freeze it in the dead time,
