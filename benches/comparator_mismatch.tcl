@@ -250,20 +250,8 @@ The figures come from \`\`make comparator-mismatch\`\` on $source. Seed 0 is the
 }
 
 if {[info exists ::argv0] && [file normalize $::argv0] eq [file normalize [info script]]} {
-    if {[llength $::argv] < 2 || [lindex $::argv 0] ni {run report}} {
-        puts stderr "usage: tclsh benches/comparator_mismatch.tcl run OUT \[JOBS\] | report OUT DOC"
-        exit 2
-    }
-    lassign $::argv action out doc
-    if {$action eq "run" && $doc ne ""} {
-        if {![string is integer -strict $doc] || $doc < 1 || $doc > 2} {
-            puts stderr "mismatch: JOBS must be 1 or 2"
-            exit 2
-        }
-        set crossings::jobs $doc
-    }
+    lassign [crossings::command_line comparator_mismatch.tcl mismatch] action out doc
     set root [file normalize [file join [file dirname [info script]] ..]]
-    set out [file normalize $out]
     if {[catch {
         if {$action eq "run"} {
             file mkdir $out

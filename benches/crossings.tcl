@@ -679,21 +679,26 @@ proc crossings::commit {root} {
     return "commit $commit"
 }
 
-if {[info exists ::argv0] && [file normalize $::argv0] eq [file normalize [info script]]} {
+# Read the command line shared by the crossing and mismatch scripts
+proc crossings::command_line {script tag} {
     if {[llength $::argv] < 2 || [lindex $::argv 0] ni {run report}} {
-        puts stderr "usage: tclsh benches/crossings.tcl run OUT \[JOBS\] | report OUT DOC"
+        puts stderr "usage: tclsh benches/$script run OUT \[JOBS\] | report OUT DOC"
         exit 2
     }
     lassign $::argv action out extra
     if {$action eq "run" && $extra ne ""} {
         if {![string is integer -strict $extra] || $extra < 1 || $extra > 2} {
-            puts stderr "crossings: JOBS must be 1 or 2"
+            puts stderr "$tag: JOBS must be 1 or 2"
             exit 2
         }
         set crossings::jobs $extra
     }
+    return [list $action [file normalize $out] $extra]
+}
+
+if {[info exists ::argv0] && [file normalize $::argv0] eq [file normalize [info script]]} {
+    lassign [crossings::command_line crossings.tcl crossings] action out extra
     set root [file normalize [file join [file dirname [info script]] ..]]
-    set out [file normalize $out]
     if {[catch {
         if {$action eq "run"} {
             set source [crossings::commit $root]

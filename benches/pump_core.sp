@@ -12,7 +12,8 @@ rpump vdd_src vdd 1
 
 * phases of both slices, one edge a microsecond from 3 us
 * The plates are complementary with aligned edges. Each switch phase closes 200 ns after its
-* plate has risen and opens 20 ns before it falls, as rb_phases orders them.
+* plate has risen and opens 20 ns before it falls. This is an ideal order, not the timing of
+* rb_phases, which moves the switch phases a few nanoseconds before the plates.
 vp1 p1 0 pulse(0 {vdd} 3u 2n 2n 998n 2u)
 vp2 p2 0 pulse({vdd} 0 3u 2n 2n 998n 2u)
 vs1 s1 0 pulse(0 {vdd} 3.2u 2n 2n 778n 2u)

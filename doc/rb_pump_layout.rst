@@ -63,7 +63,8 @@ figure above.
 
 The cell is signed off with ``signoff run signoff/rb_pump.toml``. While you work on the script,
 ``signoff extract signoff/rb_pump.toml rb_pump`` matches the layout in a few seconds and
-``signoff run signoff/rb_pump.toml --only drc,lvs`` adds the kit's KLayout rules.
+``signoff run signoff/rb_pump.toml --only drc,lvs`` adds the kit's KLayout rules. The results
+below are from that run in the CI run of commit 38a87b9 on a clean clone.
 
 ================================= ==================================================
 Check                             Result

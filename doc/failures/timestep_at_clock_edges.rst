@@ -313,6 +313,16 @@ regulation slice (``Mr1ca``, gated by the opposite plate, and ``Mr1ga``, gated b
 shifter), which has no DC path while both are off and only its diffusion capacitance to hold
 it. The level shifter of that stage switches at this time.
 
+The comparator over the 8 mismatch samples (``make comparator-mismatch`` on commit 819e451)
+stopped twice in the same way: the comparator bench of sample 5 at 87.22 us (trouble node
+ibias) and the offset sweep of sample 2 at 28.03 us (trouble node vout). Neither was bisected,
+so their cell and node are not known.
+
+Before the set devices were moved, high-threshold inverters between the StrongARM and a NAND
+hold latch were tried. The regulation run at typical then finished too, but the comparator bench
+drew 75.5 nA from vout against 39.1, because the inverters conduct while the winning output
+rises slowly through mid-rail, so that version was dropped.
+
 A circuit-level cure would keep the StrongARM's regeneration slower than the steps that
 ngspice takes near a balanced decision, for example with more capacitance on its outputs, at the
 cost of current from vout. That has not been tried.
