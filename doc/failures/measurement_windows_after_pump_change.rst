@@ -10,7 +10,8 @@ its next edge, so the edges came later than the 43 us run allowed.
 
 The rowline bench at slow closed the row-line switch 2.2 us after pgood rose, less than the 3 us
 that the measurement requires, in the whole run of the rebuilt pump drive (commit d10038e). pgood
-rose at 26.5 us, up to 1 us later than before.
+rose at 26.5 us, later than with the earlier pump, for which the same switch time had met the
+rule.
 
 Cause
 -----
