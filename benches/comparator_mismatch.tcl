@@ -181,6 +181,7 @@ A seed draws each device in the order of the netlist, so a sample of either deck
 same draw of the comparator's devices as the whole-circuit sample of that seed.
 
 The figures come from \`\`make comparator-mismatch\`\` on $source. Seed 0 is the nominal run.
+To run it again, use \`\`make comparator-mismatch MISMATCH_OUT=FOLDER\`\`, which writes this file.
     "] "\n"] ""
     lappend lines "Results" "-------" ""
     lappend lines ".. list-table::" "   :header-rows: 1" "" \

@@ -38,6 +38,7 @@ A seed draws each device in the order of the netlist, so a sample of either deck
 same draw of the comparator's devices as the whole-circuit sample of that seed.
 
 The figures come from ``make comparator-mismatch`` on commit 9d684bd with uncommitted changes in circuits, benches, rtl or signoff. Seed 0 is the nominal run.
+To run it again, use ``make comparator-mismatch MISMATCH_OUT=FOLDER``, which writes this file.
 
 Results
 -------
