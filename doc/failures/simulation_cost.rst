@@ -35,3 +35,41 @@ against about 95 in the rest of the period (commit 69c8722, before the pump driv
 The rebuilt pump adds 24 sg13_hv devices to each time point, and the powerup at typical takes
 42,527 points against 40,401 before. Not fixed; the row ``run_cost`` stays in
 ``signoff/pending``.
+
+Where the time points go
+------------------------
+
+The rerun of mismatch sample 5 of the regulation bench at typical (its deck from ``signoff sim
+signoff/ronboost.toml regulation --corner typ`` on commit 103426c, run by plain ngspice until it
+stopped at 34.0 us) accepted 19,238 points, 588 in each 1 us period after the precharge. They
+were spread as follows, counted over 28 periods.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Part of the period
+     - Points
+   * - the 8 ns after the rising clock edge (controller flip-flops, phases, pump drivers)
+     - 238
+   * - the 8 ns after the falling clock edge (comparator decision, hold latch, clock gate)
+     - 141
+   * - the rest, mostly 10 ns steps at the largest step allowed
+     - 210
+
+About 100 of the points after the rising edge fall between 1.0 and 2.0 ns, where the clock pin
+crosses the threshold of the kit cells and every flip-flop of the controller switches, at steps
+of 5 to 10 ps. These points follow from the switching of the 1.2 V kit cells at the accuracy
+that ``reltol=1e-3`` asks for, not from a long settling.
+
+Standalone, with at most five other ngspice runs on the 8 cores, the regulation bench at typical
+cost 289 and 294 CPU s for its 37 us (20,723 points, 13.9 ms a point, two runs of ``signoff sim
+signoff/ronboost.toml regulation --corner typ --samples 0`` on commit 103426c), within its 300.
+The powerup at slow cost 789 CPU s for 89.5 us before it stopped (52,543 points, 15.0 ms a
+point), so its 100 us would take about 880 CPU s against 480. In CI the same runs cost up to 56 %
+more, because 16 runs share the 8 cores and their caches.
+
+The recorded attempts on the cost are the controller cut from 664 to 472 transistors, the
+relaxed ``reltol`` (half the points), the precharged bench starts and the largest step raised
+from 20 to 100 ns (4 %). Meeting 480 CPU s for the powerup at slow would need about half the
+points or half the cost of each, which means fewer kit cells switching at each clock edge.
+The row ``run_cost`` stays in ``signoff/pending``.

@@ -326,3 +326,22 @@ rises slowly through mid-rail, so that version was dropped.
 A circuit-level cure would keep the StrongARM's regeneration slower than the steps that
 ngspice takes near a balanced decision, for example with more capacitance on its outputs, at the
 cost of current from vout. That has not been tried.
+
+A stop in the supply ramp with the schematic pump
+-------------------------------------------------
+
+The regulation bench at typical with the schematic of rb_pump in place of its layout (``signoff
+sim signoff/ronboost.toml regulation --corner typ --samples 0 --schematic`` on commit 103426c)
+stopped at 0.7787 us, inside the supply ramp, with vdd at 0.467 V. The same bench with the
+extracted rb_pump, the configuration that CI runs, finished. Its deck, rerun to 0.79 us with
+every node saved and with the diagnostic copy of PSP, shows the controller's sg13g2_lgcp_1 as
+the place. The clock was high from 0.5 us, so the clock gate's latch was closed, and it held
+``net1`` at 0.29 V and ``int_GATE`` at 0.18 V, both near mid-supply at a supply of 0.46 V. As vdd
+rose its gain grew and the two nodes began to separate, while ngspice took steps of 10 ns, the
+largest allowed. The first iterate of the next 10 ns step put the latch's nodes 20 to 36 V apart
+and the controller's flip-flops at 58 to 92 V.
+
+The same deck with the clock's first rising edge moved from 0.5 to 2.5 us, after the ramp, ran
+to 5 us in 25 CPU s, because the clock gate's latch is then transparent while vdd rises and
+follows its GATE input. That change was not made to the benches, because the IP must work with a
+clock that runs while the supply ramps, and the benches keep that case.
