@@ -6,9 +6,10 @@ ronboost phases bench
 .param vtarget = '(vdd < 1.14) ? 2.83 : ((vdd > 1.26) ? 2.56 : 2.70)'
 
 * supplies, split to measure the phases alone
-* The phases and the pump ramp up from 0 V, because the pump's capacitor-coupled switch
-* drivers leave no operating point with the supply up.
-vlogic vdd_logic 0 dc {vdd}
+* Every source starts at 0 V and ramps with the supplies, vout's hold too. With vout held up
+* while the pump's supply is still at 0 V, the pump's stage nodes are set only by leakage and
+* the operating point fails.
+vlogic vdd_logic 0 pwl(0 0 1u {vdd})
 vphase vdd_phase_src 0 pwl(0 0 1u {vdd})
 rphase vdd_phase_src vdd_phase 1
 vpump vdd_pump_src 0 pwl(0 0 1u {vdd})
@@ -21,7 +22,7 @@ vrst rst_src 0 pwl(0 0 1.2u 0 1.202u {vdd})
 rrst rst_src rst_n 1k
 
 * slice enables, changed between rising edges as the controller does
-venr enr_src 0 pwl(0 {vdd} 7u {vdd} 7.002u 0 9u 0 9.002u {vdd} 11u {vdd} 11.002u 0)
+venr enr_src 0 pwl(0 0 1u {vdd} 7u {vdd} 7.002u 0 9u 0 9.002u {vdd} 11u {vdd} 11.002u 0)
 renr enr_src enr 1k
 venb enb_src 0 pwl(0 0 3u 0 3.002u {vdd} 6u {vdd} 6.002u 0 7u 0 7.002u {vdd} 10u {vdd} 10.002u 0)
 renb enb_src enb 1k
@@ -35,7 +36,7 @@ xxorb db sb enb vdd_logic 0 sg13g2_xor2_1
 * phases loaded by the pump
 xphases sr sb p1r p2r s1r s2r p1b p2b s1b s2b vdd_phase 0 rb_phases
 xpump p1r p2r s1r s2r p1b p2b s1b s2b vdd_pump vout 0 rb_pump
-vhold hold 0 dc {vtarget}
+vhold hold 0 pwl(0 0 1u {vtarget})
 rhold hold vout 1k
 
 .tran 0.1n 13u 0 5n
