@@ -53,7 +53,7 @@ runs there once more with vout held at that case's replica target, in a row of i
 fast_cold_1v32 they hold 2.56 V, below the target of a cold fast process, which is the harder
 case for the charge per edge.
 
-The figures below come from ``make crossings CROSSINGS_OUT=/work/runs/main/crossings`` on commit 9d684bd. The pump bench no longer prints
+The figures below come from ``make crossings CROSSINGS_OUT=/work/runs/phases/crossings`` on commit fd5a643. The pump bench no longer prints
 ``stress_v`` since the pump drive was rebuilt, so that figure has no value. To run it again, use ``make crossings CROSSINGS_OUT=FOLDER``, which
 writes this file.
 
@@ -192,12 +192,12 @@ Replica
      - 2.826 (met)
      - 1026
      - -2.956e-08
-     - 0.2
+     - 0.3
    * - fast_hot_1v08
      - 2.563 (met)
      - 762.5
      - -2.994e-08
-     - 0.2
+     - 0.3
    * - fast_cold_1v32
      - 2.636 (met)
      - 836.2
@@ -233,7 +233,7 @@ Comparator
      - 1.049
      - 39.7
      - 13.84
-     - 30
+     - 28
    * - slow_cold_bcs
      - 0.2026 (met)
      - 2.041 (met)
@@ -245,7 +245,7 @@ Comparator
      - 1.049
      - 39.22
      - 11.05
-     - 35
+     - 29
    * - fast_hot_1v08
      - 0.4483 (met)
      - 1.801 (met)
@@ -257,7 +257,7 @@ Comparator
      - 1.049
      - 38.22
      - 12.52
-     - 26
+     - 28
    * - fast_cold_1v32
      - 0.1822 (met)
      - 2.12 (met)
@@ -269,7 +269,7 @@ Comparator
      - 1.049
      - 37.85
      - 15.64
-     - 32
+     - 27
 
 Pump
 ----
@@ -294,7 +294,7 @@ Pump
      - 1.231
      - 3.09
      - 72.81
-     - 82
+     - 78
    * - slow_cold_bcs
      - 0.315 (met)
      - 0.315 (missed)
@@ -303,7 +303,7 @@ Pump
      - 0.4719
      - 3.276
      - 79.99
-     - 75
+     - 72
    * - fast_hot_1v08
      - 0.301 (met)
      - 0.301 (missed)
@@ -312,7 +312,7 @@ Pump
      - 0.4504
      - 3.371
      - 77.73
-     - 72
+     - 74
    * - fast_cold_1v32
      - 1.164 (met)
      - 1.164
@@ -321,7 +321,7 @@ Pump
      - 1.749
      - 3.051
      - 63.57
-     - 90
+     - 77
    * - fast_hot_1v08, vout held at 2.563 V
      - 0.5391 (met)
      - 0.5391 (met)
@@ -330,7 +330,7 @@ Pump
      - 0.8082
      - 3.166
      - 74.96
-     - 75
+     - 76
 
 Phases
 ------
@@ -346,33 +346,33 @@ Phases
      - ``iphases_na``
      - CPU s
    * - typ
-     - no value
-     - no value
-     - no value
-     - no value
-     - no value
-     - 1.0
-   * - slow_cold_bcs
-     - 3.953 (met)
-     - 996 (met)
-     - 0 (met)
-     - 3.96
-     - 59.52
-     - 30
-   * - fast_hot_1v08
-     - 2.726 (met)
+     - 2.713 (met)
      - 997.3 (met)
      - 0 (met)
-     - 2.731
+     - 2.72
+     - 78.08
+     - 31
+   * - slow_cold_bcs
+     - 3.951 (met)
+     - 996 (met)
+     - 0 (met)
+     - 3.959
+     - 59.42
+     - 25
+   * - fast_hot_1v08
+     - 2.727 (met)
+     - 997.3 (met)
+     - 0 (met)
+     - 2.73
      - 98.58
-     - 24
+     - 22
    * - fast_cold_1v32
      - 1.721 (met)
      - 998.3 (met)
      - 0 (met)
      - 1.726
      - 103.7
-     - 27
+     - 22
 
 Controller
 ----------
@@ -393,28 +393,28 @@ Controller
      - 24.47
      - 0.6051
      - 462
-     - 189
+     - 170
    * - slow_cold_bcs
      - 138.1
      - as expected (met)
      - 10.93
      - 1.024
      - 462
-     - 170
+     - 177
    * - fast_hot_1v08
      - 345.1 (missed)
      - as expected (met)
      - 197.3
      - 0.5843
      - 462
-     - 190
+     - 156
    * - fast_cold_1v32
      - 253.8 (met)
      - as expected (met)
      - 61.86
      - 0.4047
      - 462
-     - 163
+     - 161
 
 Misses and stops
 ----------------
@@ -481,30 +481,6 @@ Misses and stops
      - ``stress_v``
      - no value
      - at most 3.3
-     - no value
-   * - phases
-     - typ
-     - ``dead_min_ns``
-     - no value
-     - at least 0
-     - no value
-   * - phases
-     - typ
-     - ``frozen``
-     - no value
-     - exactly 0
-     - no value
-   * - phases
-     - typ
-     - the run
-     - 
-     - 
-     - stopped: timestep too small, node vdd_phase
-   * - phases
-     - typ
-     - ``runt_ns``
-     - no value
-     - at least 900
      - no value
    * - ctrl
      - fast_hot_1v08
