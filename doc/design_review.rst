@@ -57,7 +57,7 @@ in the design, and the bench or sign-off row that now covers it.
      - serious
      - Pump edges come only from the toggle flip-flops, each slice has its own toggle, and a
        slice that holds stays in a complete phase.
-     - phases bench at slow and fast with kit flip-flops driving it; startup row at slow
+     - phases bench at typical, slow and fast with kit flip-flops driving it; startup row at slow
    * - 6
      - Power-up. A stale low decision from before rdy could arm pgood with Vout 150 mV below
        the band.
