@@ -33,6 +33,11 @@ Mr1ca mr1a tr1b tr1a midr sg13_hv_pmos w=10u l=0.4u ng=1 ad=3.4p as=3.4p pd=20.7
 Mr1ga midr gr1a mr1a midr sg13_hv_pmos w=10u l=0.4u ng=1 ad=3.4p as=3.4p pd=20.7u ps=20.7u $ n-well on midr, gate from the phase
 Mr1cb mr1b tr1a tr1b midr sg13_hv_pmos w=10u l=0.4u ng=1 ad=3.4p as=3.4p pd=20.7u ps=20.7u $ n-well on midr, series pair as strong as one of half the width
 Mr1gb midr gr1b mr1b midr sg13_hv_pmos w=10u l=0.4u ng=1 ad=3.4p as=3.4p pd=20.7u ps=20.7u $ n-well on midr, gate from the phase
+* Each m node is held at the upper rail while both devices of its path are off. Left
+* floating, it is stranded wherever the cross-coupled pmos lets go of it as the plates
+* cross, and ngspice's Newton iterates ran away there.
+Mhr1a mr1a vdd midr midr sg13_hv_pmos w=0.15u l=4u ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u $ gate on the lower rail, tens of nA
+Mhr1b mr1b vdd midr midr sg13_hv_pmos w=0.15u l=4u ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u $ gate on the lower rail, tens of nA
 Xcr1a1 tr1a kr1 cap_cmim w=25u l=25u $ two units of 0.94 pF
 Xcr1a2 tr1a kr1 cap_cmim w=25u l=25u
 Xcr1b1 tr1b kr2 cap_cmim w=25u l=25u $ two units of 0.94 pF
@@ -51,6 +56,8 @@ Mr2ca mr2a tr2b tr2a vout sg13_hv_pmos w=10u l=0.4u ng=1 ad=3.4p as=3.4p pd=20.7
 Mr2ga vout gr2a mr2a vout sg13_hv_pmos w=10u l=0.4u ng=1 ad=3.4p as=3.4p pd=20.7u ps=20.7u $ n-well on vout, gate from the phase
 Mr2cb mr2b tr2a tr2b vout sg13_hv_pmos w=10u l=0.4u ng=1 ad=3.4p as=3.4p pd=20.7u ps=20.7u $ n-well on vout, series pair as strong as one of half the width
 Mr2gb vout gr2b mr2b vout sg13_hv_pmos w=10u l=0.4u ng=1 ad=3.4p as=3.4p pd=20.7u ps=20.7u $ n-well on vout, gate from the phase
+Mhr2a mr2a midr vout vout sg13_hv_pmos w=0.15u l=4u ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u $ gate on the lower rail, tens of nA
+Mhr2b mr2b midr vout vout sg13_hv_pmos w=0.15u l=4u ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u $ gate on the lower rail, tens of nA
 Xcr2a1 tr2a kr1 cap_cmim w=25u l=25u $ two units of 0.94 pF
 Xcr2a2 tr2a kr1 cap_cmim w=25u l=25u
 Xcr2b1 tr2b kr2 cap_cmim w=25u l=25u $ two units of 0.94 pF
@@ -83,6 +90,8 @@ Mb1ca mb1a tb1b tb1a midb sg13_hv_pmos w=15u l=0.4u ng=1 ad=5.1p as=5.1p pd=30.7
 Mb1ga midb gb1a mb1a midb sg13_hv_pmos w=15u l=0.4u ng=1 ad=5.1p as=5.1p pd=30.7u ps=30.7u $ n-well on midb, gate from the phase
 Mb1cb mb1b tb1a tb1b midb sg13_hv_pmos w=15u l=0.4u ng=1 ad=5.1p as=5.1p pd=30.7u ps=30.7u $ n-well on midb, series pair as strong as one of half the width
 Mb1gb midb gb1b mb1b midb sg13_hv_pmos w=15u l=0.4u ng=1 ad=5.1p as=5.1p pd=30.7u ps=30.7u $ n-well on midb, gate from the phase
+Mhb1a mb1a vdd midb midb sg13_hv_pmos w=0.15u l=4u ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u $ gate on the lower rail, tens of nA
+Mhb1b mb1b vdd midb midb sg13_hv_pmos w=0.15u l=4u ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u $ gate on the lower rail, tens of nA
 Xcb1a1 tb1a kb1 cap_cmim w=25u l=25u $ three units of 0.94 pF
 Xcb1a2 tb1a kb1 cap_cmim w=25u l=25u
 Xcb1a3 tb1a kb1 cap_cmim w=25u l=25u
@@ -101,6 +110,8 @@ Mb2ca mb2a tb2b tb2a vout sg13_hv_pmos w=15u l=0.4u ng=1 ad=5.1p as=5.1p pd=30.7
 Mb2ga vout gb2a mb2a vout sg13_hv_pmos w=15u l=0.4u ng=1 ad=5.1p as=5.1p pd=30.7u ps=30.7u $ n-well on vout, gate from the phase
 Mb2cb mb2b tb2a tb2b vout sg13_hv_pmos w=15u l=0.4u ng=1 ad=5.1p as=5.1p pd=30.7u ps=30.7u $ n-well on vout, series pair as strong as one of half the width
 Mb2gb vout gb2b mb2b vout sg13_hv_pmos w=15u l=0.4u ng=1 ad=5.1p as=5.1p pd=30.7u ps=30.7u $ n-well on vout, gate from the phase
+Mhb2a mb2a midb vout vout sg13_hv_pmos w=0.15u l=4u ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u $ gate on the lower rail, tens of nA
+Mhb2b mb2b midb vout vout sg13_hv_pmos w=0.15u l=4u ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u $ gate on the lower rail, tens of nA
 Xcb2a1 tb2a kb1 cap_cmim w=25u l=25u $ three units of 0.94 pF
 Xcb2a2 tb2a kb1 cap_cmim w=25u l=25u
 Xcb2a3 tb2a kb1 cap_cmim w=25u l=25u

@@ -235,6 +235,37 @@ proc clamps {cx y ga gb railx} {
     stack $railx [expr {$y - 1.0}] 3 4
 }
 
+# Draw the holds of the m nodes in a row above the clamps, ha for ma on the left and hb for mb
+# on the right. Their drains drop to the m nodes on metal 5, their sources to the clamp rail
+# on metal 2, and their gates join the lower rail, carried up from yrail on metal 4.
+proc holds {cx y yclamp lowrail yrail} {
+    set length 4.0
+    set reach [expr {$length / 2.0 + 0.22}]
+    set ylow [expr {$y - 1.0}]
+    set ygate [expr {$y + 1.2}]
+    foreach side {-1 1} {
+        set xh [expr {$cx + $side * 2.9}]
+        device sg13_hv_pmos $xh $y w 0.15 l $length nf 1 viagate 0 viasrc 0 viadrn 0 topc 1 botc 0
+        set xd [expr {$xh - $side * $reach}]
+        set xs [expr {$xh + $side * $reach}]
+        rect m1 [expr {$xd - 0.13}] [expr {$y - 0.1}] [expr {$xd + 0.13}] $ylow
+        rect m1 [expr {$xs - 0.13}] [expr {$y - 0.1}] [expr {$xs + 0.13}] $ylow
+        stack $xs $ylow 1 2
+        wire m2 $xs $ylow $xs [expr {$yclamp - 1.0}] 0.26
+        stack $xs [expr {$yclamp - 1.0}] 2 3
+        stack $xd $ylow 1 5
+        set ypad [expr {$y + 0.365}]
+        gatevia $xh $ypad 0.2
+        stack $xh $ypad 2 3
+        wire m3 $xh $ypad $xh $ygate 0.36
+    }
+    wire m3 [expr {$cx - 2.9 - $reach}] [expr {$yclamp - 1.0}] [expr {$cx + 2.9 + $reach}] [expr {$yclamp - 1.0}] 0.36
+    wire m3 $lowrail $ygate [expr {$cx + 2.9}] $ygate 0.36
+    stack $lowrail $ygate 3 4
+    wire m4 $lowrail $yrail $lowrail $ygate 0.5
+    return [list [expr {$cx - 2.9 + $reach}] [expr {$cx + 2.9 - $reach}] $ylow]
+}
+
 # Draw one stage: the nmos pair in an isolated p-well, the output paths and clamps in the
 # n-well around it, and the two phase capacitors beside them
 proc stage {cx yc nwidth pwidth shifter nets lowrail highrail} {
@@ -260,14 +291,20 @@ proc stage {cx yc nwidth pwidth shifter nets lowrail highrail} {
     lassign [outputs $cx $yp $pwidth] pta ptb pga pgb
     set yk [expr {$pga + 1.6}]
     clamps $cx $yk $pga $pgb $highrail
+    set yh [expr {$yk + 3.5}]
+    lassign [holds $cx $yh $yk $lowrail $yn] xha xhb yhd
+    wire m5 $xha $yhd $xha [expr {$yp + 1.0}] 0.5
+    stack $xha [expr {$yp + 1.0}] 3 5
+    wire m5 $xhb $yhd $xhb [expr {$yp - 1.0}] 0.5
+    stack $xhb [expr {$yp - 1.0}] 3 5
 
     # Ring the nBuLay edge with n-well, widened above for the pmos.
     # The nBuLay runs on under the pmos, where the kit's deck would make it from the wide n-well anyway.
     set phalf [expr {4 * $pp + 0.15}]
     set ntapx2 [expr {$cx - $phalf - 0.4}]
     set wx1 [expr {min($x1, $ntapx2 - 1.6) - 1.0}]
-    set wx2 [expr {max($x2, $cx + $phalf + 1.0) + 1.0}]
-    set ptop [expr {$yk + 1.2}]
+    set wx2 [expr {max($x2 + 1.0, $cx + $phalf + 2.0, $cx + 6.4)}]
+    set ptop [expr {$yh + 1.4}]
     rect nwell $wx1 [expr {$y1 - 1.0}] [expr {$x1 + 0.7}] $y2
     rect nwell [expr {$x2 - 0.7}] [expr {$y1 - 1.0}] $wx2 $y2
     rect nwell $wx1 [expr {$y1 - 1.0}] $wx2 [expr {$y1 + 0.7}]
