@@ -8,7 +8,7 @@ paints the wells, taps and wiring itself, with no router.
 .. figure:: rb_pump_layout.png
 
    rb_pump as written to GDS, regulation slice on the left and boost slice on the right. Made by
-   ``make layout-plot`` (``layout/plot.tcl``) from ``layout/rb_pump.tcl`` at commit 010586c.
+   ``make layout-plot`` (``layout/plot.tcl``) from ``layout/rb_pump.tcl`` at commit 1220c81.
 
 Floorplan
 ---------
@@ -28,8 +28,10 @@ A stage is drawn as follows:
   rail (vdd in stage 1, the middle rail in stage 2).
 - The two output paths share one pmos diffusion of eight fingers, mirrored about the upper rail,
   so the cross-coupled devices sit A B B A and each path's two devices share their m node.
-- The n-well ring widens above the pair to hold the output paths and the gate clamps, and is tied
-  to the stage's upper rail. The nBuLay runs on under it, because the kit's deck would generate
+- The n-well ring widens above the pair to hold the output paths, the gate clamps and the two
+  holds of the m nodes, and is tied to the stage's upper rail.
+- The holds (4 um long pmos, gates on the stage's lower rail) sit in a row above the clamps. Their
+  drains drop to the m nodes on metal 5, and their sources join the clamps' rail on metal 3. The nBuLay runs on under it, because the kit's deck would generate
   nBuLay from the wide n-well anyway.
 
 Metal 1 and 2 connect the devices, metal 3 carries the sources and m nodes, metal 4 the supply
@@ -64,16 +66,16 @@ figure above.
 The cell is signed off with ``signoff run signoff/rb_pump.toml``. While you work on the script,
 ``signoff extract signoff/rb_pump.toml rb_pump`` matches the layout in a few seconds and
 ``signoff run signoff/rb_pump.toml --only drc,lvs`` adds the kit's KLayout rules. The results
-below are from that run in the CI run of commit 38a87b9 on a clean clone.
+below are from ``signoff run signoff/rb_pump.toml`` on commit 1220c81.
 
 ================================= ==================================================
 Check                             Result
 ================================= ==================================================
 DRC (kit's KLayout decks)         no errors
-LVS                               match, 28 nmos, 52 pmos and 28 cap_cmim extracted
+LVS                               match, 28 nmos, 60 pmos and 28 cap_cmim extracted
 Area                              25,397 um2 (354.8 x 71.1 um)
-Wiring capacitance                487 fF
-pump_current_top, slow            0.771 uA at 2.905 V, against at least 0.7 uA
+Wiring capacitance                515 fF
+pump_current_top, slow            0.768 uA at 2.905 V, against at least 0.7 uA
 Fault: one pair's gates crossed   caught by LVS
 ================================= ==================================================
 
