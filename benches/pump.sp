@@ -118,6 +118,15 @@ bhold vout hold i='v(hold_on) * max(-10u, min(10u, (v(vout) - v(hold)) / 100))'
 .meas tran vout_startup find v(vout) at=10u
 
 .control
+* Save the terminal voltages of every sg13_hv device in the pump for the stress check
+set stress_nmos = ( xmdr1n xmdr2n xmdr3n xmdr4n xmgr1n xmgr2n xmr1n1 xmr1n2 xmr2n1 xmr2n2 xmdb1n xmdb2n xmdb3n xmdb4n xmgb1n xmgb2n xmb1n1 xmb1n2 xmb2n1 xmb2n2 )
+set stress_pmos = ( xmdr1p xmdr2p xmdr3p xmdr4p xmgr1p xmgr2p xmr1ca xmr1ga xmr1cb xmr1gb xmhr1a xmhr1b xmkr1a xmkr1b xmr2ca xmr2ga xmr2cb xmr2gb xmhr2a xmhr2b xmkr2a xmkr2b xmdb1p xmdb2p xmdb3p xmdb4p xmgb1p xmgb2p xmb1ca xmb1ga xmb1cb xmb1gb xmhb1a xmhb1b xmkb1a xmkb1b xmb2ca xmb2ga xmb2cb xmb2gb xmhb2a xmhb2b xmkb2a xmkb2b )
+foreach device $stress_nmos
+  save @n.xpump.{$device}.nsg13_hv_nmos[vds] @n.xpump.{$device}.nsg13_hv_nmos[vgs] @n.xpump.{$device}.nsg13_hv_nmos[vsb]
+end
+foreach device $stress_pmos
+  save @n.xpump.{$device}.nsg13_hv_pmos[vds] @n.xpump.{$device}.nsg13_hv_pmos[vgs] @n.xpump.{$device}.nsg13_hv_pmos[vsb]
+end
 run
 
 * Find each switch junction's forward bias, the largest in each slice at each instant
@@ -197,6 +206,24 @@ echo "well_charge_start_pc = $&well_charge_start_pc"
 echo "well_charge_reg_pc = $&well_charge_reg_pc"
 echo "well_charge_full_pc = $&well_charge_full_pc"
 echo "well_charge_pc = $&well_charge_pc"
+* Find the largest voltage between any two terminals of any sg13_hv device in the pump
+* The model reports vds, vgs and vsb, and the other three pairs follow from them.
+let stress_v = 0
+foreach device $stress_nmos
+  let vds = @n.xpump.{$device}.nsg13_hv_nmos[vds]
+  let vgs = @n.xpump.{$device}.nsg13_hv_nmos[vgs]
+  let vsb = @n.xpump.{$device}.nsg13_hv_nmos[vsb]
+  let pairs = max(max(max(abs(vds), abs(vgs)), max(abs(vsb), abs(vgs - vds))), max(abs(vgs + vsb), abs(vds + vsb)))
+  let stress_v = max(stress_v, vecmax(pairs))
+end
+foreach device $stress_pmos
+  let vds = @n.xpump.{$device}.nsg13_hv_pmos[vds]
+  let vgs = @n.xpump.{$device}.nsg13_hv_pmos[vgs]
+  let vsb = @n.xpump.{$device}.nsg13_hv_pmos[vsb]
+  let pairs = max(max(max(abs(vds), abs(vgs)), max(abs(vsb), abs(vgs - vds))), max(abs(vgs + vsb), abs(vds + vsb)))
+  let stress_v = max(stress_v, vecmax(pairs))
+end
+echo "stress_v = $&stress_v"
 rusage time
 quit
 .endc
