@@ -133,6 +133,8 @@ devices by their schematic names), gives these figures.
 ``pump_current_top`` at slow, from ``signoff run signoff/rb_pump.toml`` on the extracted core,
 went from 0.771 to 0.768 uA (at least 0.7).
 
-Only the power-up at slow was rerun with the extracted holds for this note. The other
-whole-circuit runs (power-up at typical and fast, regulation, the mismatch samples, row line and
-no-load) have not been rerun with it.
+The power-up at typical and fast, run with the same command and ``--corner typ`` or
+``--corner fast`` on commit 1220c81, also ran to their ends: typical gave ``error_mv`` -4.48 and
+``startup_us`` 47.50 (545 s of analysis), fast gave ``error_mv`` -2.63 and ``startup_us`` 37.50
+(465 s). The other whole-circuit runs (regulation, the mismatch samples, row line and no-load)
+have not been rerun with the holds.
