@@ -136,5 +136,12 @@ went from 0.771 to 0.768 uA (at least 0.7).
 The power-up at typical and fast, run with the same command and ``--corner typ`` or
 ``--corner fast`` on commit 1220c81, also ran to their ends: typical gave ``error_mv`` -4.48 and
 ``startup_us`` 47.50 (545 s of analysis), fast gave ``error_mv`` -2.63 and ``startup_us`` 37.50
-(465 s). The other whole-circuit runs (regulation, the mismatch samples, row line and no-load)
-have not been rerun with the holds.
+(465 s).
+
+The regulation bench at typical and its 8 mismatch samples (``signoff sim signoff/ronboost.toml
+regulation --corner typ -j 2`` on commit 83788e6, which holds these changes) all ran to their
+ends, mismatch sample 5 included, which had stopped at 34.008 us before. Their ``error_mv`` was
+-4.96 at typical and -11.01 to 0.01 in the samples, at 271 to 370 CPU s each with two runs
+sharing the machine with other work. The change to the pump does not touch the StrongARM where
+sample 5 had stopped, so this shows that the stop moved away, not that its cause is gone. The row
+line and no-load benches have not been rerun with the holds.
