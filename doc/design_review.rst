@@ -49,7 +49,7 @@ in the design, and the bench or sign-off row that now covers it.
        precharge vout through a switch (notes on simulation cost, on the regulation benches'
        start and on the comparator's clock shifter in ``doc/failures/``).
      - every whole-circuit bench prints ``sim_cpu_s``, ``sim_points``, ``sim_length_us`` and
-       ``cpu_s_per_us``; the README records the CI duration, 30 minutes on 8 cores in the CI run of commit 045934f
+       ``cpu_s_per_us``; the README records the CI duration, 28 minutes on 8 cores in the CI run of commit e0b7236
    * - 5
      - Slow corner, hand-over to regulation and entry into full strength. A mode change on the
        edge that moved the pump could cut a phase into a runt or freeze it in the dead time,
@@ -107,10 +107,13 @@ results table.
        apart, the clock's high level follows the supply ramp, and ``trtol=3`` keeps steps short
        where latches resolve. vdd is fed through 1 Ohm. A later stop was bisected to the
        comparator's hold latch, whose set devices conducted on the StrongARM's common level; each
-       now has its source on the opposite output. Stops remain where the StrongARM or the pump
-       resolves within one long step (note on clock-edge stops in ``doc/failures/``).
+       now has its source on the opposite output. A stop of the powerup at slow was bisected to
+       a floating node between the two series PMOS of a pump output path, which now has a hold.
+       Stops remain where the StrongARM resolves within one long step (notes on clock-edge stops
+       and on the floating m node in ``doc/failures/``).
      - every whole-circuit run of the CI run, at three corners, the 8 samples and the fault. Not
-       met: runs that still stop are listed in ``signoff/pending``
+       met: in the CI run of commit e0b7236, 15 of 16 runs and the fault run finished, and the
+       rowline at slow stopped at 18.0104 us; ``signoff/pending`` lists its rows
    * - R2
      - CI. 13.4 CPU s a simulated microsecond, 17 CPU minutes a power-up, 65 minutes of CI.
      - serious

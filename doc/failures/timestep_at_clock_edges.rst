@@ -345,3 +345,19 @@ The same deck with the clock's first rising edge moved from 0.5 to 2.5 us, after
 to 5 us in 25 CPU s, because the clock gate's latch is then transparent while vdd rises and
 follows its GATE input. That change was not made to the benches, because the IP must work with a
 clock that runs while the supply ramps, and the benches keep that case.
+
+Stops after the pump's holds
+----------------------------
+
+With a hold on each m node of the pump (note on the floating m node), the two stops of the CI run
+of commit 045934f are gone: the powerup at slow runs to 100 us and mismatch sample 5 of the
+regulation bench to its end. The CI runs of commits a30e9cb and e0b7236 (the same circuits)
+stopped in one run of 16, the rowline bench at slow, at 18.0104 us, 10.4 ns after a falling
+clock edge, where the comparator decides. That stop has not been bisected. Nothing in the
+comparator was changed, so the StrongARM's regeneration near a balanced input is still the
+likeliest place, and sample 5 finishing shows only that its stop moved.
+
+A change that slows the StrongARM's regeneration (a narrower and longer NMOS latch pair and
+longer set devices in the hold latch) was tried on a separate branch against a comparator deck
+with many near-balanced decisions, where the present comparator stopped in 5 of 8 mismatch
+samples. It has not been run in a whole sign-off run, so it is not in the circuit.

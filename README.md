@@ -28,69 +28,69 @@ rb_pump is drawn in Magic and simulated from its extracted layout in the whole c
 
 rb_pump is simulated from its drawn layout with the capacitance that Magic extracts; the other
 blocks are simulated from their schematics with estimated wire loads. Every figure below is from
-the sign-off run of `.ci/run` on a clean clone of commit 045934f, on 8 cores with nothing else
-running (its `spec/table.md` and each run's `post.log` and `run.log`). Each row of the
-specification is judged at the corners it names. Figures marked (x) come from runs with the
-extracted rb_pump.
+the sign-off run of `.ci/run` on a clean clone of commit e0b7236, on 8 cores (its `spec/table.md`
+and each run's `post.log` and `run.log`). Each row of the specification is judged at the corners
+it names. Figures marked (x) come from runs with the extracted rb_pump.
 
 | Row | Limit | typ | slow | fast | Status |
 |---|---|---|---|---|---|
-| function_typ, powerup `error_mv` (x) | +-75 mV | -4.39 | | | met |
-| function, powerup `error_mv` (x) | +-75 mV | -4.39 | no value | -2.57 | open: the run at slow stopped in ngspice at 89.52 us |
-| startup, powerup `startup_us` (x) | at most 120 us, slow | 47.5 | no value | 37.5 | open at slow, as above |
-| regulation, regulation `error_mv` (x) | +-75 mV | -4.89 | -6.57 | -2.65 | met |
-| regulation_mismatch, 8 samples at typ (x) | +-75 mV | -10.41 to -1.20 in 7 samples | | | open: sample 5 stopped in ngspice at 34.01 us |
+| function_typ, powerup `error_mv` (x) | +-75 mV | -4.48 | | | met |
+| function, powerup `error_mv` (x) | +-75 mV | -4.48 | -6.41 | -2.63 | met |
+| startup, powerup `startup_us` (x) | at most 120 us, slow | 47.5 | 71.5 | 37.5 | met |
+| regulation, regulation `error_mv` (x) | +-75 mV | -4.96 | -6.70 | -2.71 | met |
+| regulation_mismatch, 8 samples at typ (x) | +-75 mV | -11.01 to 0.01 | | | met |
 | ripple, regulation `ripple_mv` (x) | at most 80 mV | 25.7 | 13.2 | 37.6 | met |
 | efficiency, regulation `efficiency_pct` (x) | at least 25 % | 34.3 | 39.1 | 26.4 | met |
 | efficiency_stretch | at least 45 % at typ | 34.3 | | | stretch, missed |
 | supply_current, noload `supply_ua` (x) | at most 1.2 uA at typ | 0.337 | | | met |
 | supply_current_stretch | at most 0.6 uA at typ | 0.337 | | | stretch, met |
-| droop, rowline `droop_mv` (x) | at most 120 mV | 78.9 | 75.0 | 83.0 | met |
-| recovery, rowline `recovery_us` (x) | at most 30 us | 0 | 0 | 0 | met |
+| droop, rowline `droop_mv` (x) | at most 120 mV | 78.9 | no value | 83.0 | open: the run at slow stopped in ngspice at 18.01 us |
+| recovery, rowline `recovery_us` (x) | at most 30 us | 0 | no value | 0 | open at slow, as above |
 | model_agreement | at most 25 mV | | | | open: the model is not built |
 | controller_bench, controller_reset | 0 | | | | open: not built |
 | flow_violations, slack_slow, slack_fast | 0, at least 0 ns | | | | open: the flow is not run |
 
 The verdict of `signoff run signoff/ronboost.toml` was SIGNOFF OPEN, and that of `signoff run
 signoff/rb_pump.toml` SIGNOFF PASS: zero DRC errors in the kit's KLayout decks, an LVS match
-(28 nmos, 52 pmos, 28 cap_cmim), 25,397 um2, the row `pump_current_top` at slow met with
-0.771 uA against 0.7, and the layout fault (a cross-coupled pair's gates crossed) caught by LVS.
+(28 nmos, 60 pmos, 28 cap_cmim), 25,397 um2, the row `pump_current_top` at slow met with
+0.768 uA against 0.7, and the layout fault (a cross-coupled pair's gates crossed) caught by LVS.
 
-Two of the 16 whole-circuit runs stopped in ngspice ("Timestep too small"), both with the
-extracted core: the powerup at slow at 89.5185 us, in the series node of a stage-1 output path
-of the pump, and mismatch sample 5 of the regulation bench at 34.0078 us, in the StrongARM's
-outputs. The runs of the same decks with the pump's schematic, and the whole run after the
-comparator's hold-latch change, had no stop. Runs stopping in ngspice are review finding R1,
-which is not fully fixed; the note on clock-edge stops in `doc/failures/` has the bisections, and
-`signoff/pending` lists the rows. The planted circuit fault (comparator inputs swapped) was
-caught: its power-up at typical never settled, pgood was low at the end, and `error_mv` over the
-last five pulse periods was -582 mV.
+One of the 16 whole-circuit runs stopped in ngspice ("Timestep too small"): the rowline bench at
+slow, at 18.0104 us, 10.4 ns after a falling clock edge, where the comparator decides. It has not
+been bisected. Runs stopping in ngspice are review finding R1, which is not fully fixed. The two
+runs that stopped in the CI run of commit 045934f now finish. The powerup at slow stopped on a
+floating node between the two series PMOS of a pump output path, which now has a hold (note on
+the floating m node). Mismatch sample 5 of the regulation bench stopped while the StrongARM
+regenerated from a nearly balanced input. It finishes since the pump change, but nothing in the
+comparator was changed, so its cause is not removed. The note on clock-edge stops in
+`doc/failures/` has the bisections, and `signoff/pending` lists the rows. The planted circuit
+fault (comparator inputs swapped) was caught: its power-up at typical never settled, pgood was
+low at the end, and `error_mv` over the last pulse periods was -582 mV.
 
 A recovery of 0 us means that the mean Vout of every clock period after the row-line step stayed
 in the band. `settle_ns` was 498.9 to 499.6 ns in every regulation run, against at least 400.
-`pgood_band_mv` was 0 at typ and fast, so Vout was inside the band whenever pgood rose.
-`stress_v`, the largest voltage between two terminals of any sg13_hv device, was at most 2.88 V
-(rowline, slow) in the powerup and rowline benches, against 3.3 V.
+`pgood_band_mv` was 0 at every corner, so Vout was inside the band whenever pgood rose.
+`stress_v`, the largest voltage between two terminals of any sg13_hv device, was at most 2.89 V
+(powerup, slow) in the powerup and rowline benches, against 3.3 V.
 
 Each run's cost, from its `sim_cpu_s`, `sim_points` and `sim_length_us`, with the 16 runs
-sharing the 8 cores:
+sharing the 8 cores (and, for part of the run, two ngspice runs of other work):
 
 | Bench | CPU s (simulated us) | CPU s a microsecond | Budget |
 |---|---|---|---|
-| powerup typ, slow, fast | 788 (75), stopped after 968, 684 (75) | 10.5, -, 9.1 | 480, missed |
-| regulation typ, slow, fast | 452 (37), 362 (28), 459 (47) | 12.2, 12.9, 9.8 | 300, missed |
-| regulation, samples 1 to 4 and 6 to 8 at typ | 312 to 458 (37) | 8.4 to 12.4 | 300, missed |
-| rowline typ, slow, fast | 320 (37.7), 396 (41.7), 277 (36.7) | 8.5, 9.5, 7.5 | 300, 2 of 3 missed |
-| noload typ | 288 (45) | 6.4 | 300, met |
-| fault, powerup typ patched | 588 (75) | 7.8 | 480, missed |
+| powerup typ, slow, fast | 838 (75), 1,112 (100), 671 (75) | 11.2, 11.1, 9.0 | 480, missed |
+| regulation typ, slow, fast | 353 (37), 286 (28), 377 (47) | 9.5, 10.2, 8.0 | 300, 2 of 3 missed |
+| regulation, samples 1 to 8 at typ | 341 to 476 (37) | 9.2 to 12.9 | 300, missed |
+| rowline typ, slow, fast | 316 (37.7), stopped after 149, 265 (36.7) | 8.4, -, 7.2 | 300, 1 of 2 missed |
+| noload typ | 313 (45) | 7.0 | 300, missed |
+| fault, powerup typ patched | 543 (75) | 7.2 | 480, missed |
 
-Before the pump drive was rebuilt and rb_pump extracted, the CI run of commit c283400 took 481
-CPU s for the powerup at typical (40,401 time points then, 42,527 now), and the rebuilt pump has
-24 more sg13_hv devices to evaluate at each point. The budget is listed as missed in
-`signoff/pending`. The whole of `.ci/run` took 30 minutes (1,780 s) on 8 cores: the
-figures part of the ronboost sign-off 1,170 s, its fault 592 s, and the drawn pump's sign-off
-under a minute. Its ngspice runs add up to about 2.3 CPU hours, so it would take about 75 minutes
-on 2 cores.
+The same runs cost less when fewer runs share the machine. The regulation bench at typical took
+289 CPU s with at most five other runs beside it, against 353 here, and the powerup at slow took
+789 CPU s to 89.5 us, about 880 for its 100 us, against 1,112 here (note on simulation cost).
+The budget is listed as missed in `signoff/pending`. The whole of `.ci/run` took 28 minutes
+(1,706 s) on 8 cores. Its ngspice runs add up to about 2.4 CPU hours, so it would take about
+75 minutes on 2 cores.
 
 The controller draws 177 nA at typical and 474 nA at fast (`ctrl_vdd_na` of the ctrl bench,
 `signoff sim signoff/ronboost.toml ctrl` at commit 583e7d8), over its budget of 100 and 330 nA
@@ -116,6 +116,10 @@ commit fd67ad5; at typ the bench before its clock edges were stacked).
 | both slices at the top of the band, uA (pump `i_both_ua`) | 1.86 | 0.766 | 2.73 | slow at least 0.7 |
 | regulation slice charge per edge at the target, pC (pump `q_reg_pc`) | 0.818 | 0.381 | 1.158 | fast at most 1.2 |
 | regulation slice, energy out over energy in, % (pump `pump_eff_pct`) | 71.9 | 77.0 | 62.8 | |
+
+With the holds on the pump's m nodes (commit 1220c81, the same bench command) the pump bench gave
+`q_reg_pc` 0.820, 0.386 and 1.157, `i_both_ua` 1.860, 0.778 and 2.728, and `pump_eff_pct`
+72.7, 79.2 and 63.2 at typ, slow and fast (note on the floating m node).
 
 The slow target is 0.17 V below the 3.0 V bound. The margins are thin: 3 % on the slow
 regulation slice, 9 % on both slices together, and 3.5 % on the fast charge per edge. At the
