@@ -53,8 +53,8 @@ runs there once more with vout held at that case's replica target, in a row of i
 fast_cold_1v32 they hold 2.56 V, below the target of a cold fast process, which is the harder
 case for the charge per edge.
 
-The figures below come from ``make crossings CROSSINGS_OUT=/work/runs/phases/crossings`` on commit fd5a643. The pump bench no longer prints
-``stress_v`` since the pump drive was rebuilt, so that figure has no value. To run it again, use ``make crossings CROSSINGS_OUT=FOLDER``, which
+The figures below come from ``make crossings CROSSINGS_OUT=/work/runs/phases/crossings`` on commit fd5a643. The pump bench printed no
+``stress_v`` between the rebuild of the pump drive and commit 0a60be4, and a run of those commits gives that figure no value. To run it again, use ``make crossings CROSSINGS_OUT=FOLDER``, which
 writes this file.
 
 Checks
