@@ -21,8 +21,8 @@ Minput_fb node_fb vfb tail vout sg13_hv_pmos w=2u l=1.2u ng=1 ad=0.68p as=0.68p 
 Minput_ref node_ref vrst tail vout sg13_hv_pmos w=2u l=1.2u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u $ matching, 2.4 um2
 Mlatch_p_fb out_fb out_ref node_fb vout sg13_hv_pmos w=0.4u l=0.4u ng=1 ad=0.136p as=0.136p pd=1.48u ps=1.48u $ 0.16 um2, small charge
 Mlatch_p_ref out_ref out_fb node_ref vout sg13_hv_pmos w=0.4u l=0.4u ng=1 ad=0.136p as=0.136p pd=1.48u ps=1.48u $ 0.16 um2, small charge
-Mlatch_n_fb out_fb out_ref vss vss sg13_hv_nmos w=0.4u l=0.45u ng=1 ad=0.136p as=0.136p pd=1.48u ps=1.48u $ 0.18 um2, small charge
-Mlatch_n_ref out_ref out_fb vss vss sg13_hv_nmos w=0.4u l=0.45u ng=1 ad=0.136p as=0.136p pd=1.48u ps=1.48u $ 0.18 um2, small charge
+Mlatch_n_fb out_fb out_ref vss vss sg13_hv_nmos w=0.15u l=1u ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u $ narrow, slow regeneration
+Mlatch_n_ref out_ref out_fb vss vss sg13_hv_nmos w=0.15u l=1u ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u $ narrow, slow regeneration
 Mreset_fb out_fb clk_buf vss vss sg13_hv_nmos w=0.15u l=0.45u ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u $ minimum
 Mreset_ref out_ref clk_buf vss vss sg13_hv_nmos w=0.15u l=0.45u ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u $ minimum
 
@@ -36,11 +36,11 @@ Xinput_ref vrst vss cap_cmim w=10u l=10u $ 150 fF, equal to vfb
 * set devices on vss then pulled the held high side down by 75 mV (note on clock-edge stops).
 Mdec_p1 dec_mid1 out_ref vout vout sg13_hv_pmos w=0.15u l=0.4u ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u $ minimum
 Mdec_p2 dec_hv dec_hv_b dec_mid1 vout sg13_hv_pmos w=0.15u l=2u ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u $ long, limits current while it flips
-Mdec_n1 dec_hv out_ref out_fb vss sg13_hv_nmos w=0.15u l=0.45u ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u $ minimum, off while both outputs rise together
+Mdec_n1 dec_hv out_ref out_fb vss sg13_hv_nmos w=0.15u l=2u ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u $ long, slow charge into the losing output
 Mdec_n2 dec_hv dec_hv_b vss vss sg13_hv_nmos w=0.15u l=0.45u ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u $ minimum
 Mdec_p3 dec_mid2 out_fb vout vout sg13_hv_pmos w=0.15u l=0.4u ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u $ minimum
 Mdec_p4 dec_hv_b dec_hv dec_mid2 vout sg13_hv_pmos w=0.15u l=2u ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u $ long, limits current while it flips
-Mdec_n3 dec_hv_b out_fb out_ref vss sg13_hv_nmos w=0.15u l=0.45u ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u $ minimum, off while both outputs rise together
+Mdec_n3 dec_hv_b out_fb out_ref vss sg13_hv_nmos w=0.15u l=2u ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u $ long, slow charge into the losing output
 Mdec_n4 dec_hv_b dec_hv vss vss sg13_hv_nmos w=0.15u l=0.45u ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u $ minimum
 
 * shift dec down to vdd
