@@ -16,6 +16,10 @@ Mclamp_clk clk_hv clkb_hv vout vout sg13_hv_pmos w=0.15u l=0.4u ng=1 ad=0.051p a
 Mclamp_clkb clkb_hv clk_hv vout vout sg13_hv_pmos w=0.15u l=0.4u ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u $ minimum
 
 * compare vfb with vrst
+* The NMOS latch pair is narrow and long to slow the regeneration where it starts. With a fast
+* pair, ngspice stepped into the start of regeneration with steps set by the outputs' smooth
+* rise, and PSP, which limits no voltage between Newton iterates, ran away (note on comparator
+* regeneration stops).
 Mtail tail clk_hv vout vout sg13_hv_pmos w=0.6u l=0.4u ng=1 ad=0.204p as=0.204p pd=1.88u ps=1.88u $ fast output edges for the latch
 Minput_fb node_fb vfb tail vout sg13_hv_pmos w=2u l=1.2u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u $ matching, 2.4 um2
 Minput_ref node_ref vrst tail vout sg13_hv_pmos w=2u l=1.2u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u $ matching, 2.4 um2
@@ -34,6 +38,8 @@ Xinput_ref vrst vss cap_cmim w=10u l=10u $ 150 fF, equal to vfb
 * Each set device has its source on the opposite output, so it conducts only on the difference of
 * the outputs. Both outputs linger near 0.7 V while the StrongARM resolves a balanced input, and
 * set devices on vss then pulled the held high side down by 75 mV (note on clock-edge stops).
+* The set devices are long because each dumps the held node's charge into the losing output. With
+* the narrow NMOS latch, short ones undid a change of state, and dec missed a 20 mV step at fast.
 Mdec_p1 dec_mid1 out_ref vout vout sg13_hv_pmos w=0.15u l=0.4u ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u $ minimum
 Mdec_p2 dec_hv dec_hv_b dec_mid1 vout sg13_hv_pmos w=0.15u l=2u ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u $ long, limits current while it flips
 Mdec_n1 dec_hv out_ref out_fb vss sg13_hv_nmos w=0.15u l=2u ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u $ long, slow charge into the losing output

@@ -37,7 +37,7 @@ kit's mismatch sections and the same seeds (``.option seed=N``), and runs them i
 A seed draws each device in the order of the netlist, so a sample of either deck is not the
 same draw of the comparator's devices as the whole-circuit sample of that seed.
 
-The figures come from ``make comparator-mismatch`` on commit 9d684bd with uncommitted changes in circuits, benches, rtl or signoff. Seed 0 is the nominal run.
+The figures come from ``make comparator-mismatch`` on commit 067fd84. Seed 0 is the nominal run.
 To run it again, use ``make comparator-mismatch MISMATCH_OUT=FOLDER``, which writes this file.
 
 Results
@@ -86,10 +86,10 @@ Results
      - 2.085
      - 0.900
      - 1.185
-     - no value
-     - 1.0
+     - 5.7
+     - 1.9
      - 0.38
-     - sweep deck stopped: timestep too small at 28.0345 us, node vout; the offset has no value
+     - met
    * - 3
      - 2.080
      - 1.049
@@ -97,10 +97,10 @@ Results
      - 2.045
      - 0.940
      - 1.105
-     - 1.0
-     - 8.9
+     - no value
+     - 8.0
      - 0.31
-     - met
+     - sweep deck stopped: timestep too small at 30.1158 us, node vout; the offset has no value
    * - 4
      - 2.020
      - 1.049
@@ -108,21 +108,21 @@ Results
      - 2.060
      - 0.900
      - 1.160
-     - 3.5
+     - 5.3
      - no value
      - 0.36
      - met
    * - 5
-     - no value
-     - no value
-     - no value
+     - 1.980
+     - 1.049
+     - 0.932
      - 1.960
      - 0.860
      - 1.100
-     - -0.3
-     - no value
-     - no value
-     - bench deck stopped: timestep too small at 87.2211 us, node ibias; rdy threshold has no value; rdy margin has no value
+     - 1.5
+     - 1.2
+     - 0.35
+     - met
    * - 6
      - 2.060
      - 1.049
@@ -141,8 +141,8 @@ Results
      - 2.015
      - 0.900
      - 1.115
-     - -1.1
-     - 3.9
+     - 2.5
+     - 3.0
      - 0.32
      - met
    * - 8
@@ -152,12 +152,12 @@ Results
      - 2.010
      - 0.900
      - 1.110
-     - 10.5
+     - 8.7
      - no value
      - 0.50
      - met
 
 Over the 8 samples rdy rose at 2.085 V at most, against 2.45 V,
 and at least 0.932 V above the lowest Vout that decided correctly.
-The offset deck gave a mean offset of 4.0 mV over 7 samples, with a standard deviation of 4.4 mV.
-2 of 9 runs missed a check or did not finish, as the table says.
+The offset deck gave a mean offset of 5.4 mV over 7 samples, with a standard deviation of 2.7 mV.
+1 of 9 runs missed a check or did not finish, as the table says.
