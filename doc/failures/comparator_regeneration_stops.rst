@@ -36,8 +36,8 @@ that the first iterates of the failed step throw out of range.
    * - comparator bench, sample 5, ``signoff sim ... comparator --corner typ --samples 8``,
        stops at 87.2211 us
      - vout has just ramped from 0 to 2.25 V in 0.5 us and vfb, left high by the ramp, is only
-       0.55 V below it, so the input pair is near cut-off. The decision from 87.0 us takes 220 ns, and the hold latch
-       starts to flip at 87.22 us with steps of 1.7 to 3 ns.
+       0.55 V below it, so the input pair is near cut-off. The decision from 87.0 us takes
+       220 ns, and the hold latch starts to flip at 87.22 us with steps of 1.7 to 3 ns.
      - With waveforms written the rerun did not stop, but its iterates at 87.2245 us put
        dec_hv_b at -8.5 V, dec_hv at 15.6 V, out_ref at -28.7 V and node_ref at 49.7 V before
        they converged
