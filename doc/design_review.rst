@@ -109,8 +109,12 @@ results table.
        comparator's hold latch, whose set devices conducted on the StrongARM's common level; each
        now has its source on the opposite output. A stop of the powerup at slow was bisected to
        a floating node between the two series PMOS of a pump output path, which now has a hold.
-       Stops remain where the StrongARM resolves within one long step (notes on clock-edge stops
-       and on the floating m node in ``doc/failures/``).
+       Stops where the StrongARM regenerates were bisected to steps as long as its regeneration
+       time constant. Its NMOS latch pair is now narrow and long and the hold latch's set
+       devices long, and the comparator benches stack their clock edges too. Stops remain in the
+       comparator decks that climb through a vout below the comparator's working range (notes
+       on clock-edge stops, on the floating m node and on comparator regeneration stops in
+       ``doc/failures/``).
      - every whole-circuit run of the CI run, at three corners, the 8 samples and the fault. Not
        met: in the CI run of commit e0b7236, 15 of 16 runs and the fault run finished, and the
        rowline at slow stopped at 18.0104 us; ``signoff/pending`` lists its rows

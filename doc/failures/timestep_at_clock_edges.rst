@@ -357,7 +357,10 @@ clock edge, where the comparator decides. That stop has not been bisected. Nothi
 comparator was changed, so the StrongARM's regeneration near a balanced input is still the
 likeliest place, and sample 5 finishing shows only that its stop moved.
 
-A change that slows the StrongARM's regeneration (a narrower and longer NMOS latch pair and
-longer set devices in the hold latch) was tried on a separate branch against a comparator deck
-with many near-balanced decisions, where the present comparator stopped in 5 of 8 mismatch
-samples. It has not been run in a whole sign-off run, so it is not in the circuit.
+The comparator's regeneration has since been slowed (a narrower and longer NMOS latch pair and
+longer set devices in the hold latch, note on comparator regeneration stops). With that change,
+on commit 223e7ce, ``signoff sim signoff/ronboost.toml rowline --corner slow --samples 0 -j 1``
+ran to its end (41.7 us, 970 CPU s, 24,207 time points) with ``droop_mv`` 75.4 and
+``recovery_us`` 0, and the regulation bench at typical and fast ran as before. The stop at
+18.0104 us was not bisected before the change, so its cause is inferred from the other
+StrongARM stops, not shown.
