@@ -53,7 +53,7 @@ runs there once more with vout held at that case's replica target, in a row of i
 fast_cold_1v32 they hold 2.56 V, below the target of a cold fast process, which is the harder
 case for the charge per edge.
 
-The figures below come from ``make crossings CROSSINGS_OUT=/work/runs/phases/crossings`` on commit fd5a643. The pump bench printed no
+The figures below come from ``make crossings CROSSINGS_OUT=/work/runs/headroom/crossings`` on commit 223e7ce. The pump bench printed no
 ``stress_v`` between the rebuild of the pump drive and commit 0a60be4, and a run of those commits gives that figure no value. To run it again, use ``make crossings CROSSINGS_OUT=FOLDER``, which
 writes this file.
 
@@ -187,12 +187,12 @@ Replica
      - 2.702 (met)
      - 902.2
      - -2.973e-08
-     - 0.2
+     - 0.4
    * - slow_cold_bcs
      - 2.826 (met)
      - 1026
      - -2.956e-08
-     - 0.3
+     - 0.4
    * - fast_hot_1v08
      - 2.563 (met)
      - 762.5
@@ -223,53 +223,53 @@ Comparator
      - ``ivdd_na``
      - CPU s
    * - typ
-     - 0.3636 (met)
+     - 0.3637 (met)
      - 2.04 (met)
      - 0.9918 (met)
-     - 1.902e-05 (met)
+     - 1.936e-05 (met)
      - 3.721 (met)
-     - 10.34 (met)
-     - 2.812 (met)
+     - 14.9 (met)
+     - 2.806 (met)
      - 1.049
-     - 39.7
-     - 13.84
-     - 28
+     - 42.66
+     - 13.85
+     - 42
    * - slow_cold_bcs
-     - 0.2026 (met)
+     - 0.2028 (met)
      - 2.041 (met)
      - 0.992 (met)
      - 1.806e-05 (met)
-     - 3.541 (met)
-     - 16.09 (met)
-     - 2.882 (met)
+     - 2.639 (met)
+     - 21.69 (met)
+     - 2.883 (met)
      - 1.049
-     - 39.22
-     - 11.05
-     - 29
+     - 42.04
+     - 11.07
+     - 40
    * - fast_hot_1v08
-     - 0.4483 (met)
+     - 0.4484 (met)
      - 1.801 (met)
      - 0.7527 (met)
-     - 2.93e-05 (met)
-     - 0.2063 (met)
-     - 11.27 (met)
-     - 2.695 (met)
+     - 2.875e-05 (met)
+     - 2.902 (met)
+     - 17.31 (met)
+     - 2.691 (met)
      - 1.049
-     - 38.22
+     - 41.34
      - 12.52
-     - 28
+     - 31
    * - fast_cold_1v32
      - 0.1822 (met)
      - 2.12 (met)
      - 1.072 (met)
-     - 2.731e-05 (met)
+     - 2.684e-05 (met)
      - 4.428 (met)
-     - 8.432 (met)
-     - 2.829 (met)
+     - 13.08 (met)
+     - 2.823 (met)
      - 1.049
-     - 37.85
-     - 15.64
-     - 27
+     - 40.85
+     - 15.58
+     - 32
 
 Pump
 ----
@@ -287,50 +287,50 @@ Pump
      - ``pump_eff_pct``
      - CPU s
    * - typ
-     - 0.821 (met)
-     - 0.821
-     - 1.861
-     - no value
-     - 1.231
-     - 3.09
-     - 72.81
-     - 78
+     - 0.8198 (met)
+     - 0.8198
+     - 1.86
+     - 1.837 (met)
+     - 1.23
+     - 3.093
+     - 72.74
+     - 96
    * - slow_cold_bcs
-     - 0.315 (met)
-     - 0.315 (missed)
-     - 0.6228 (missed)
-     - no value
-     - 0.4719
-     - 3.276
-     - 79.99
-     - 72
+     - 0.3144 (met)
+     - 0.3144 (missed)
+     - 0.6205 (missed)
+     - 1.651 (met)
+     - 0.4717
+     - 3.28
+     - 79.89
+     - 84
    * - fast_hot_1v08
-     - 0.301 (met)
-     - 0.301 (missed)
-     - 0.582 (missed)
-     - no value
-     - 0.4504
-     - 3.371
-     - 77.73
-     - 74
+     - 0.3 (met)
+     - 0.3 (missed)
+     - 0.5829 (missed)
+     - 1.631 (met)
+     - 0.4514
+     - 3.388
+     - 77.36
+     - 89
    * - fast_cold_1v32
-     - 1.164 (met)
-     - 1.164
-     - 2.727
-     - no value
-     - 1.749
-     - 3.051
-     - 63.57
-     - 77
+     - 1.161 (met)
+     - 1.161
+     - 2.73
+     - 1.977 (met)
+     - 1.74
+     - 3.057
+     - 63.45
+     - 111
    * - fast_hot_1v08, vout held at 2.563 V
-     - 0.5391 (met)
-     - 0.5391 (met)
-     - 1.178 (met)
-     - no value
-     - 0.8082
-     - 3.166
-     - 74.96
-     - 76
+     - 0.538 (met)
+     - 0.538 (met)
+     - 1.176 (met)
+     - 1.631 (met)
+     - 0.8076
+     - 3.171
+     - 74.83
+     - 86
 
 Phases
 ------
@@ -350,29 +350,29 @@ Phases
      - 997.3 (met)
      - 0 (met)
      - 2.72
-     - 78.08
+     - 78.07
      - 31
    * - slow_cold_bcs
      - 3.951 (met)
      - 996 (met)
      - 0 (met)
      - 3.959
-     - 59.42
-     - 25
+     - 59.43
+     - 30
    * - fast_hot_1v08
-     - 2.727 (met)
+     - 2.726 (met)
      - 997.3 (met)
      - 0 (met)
      - 2.73
      - 98.58
-     - 22
+     - 35
    * - fast_cold_1v32
      - 1.721 (met)
      - 998.3 (met)
      - 0 (met)
      - 1.726
      - 103.7
-     - 22
+     - 36
 
 Controller
 ----------
@@ -393,28 +393,28 @@ Controller
      - 24.47
      - 0.6051
      - 462
-     - 170
+     - 189
    * - slow_cold_bcs
      - 138.1
      - as expected (met)
      - 10.93
      - 1.024
      - 462
-     - 177
+     - 206
    * - fast_hot_1v08
      - 345.1 (missed)
      - as expected (met)
      - 197.3
      - 0.5843
      - 462
-     - 156
+     - 194
    * - fast_cold_1v32
      - 253.8 (met)
      - as expected (met)
      - 61.86
      - 0.4047
      - 462
-     - 161
+     - 202
 
 Misses and stops
 ----------------
@@ -429,59 +429,29 @@ Misses and stops
      - Limit
      - Outcome
    * - pump
-     - fast_cold_1v32
-     - ``stress_v``
-     - no value
-     - at most 3.3
-     - no value
-   * - pump
      - fast_hot_1v08
      - ``i_both_ua``
-     - 0.582
+     - 0.5829
      - at least 0.7
      - missed
    * - pump
      - fast_hot_1v08
      - ``i_reg_ua``
-     - 0.301
+     - 0.3
      - at least 0.37
      - missed
    * - pump
-     - fast_hot_1v08
-     - ``stress_v``
-     - no value
-     - at most 3.3
-     - no value
-   * - pump
      - slow_cold_bcs
      - ``i_both_ua``
-     - 0.6228
+     - 0.6205
      - at least 0.7
      - missed
    * - pump
      - slow_cold_bcs
      - ``i_reg_ua``
-     - 0.315
+     - 0.3144
      - at least 0.37
      - missed
-   * - pump
-     - slow_cold_bcs
-     - ``stress_v``
-     - no value
-     - at most 3.3
-     - no value
-   * - pump
-     - typ
-     - ``stress_v``
-     - no value
-     - at most 3.3
-     - no value
-   * - pump
-     - fast_hot_1v08, vout held at 2.563 V
-     - ``stress_v``
-     - no value
-     - at most 3.3
-     - no value
    * - ctrl
      - fast_hot_1v08
      - ``ctrl_vdd_na``
