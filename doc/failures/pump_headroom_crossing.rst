@@ -1,24 +1,188 @@
 Pump headroom at the slow and cold crossing with bcs passives
 =============================================================
 
-The pump bench at the crossing of the slow process (ss, 1.08 V, 0 C) with the bcs passives gives
-the regulation slice 0.315 uA at the target and both slices 0.623 uA at the top of the band,
-against the headroom budget's 0.37 and 0.7 uA (``make crossings`` on commit 9d684bd,
-``doc/crossings.rst``). At the slow corner, with wcs passives, the same bench gives 0.381 and
-0.766 uA.
+The regulation slice must source at least 0.37 uA at the slow target (headroom budget), and
+both slices at least 0.7 uA at the top of the band, while the regulation slice moves at most
+1.2 pC an edge at the fast target (charge-per-edge budget). The pump bench meets them at the
+slow and fast corners. At the crossing of the slow process (ss, 1.08 V, 0 C) with the bcs
+passives it gives the regulation slice 0.314 uA at 2.83 V and both slices 0.621 uA at 2.905 V.
+These figures come from ``make crossings CROSSINGS_OUT=/work/runs/headroom/crossings`` on
+commit 223e7ce (Block benches at the crossings, section Pump). At the slow corner, with wcs
+passives, the same bench gives 0.386 and 0.778 uA.
 
 Cause
 -----
 
-The charge a slice moves is proportional to its flying capacitance, and the kit moves every
-cap_cmim by 0.9 at bcs against 1.1 at wcs. Both figures fall by about that ratio. The budget
-was set at the slow corner only, where process and passives are both at their weak end.
+The charge that a two-stage cross-coupled slice moves in one edge is, for ideal switches,
 
-Fix
----
+   q = C (3 vdd - Vout) / 2
 
-Not fixed. Raising the regulation slice's flying capacitors by the 17 % that the crossing needs
-would take its charge per edge at the fast and cold crossing at 1.32 V from 1.158 pC past the
-1.2 pC limit. The way out is in the budgets: a third, small slice or a boost slice that also runs
-in regulation when the comparator asks for two edges in a row, so that the headroom no longer
-rests on the regulation slice alone. The row stays in ``signoff/pending``.
+where C is one flying capacitor. Each regulation flying capacitor is two cap_cmim of
+25 x 25 um, which is 1.883 pF at typ and 1.696 pF at bcs, because the kit scales the area term
+by 0.9 and leaves the 40 aF/um perimeter term alone. Both budgets use the bcs passives, so one
+capacitance serves both, and the margin that sets the charge is 0.41 V at slow and cold against
+1.40 V at fast. The slow and cold charge can therefore be at most 0.293 of the fast charge,
+while the two budgets need 0.37 / 1.2 = 0.308. For ideal switches the headroom needs at least
+1.805 pF and the charge per edge allows at most 1.714 pF, so no flying capacitance meets both
+with the regulation slice alone.
+
+The real slice does worse than the ideal bound, as shown below. It loses 30 to 40 mV of its
+margin at every case, mostly to the capacitance of the switches on the top plates, so this
+loss costs 9.5 % of the charge at slow and cold and only 2 to 3 % at fast. The measured ratio
+is 0.271.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Case
+     - Held Vout (V)
+     - Ideal q (pC)
+     - Measured ``q_reg_pc``
+     - Margin lost (mV)
+   * - typ
+     - 2.70
+     - 0.847
+     - 0.820
+     - 29
+   * - slow_cold_bcs
+     - 2.83
+     - 0.348
+     - 0.314
+     - 39
+   * - fast_cold_1v32
+     - 2.56
+     - 1.187
+     - 1.161
+     - 31
+   * - fast (ff, 1.32 V, 70 C, bcs)
+     - 2.56
+     - 1.187
+     - 1.157
+     - 35
+
+A third stage gives q = C (4 vdd - Vout) / 3 and a ratio of 0.548, which is enough. It costs
+efficiency, because an N-stage slice draws N + 1 times its output charge from vdd. The ideal
+pump efficiency Vout / ((N + 1) vdd) falls from 64.6 to 48.5 % at fast and from 75.0 to
+56.3 % at typical. The whole circuit's efficiency at fast is 26.6 % on the schematic
+(regulation bench, commit fcc339f) against the specification's 25 % minimum, so it has little
+room for that loss. Note also that the specification calls for a two-stage pump.
+
+Attempts
+--------
+
+Each attempt is a copy of rb_pump placed in a scratch copy of the project, run through the pump
+bench as the crossings script writes it (``crossings::deck`` in ``benches/crossings.tcl``) at
+slow_cold_bcs, fast_cold_1v32, typ and the fast corner. The fast corner is run as a plain deck
+of the same kind with its own settings, not through ``signoff sim``. ngspice ran at most two
+decks at a time and no run stopped. The decks are kept in ``/work/runs/headroom/attempts``
+(``run_pump.tcl ROOT OUT`` writes and runs them) and are not part of the project.
+
+1. The regulation flying capacitors raised by 17 %, to two cap_cmim of 27 x 27 um each
+   (1.977 pF at bcs).
+2. The stage switches twice as wide with the nominal capacitors. The NMOS are 6 um, the PMOS
+   20 um, and the phase coupling caps and switch drivers are doubled with them so that the
+   gates swing as before.
+3. A third stage in the regulation slice, between midr and a new rail upr, with the same
+   switches and flying capacitors of two cap_cmim of 20 x 20 um (1.086 pF at bcs). The bench
+   copy adds the new devices and nodes to its stress and junction checks.
+
+The third stage's inner rails settle over about ten edges, so the bench's windows, 2 us after
+each change, read its charge low and not yet settled (the charge at 2.905 V came out above the
+charge at 2.83 V). Attempt 3 was therefore run again with the regulation slice held 15 us longer
+at the target before its window. The same longer deck moves the committed circuit's figures by
+less than 0.3 %. A first sizing with 1.6 pF flying capacitors settled at 1.276 pC at fast and
+was dropped.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Circuit
+     - ``i_reg_ua`` slow_cold_bcs
+     - ``i_both_ua`` slow_cold_bcs
+     - ``q_reg_pc`` fast_cold_1v32
+     - ``q_reg_pc`` fast
+     - ``q_reg_pc`` typ
+     - ``pump_eff_pct`` fast
+     - ``pump_eff_pct`` typ
+     - ``stress_v``, largest case
+   * - budget or limit
+     - at least 0.37
+     - at least 0.7
+     - at most 1.2
+     - at most 1.2
+     - at most 1.2
+     -
+     -
+     - at most 3.3
+   * - committed
+     - 0.314
+     - 0.621
+     - 1.161
+     - 1.157
+     - 0.820
+     - 63.2
+     - 72.7
+     - 1.977
+   * - 1, capacitors +17 %
+     - 0.372
+     - 0.668
+     - 1.359
+     - 1.355
+     - 0.961
+     - 63.4
+     - 73.1
+     - 1.969
+   * - 2, switches twice as wide
+     - 0.279
+     - 0.580
+     - 1.138
+     - 1.133
+     - 0.791
+     - 61.7
+     - 70.2
+     - 1.973
+   * - 3, third stage, bench windows
+     - 0.291
+     - 0.839
+     - 0.845
+     - 0.896
+     - 0.653
+     - 44.4
+     - 46.1
+     - 1.979
+   * - 3, third stage, settled
+     - 0.498
+     - 0.841
+     - 0.940
+     - 0.967
+     - 0.813
+     - 47.5
+     - 54.9
+     - 1.979
+
+Attempt 1 meets the regulation slice's headroom but breaks the charge per edge by 13 % at
+fast, as the analysis predicts, and still misses ``i_both_ua``. Attempt 2 lowers the charge at
+every case and most at slow and cold, where the lost margin grows from 39 to 81 mV. The slow
+and cold shortfall is therefore set mostly by the switches' capacitance, not their resistance,
+and stronger switches cannot bring the slice nearer its ideal bound.
+
+Once settled, attempt 3 meets both budgets at the four cases run, at 92 % of its ideal charge
+at slow and cold and 98 % at fast. Its cost was measured in the whole circuit with
+``signoff sim signoff/ronboost.toml regulation --corner fast --samples 0 -j 1 --schematic`` in a
+clone of commit fcc339f with the attempt's rb_pump in place. Efficiency at fast fell from
+26.6 % to 20.6 %, below the specification's 25 %, while regulation (-4.0 mV) and ripple
+(31.8 mV) stayed met. A measure on each switch node of the settled deck also shows the third
+stage's NMOS forward-biasing their junctions by 0.342 V at fast_cold_1v32 in settled
+regulation, past the 0.3 V junction rule, and the first stage's by 0.54 V at slow_cold_bcs
+while the inner rails settle.
+
+Outcome
+-------
+
+Not fixed. No flying capacitance lets a two-stage regulation slice meet the headroom and
+charge-per-edge budgets together at the bcs passives, and the three-stage slice that meets
+them breaks the efficiency row at fast. The committed circuit is unchanged and stays the best
+figure: ``i_reg_ua`` 0.314 and ``i_both_ua`` 0.621 at slow_cold_bcs, against 0.37 and 0.7 uA.
+The slice still covers the 200 nA load and the 72 nA that the replica and comparator draw from
+vout at this crossing, but not the budget's margin. The whole-circuit benches were not run at
+the crossing. The row stays in the pending list.
