@@ -184,5 +184,26 @@ charge-per-edge budgets together at the bcs passives, and the three-stage slice 
 them breaks the efficiency row at fast. The committed circuit is unchanged and stays the best
 figure: ``i_reg_ua`` 0.314 and ``i_both_ua`` 0.621 at slow_cold_bcs, against 0.37 and 0.7 uA.
 The slice still covers the 200 nA load and the 72 nA that the replica and comparator draw from
-vout at this crossing, but not the budget's margin. The whole-circuit benches were not run at
-the crossing. The row stays in the pending list.
+vout at this crossing, but not the budget's margin. The row stays in the pending list.
+
+The whole circuit meets its rows at this crossing. The powerup, regulation and rowline decks
+were written for slow_cold_bcs as ``benches/crossings.tcl`` writes its block decks (every block
+from its schematic, circuits of commit 223e7ce), run in plain ngspice on one thread, and
+measured by ``benches/measure.tcl``. None stopped.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - Figures
+     - CPU s
+   * - powerup
+     - ``startup_us`` 71.5 (at most 120), ``error_mv`` -5.6, ``pgood_band_mv`` 0
+     - 1,022
+   * - regulation
+     - ``error_mv`` -7.2, ``ripple_mv`` 14.6, ``efficiency_pct`` 42.2
+     - 285
+   * - rowline
+     - ``droop_mv`` 91.0 (at most 120), ``recovery_us`` 0
+     - 452
+

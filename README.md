@@ -121,10 +121,14 @@ With the holds on the pump's m nodes (commit 1220c81, the same bench command) th
 `q_reg_pc` 0.820, 0.386 and 1.157, `i_both_ua` 1.860, 0.778 and 2.728, and `pump_eff_pct`
 72.7, 79.2 and 63.2 at typ, slow and fast (note on the floating m node).
 
-The slow target is 0.17 V below the 3.0 V bound. The margins are thin: 3 % on the slow
-regulation slice, 9 % on both slices together, and 3.5 % on the fast charge per edge. At the
-crossing of the slow process with bcs passives both slow figures fall below their need (note on
-pump headroom at the crossing).
+The slow target is 0.17 V below the 3.0 V bound. The margins are thin: 3 % on the slow regulation
+slice, 9 % on both slices together, and 3.5 % on the fast charge per edge. At the crossing of the
+slow process with bcs passives both slow figures fall below their need (note on pump headroom at
+the crossing). The whole circuit still meets its rows there: with the decks that
+`benches/crossings.tcl` writes for that case (all blocks from their schematics, circuits of commit
+223e7ce), the powerup bench gave `startup_us` 71.5 and `error_mv` -5.6, the regulation bench
+`error_mv` -7.2, `ripple_mv` 14.6 and `efficiency_pct` 42.2, and the rowline bench `droop_mv` 91.0
+and `recovery_us` 0, each measured by `benches/measure.tcl`.
 
 ## Getting started
 
