@@ -49,7 +49,8 @@ in the design, and the bench or sign-off row that now covers it.
        precharge vout through a switch (notes on simulation cost, on the regulation benches'
        start and on the comparator's clock shifter in ``doc/failures/``).
      - every whole-circuit bench prints ``sim_cpu_s``, ``sim_points``, ``sim_length_us`` and
-       ``cpu_s_per_us``; the README records the CI duration, 28 minutes on 8 cores in the CI run of commit e0b7236
+       ``cpu_s_per_us``; the README records the CI duration, 27 minutes on 8 cores in the CI
+       run of commit 6635331
    * - 5
      - Slow corner, hand-over to regulation and entry into full strength. A mode change on the
        edge that moved the pump could cut a phase into a runt or freeze it in the dead time,
@@ -115,9 +116,10 @@ results table.
        comparator decks that climb through a vout below the comparator's working range (notes
        on clock-edge stops, on the floating m node and on comparator regeneration stops in
        ``doc/failures/``).
-     - every whole-circuit run of the CI run, at three corners, the 8 samples and the fault. Not
-       met: in the CI run of commit e0b7236, 15 of 16 runs and the fault run finished, and the
-       rowline at slow stopped at 18.0104 us; ``signoff/pending`` lists its rows
+     - every whole-circuit run of the CI run, at three corners, the 8 samples and the fault. In
+       the CI run of commit 6635331 all 16 runs and the fault run finished. Not met outside CI:
+       the offset sweep of sample 3 in ``make comparator-mismatch`` stopped, as
+       ``signoff/pending`` says
    * - R2
      - CI. 13.4 CPU s a simulated microsecond, 17 CPU minutes a power-up, 65 minutes of CI.
      - serious

@@ -68,6 +68,11 @@ The powerup at slow cost 789 CPU s for 89.5 us before it stopped (52,543 points,
 point), so its 100 us would take about 880 CPU s against 480. In CI the same runs cost up to 56 %
 more, because 16 runs share the 8 cores and their caches.
 
+On a later machine the regulation bench at typical cost 353 CPU s alone (20,667 points, 17.1 ms
+a point, the same command on commit 223e7ce), and 317 CPU s in the CI run of commit 6635331, so
+a run's cost moves by a fifth with the machine and its load. That CI run gives 562 to 994 CPU s
+for the powerup runs and 259 to 429 for the others, as the README's cost table lists.
+
 The recorded attempts on the cost are the controller cut from 664 to 472 transistors, the
 relaxed ``reltol`` (half the points), the precharged bench starts and the largest step raised
 from 20 to 100 ns (4 %). Meeting 480 CPU s for the powerup at slow would need about half the

@@ -28,44 +28,42 @@ rb_pump is drawn in Magic and simulated from its extracted layout in the whole c
 
 rb_pump is simulated from its drawn layout with the capacitance that Magic extracts; the other
 blocks are simulated from their schematics with estimated wire loads. Every figure below is from
-the sign-off run of `.ci/run` on a clean clone of commit e0b7236, on 8 cores (its `spec/table.md`
+the sign-off run of `.ci/run` on a clean clone of commit 6635331, on 8 cores (its `spec/table.md`
 and each run's `post.log` and `run.log`). Each row of the specification is judged at the corners
 it names. Figures marked (x) come from runs with the extracted rb_pump.
 
 | Row | Limit | typ | slow | fast | Status |
 |---|---|---|---|---|---|
-| function_typ, powerup `error_mv` (x) | +-75 mV | -4.48 | | | met |
-| function, powerup `error_mv` (x) | +-75 mV | -4.48 | -6.41 | -2.63 | met |
+| function_typ, powerup `error_mv` (x) | +-75 mV | -5.46 | | | met |
+| function, powerup `error_mv` (x) | +-75 mV | -5.46 | -5.68 | -0.22 | met |
 | startup, powerup `startup_us` (x) | at most 120 us, slow | 47.5 | 71.5 | 37.5 | met |
-| regulation, regulation `error_mv` (x) | +-75 mV | -4.96 | -6.70 | -2.71 | met |
-| regulation_mismatch, 8 samples at typ (x) | +-75 mV | -11.01 to 0.01 | | | met |
-| ripple, regulation `ripple_mv` (x) | at most 80 mV | 25.7 | 13.2 | 37.6 | met |
-| efficiency, regulation `efficiency_pct` (x) | at least 25 % | 34.3 | 39.1 | 26.4 | met |
+| regulation, regulation `error_mv` (x) | +-75 mV | -4.79 | -5.57 | -0.57 | met |
+| regulation_mismatch, 8 samples at typ (x) | +-75 mV | -12.12 to -1.90 | | | met |
+| ripple, regulation `ripple_mv` (x) | at most 80 mV | 25.6 | 15.9 | 38.2 | met |
+| efficiency, regulation `efficiency_pct` (x) | at least 25 % | 34.3 | 35.3 | 26.2 | met |
 | efficiency_stretch | at least 45 % at typ | 34.3 | | | stretch, missed |
-| supply_current, noload `supply_ua` (x) | at most 1.2 uA at typ | 0.337 | | | met |
-| supply_current_stretch | at most 0.6 uA at typ | 0.337 | | | stretch, met |
-| droop, rowline `droop_mv` (x) | at most 120 mV | 78.9 | no value | 83.0 | open: the run at slow stopped in ngspice at 18.01 us |
-| recovery, rowline `recovery_us` (x) | at most 30 us | 0 | no value | 0 | open at slow, as above |
+| supply_current, noload `supply_ua` (x) | at most 1.2 uA at typ | 0.351 | | | met |
+| supply_current_stretch | at most 0.6 uA at typ | 0.351 | | | stretch, met |
+| droop, rowline `droop_mv` (x) | at most 120 mV | 78.9 | 75.4 | 83.0 | met |
+| recovery, rowline `recovery_us` (x) | at most 30 us | 0 | 0 | 0 | met |
 | model_agreement | at most 25 mV | | | | open: the model is not built |
 | controller_bench, controller_reset | 0 | | | | open: not built |
 | flow_violations, slack_slow, slack_fast | 0, at least 0 ns | | | | open: the flow is not run |
 
-The verdict of `signoff run signoff/ronboost.toml` was SIGNOFF OPEN, and that of `signoff run
-signoff/rb_pump.toml` SIGNOFF PASS: zero DRC errors in the kit's KLayout decks, an LVS match
+The verdict of `signoff run signoff/ronboost.toml` was SIGNOFF OPEN, with every transistor row
+met and only the rows of the parts not built yet open. That of `signoff run
+signoff/rb_pump.toml` was SIGNOFF PASS: zero DRC errors in the kit's KLayout decks, an LVS match
 (28 nmos, 60 pmos, 28 cap_cmim), 25,397 um2, the row `pump_current_top` at slow met with
 0.768 uA against 0.7, and the layout fault (a cross-coupled pair's gates crossed) caught by LVS.
 
-One of the 16 whole-circuit runs stopped in ngspice ("Timestep too small"): the rowline bench at
-slow, at 18.0104 us, 10.4 ns after a falling clock edge, where the comparator decides. It has not
-been bisected. Runs stopping in ngspice are review finding R1, which is not fully fixed. The two
-runs that stopped in the CI run of commit 045934f now finish. The powerup at slow stopped on a
-floating node between the two series PMOS of a pump output path, which now has a hold (note on
-the floating m node). Mismatch sample 5 of the regulation bench stopped while the StrongARM
-regenerated from a nearly balanced input. It finishes since the pump change, but nothing in the
-comparator was changed, so its cause is not removed. The note on clock-edge stops in
-`doc/failures/` has the bisections, and `signoff/pending` lists the rows. The planted circuit
-fault (comparator inputs swapped) was caught: its power-up at typical never settled, pgood was
-low at the end, and `error_mv` over the last pulse periods was -582 mV.
+All 16 whole-circuit runs and the fault run ran to their ends, the rowline bench at slow included,
+which stopped at 18.0104 us in the CI runs of commits a30e9cb and e0b7236 and runs since the
+comparator's regeneration was slowed. Runs stopping in ngspice are review finding R1. It is not
+closed: the comparator decks of `make comparator-mismatch`, which climb on purpose through a vout
+below the comparator's working range, still stop, as the offset sweep of sample 3 did (notes on
+clock-edge stops and on comparator regeneration stops in `doc/failures/`, and `signoff/pending`).
+The planted circuit fault (comparator inputs swapped) was caught: its power-up at typical never
+settled, pgood was low at the end, and `error_mv` over the last pulse periods was -581 mV.
 
 A recovery of 0 us means that the mean Vout of every clock period after the row-line step stayed
 in the band. `settle_ns` was 498.9 to 499.6 ns in every regulation run, against at least 400.
@@ -74,23 +72,22 @@ in the band. `settle_ns` was 498.9 to 499.6 ns in every regulation run, against 
 (powerup, slow) in the powerup and rowline benches, against 3.3 V.
 
 Each run's cost, from its `sim_cpu_s`, `sim_points` and `sim_length_us`, with the 16 runs
-sharing the 8 cores (and, for part of the run, two ngspice runs of other work):
+sharing the 8 cores:
 
 | Bench | CPU s (simulated us) | CPU s a microsecond | Budget |
 |---|---|---|---|
-| powerup typ, slow, fast | 838 (75), 1,112 (100), 671 (75) | 11.2, 11.1, 9.0 | 480, missed |
-| regulation typ, slow, fast | 353 (37), 286 (28), 377 (47) | 9.5, 10.2, 8.0 | 300, 2 of 3 missed |
-| regulation, samples 1 to 8 at typ | 341 to 476 (37) | 9.2 to 12.9 | 300, missed |
-| rowline typ, slow, fast | 316 (37.7), stopped after 149, 265 (36.7) | 8.4, -, 7.2 | 300, 1 of 2 missed |
-| noload typ | 313 (45) | 7.0 | 300, missed |
-| fault, powerup typ patched | 543 (75) | 7.2 | 480, missed |
+| powerup typ, slow, fast | 668 (75), 994 (100), 562 (75) | 8.9, 9.9, 7.5 | 480, missed |
+| regulation typ, slow, fast | 317 (37), 259 (28), 351 (47) | 8.6, 9.2, 7.5 | 300, 2 of 3 missed |
+| regulation, samples 1 to 8 at typ | 325 to 337 (37) | 8.8 to 9.1 | 300, missed |
+| rowline typ, slow, fast | 359 (37.7), 429 (41.7), 305 (36.7) | 9.5, 10.3, 8.3 | 300, missed |
+| noload typ | 332 (45) | 7.4 | 300, missed |
+| fault, powerup typ patched | 515 (75) | 6.9 | 480, missed |
 
-The same runs cost less when fewer runs share the machine. The regulation bench at typical took
-289 CPU s with at most five other runs beside it, against 353 here, and the powerup at slow took
-789 CPU s to 89.5 us, about 880 for its 100 us, against 1,112 here (note on simulation cost).
-The budget is listed as missed in `signoff/pending`. The whole of `.ci/run` took 28 minutes
-(1,706 s) on 8 cores. Its ngspice runs add up to about 2.4 CPU hours, so it would take about
-75 minutes on 2 cores.
+The budget is listed as missed in `signoff/pending`. The same runs cost more or less with the
+load on the machine: the regulation bench at typical took 353 CPU s alone on this machine, and
+the rowline at slow 970 CPU s beside other work (note on simulation cost). The whole of `.ci/run`
+took 27 minutes (1,627 s) on 8 cores. Its 19 ngspice runs add up to 2.1 CPU hours, so it would
+take about 65 minutes on 2 cores.
 
 The controller draws 177 nA at typical and 474 nA at fast (`ctrl_vdd_na` of the ctrl bench,
 `signoff sim signoff/ronboost.toml ctrl` at commit 583e7d8), over its budget of 100 and 330 nA
@@ -98,7 +95,8 @@ after three recorded attempts; see the note on controller current.
 
 ![vout and pgood powering up at the typical corner](doc/powerup_typ.png)
 
-The plot was written by `benches/plot.tcl` from the powerup run at typical of that CI run.
+The plot was written by `benches/plot.tcl` from the powerup run at typical of that CI run
+(commit 6635331).
 
 ## Principal budget
 
