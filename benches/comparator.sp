@@ -41,18 +41,8 @@ creference vrst 0 1p
 
 * drive clk through 1 kOhm with 2 ns edges
 * It is held high from 35.5 us to 40 us, so that vfb settles with the comparator in reset.
-* Each edge is stacked from eight sources of vdd/8, 0.25 ns apart, as in the whole-circuit
-* benches, so that ngspice has a breakpoint every 0.25 ns along it. With one source, the offset
-* sweep of mismatch sample 6 stopped at a rising edge (note on comparator regeneration stops).
-vclock0 clk_step0 0 pulse(0 {vdd/8} 500n 0.25n 0.25n 499.75n 1u)
-vclock1 clk_step1 clk_step0 pulse(0 {vdd/8} 500.25n 0.25n 0.25n 499.75n 1u)
-vclock2 clk_step2 clk_step1 pulse(0 {vdd/8} 500.5n 0.25n 0.25n 499.75n 1u)
-vclock3 clk_step3 clk_step2 pulse(0 {vdd/8} 500.75n 0.25n 0.25n 499.75n 1u)
-vclock4 clk_step4 clk_step3 pulse(0 {vdd/8} 501n 0.25n 0.25n 499.75n 1u)
-vclock5 clk_step5 clk_step4 pulse(0 {vdd/8} 501.25n 0.25n 0.25n 499.75n 1u)
-vclock6 clk_step6 clk_step5 pulse(0 {vdd/8} 501.5n 0.25n 0.25n 499.75n 1u)
-vclock7 clk_free clk_step6 pulse(0 {vdd/8} 501.75n 0.25n 0.25n 499.75n 1u)
-bclock clk_src 0 v = (time > 35.6u && time < 39.9u) ? v(vdd) : v(clk_free) * v(vdd) / {vdd}
+.include clock_edges.inc
+bclock clk_src 0 v = (time > 35.6u && time < 39.9u) ? v(vdd) : v(clk_full) * v(vdd) / {vdd}
 rclock clk_src clk 1k
 
 * place the replica and the comparator

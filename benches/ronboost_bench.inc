@@ -13,20 +13,10 @@ vsupply vdd_src 0 pwl(0 0 2u {vdd})
 rsupply vdd_src vdd 1
 
 * clock, and reset released at 3 us, through 1 kOhm with 2 ns edges
-* Each edge is stacked from eight sources of vdd/8, 0.25 ns apart, so ngspice has a breakpoint
-* every 0.25 ns along it. A single source let a time point land one rounding step short of the
-* edge, ngspice then stepped about 1 ns into it, and the kit cells' models returned NaN.
 * clk comes from the system's vdd domain, so its high level follows the supply ramp. With a
 * 1.2 V clock, mismatch sample 5 of the regulation bench stopped at 0.79 us, with the cells at
 * 0.47 V; this change alone did not end such stops (note on clock-edge stops).
-vclock0 clk_step0 0 pulse(0 {vdd/8} 500n 0.25n 0.25n 499.75n 1u)
-vclock1 clk_step1 clk_step0 pulse(0 {vdd/8} 500.25n 0.25n 0.25n 499.75n 1u)
-vclock2 clk_step2 clk_step1 pulse(0 {vdd/8} 500.5n 0.25n 0.25n 499.75n 1u)
-vclock3 clk_step3 clk_step2 pulse(0 {vdd/8} 500.75n 0.25n 0.25n 499.75n 1u)
-vclock4 clk_step4 clk_step3 pulse(0 {vdd/8} 501n 0.25n 0.25n 499.75n 1u)
-vclock5 clk_step5 clk_step4 pulse(0 {vdd/8} 501.25n 0.25n 0.25n 499.75n 1u)
-vclock6 clk_step6 clk_step5 pulse(0 {vdd/8} 501.5n 0.25n 0.25n 499.75n 1u)
-vclock7 clk_full clk_step6 pulse(0 {vdd/8} 501.75n 0.25n 0.25n 499.75n 1u)
+.include clock_edges.inc
 bclock clk_src 0 v=v(clk_full)*v(vdd_src)/{vdd}
 rclock clk_src clk 1k
 vreset rst_src 0 pwl(0 0 3u 0 3.002u {vdd})

@@ -117,7 +117,7 @@ results table.
        on clock-edge stops, on the floating m node and on comparator regeneration stops in
        ``doc/failures/``).
      - every whole-circuit run of the CI run, at three corners, the 8 samples and the fault. In
-       the CI run of commit 6635331 all 16 runs and the fault run finished. Not met outside CI:
+       the CI run of commit 6635331 all 18 runs and the fault run finished. Not met outside CI:
        the offset sweep of sample 3 in ``make comparator-mismatch`` stopped, as
        ``signoff/pending`` says
    * - R2

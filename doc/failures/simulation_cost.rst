@@ -66,7 +66,7 @@ cost 289 and 294 CPU s for its 37 us (20,723 points, 13.9 ms a point, two runs o
 signoff/ronboost.toml regulation --corner typ --samples 0`` on commit 103426c), within its 300.
 The powerup at slow cost 789 CPU s for 89.5 us before it stopped (52,543 points, 15.0 ms a
 point), so its 100 us would take about 880 CPU s against 480. In CI the same runs cost up to 56 %
-more, because 16 runs share the 8 cores and their caches.
+more, because 18 runs share the 8 cores and their caches.
 
 On a later machine the regulation bench at typical cost 353 CPU s alone (20,667 points, 17.1 ms
 a point, the same command on commit 223e7ce), and 317 CPU s in the CI run of commit 6635331, so

@@ -202,7 +202,7 @@ when a node starts to accelerate, which is why it was tried.
      - ran, 540 CPU s
      - not run
 
-The whole sign-off run with ``trtol=1`` (all 16 whole-circuit runs: powerup and rowline at three
+The whole sign-off run with ``trtol=1`` (all 18 whole-circuit runs: powerup and rowline at three
 corners, regulation at three corners and 8 mismatch samples, noload) finished every run, but at
 10 to 14 CPU s a simulated microsecond, as dear as ``reltol=1e-4``: powerup 797 to 1,292 CPU s,
 the others 331 to 529, and the figures part of the run took 1,412 s on 8 cores. ``trtol=3`` is
@@ -210,7 +210,7 @@ the one committed, as the cheapest of the values that ran every deck above. Whet
 every run is shown only by the sign-off run named in the README.
 
 It does not. The CI run of commit b037529 on a clean clone, with ``trtol=3``, finished 15 of its
-16 whole-circuit runs and the fault run, but the regulation bench at typical stopped at
+18 whole-circuit runs and the fault run, but the regulation bench at typical stopped at
 19.0087 us, 8.6 ns after a falling clock edge, where the comparator decides. That run had
 finished with ``trtol=7`` (the whole run of the clock-following bench) and with ``trtol=1``. The
 stops are therefore not removed: each change of step control moves them to another run, at a
@@ -292,11 +292,11 @@ machine.
    * - Run
      - Runs that stopped
    * - commit cc21020 (the change alone)
-     - none of 16; the planted fault was caught
+     - none of 18; the planted fault was caught
    * - the rebuilt pump drive on the schematic (commit d10038e)
-     - none of 16
+     - none of 18
    * - the same with rb_pump drawn and extracted (commit 70db8d0)
-     - 2 of 16: mismatch sample 5 of the regulation bench at 34.008 us, and the powerup at slow
+     - 2 of 18: mismatch sample 5 of the regulation bench at 34.008 us, and the powerup at slow
        at 89.519 us
 
 Sample 5 was rerun by plain ngspice with the diagnostic copy of PSP. Its stop is 8 ns after a
@@ -352,7 +352,7 @@ Stops after the pump's holds
 With a hold on each m node of the pump (note on the floating m node), the two stops of the CI run
 of commit 045934f are gone: the powerup at slow runs to 100 us and mismatch sample 5 of the
 regulation bench to its end. The CI runs of commits a30e9cb and e0b7236 (the same circuits)
-stopped in one run of 16, the rowline bench at slow, at 18.0104 us, 10.4 ns after a falling
+stopped in one run of 18, the rowline bench at slow, at 18.0104 us, 10.4 ns after a falling
 clock edge, where the comparator decides. That stop has not been bisected. Nothing in the
 comparator was changed, so the StrongARM's regeneration near a balanced input is still the
 likeliest place, and sample 5 finishing shows only that its stop moved.

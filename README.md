@@ -56,11 +56,12 @@ signoff/rb_pump.toml` was SIGNOFF PASS: zero DRC errors in the kit's KLayout dec
 (28 nmos, 60 pmos, 28 cap_cmim), 25,397 um2, the row `pump_current_top` at slow met with
 0.768 uA against 0.7, and the layout fault (a cross-coupled pair's gates crossed) caught by LVS.
 
-All 16 whole-circuit runs and the fault run ran to their ends, the rowline bench at slow included,
+All 18 whole-circuit runs and the fault run ran to their ends, the rowline bench at slow included,
 which stopped at 18.0104 us in the CI runs of commits a30e9cb and e0b7236 and runs since the
 comparator's regeneration was slowed. Runs stopping in ngspice are review finding R1. It is not
-closed: the comparator decks of `make comparator-mismatch`, which climb on purpose through a vout
-below the comparator's working range, still stop, as the offset sweep of sample 3 did (notes on
+closed: the offset sweep of sample 3 in `make comparator-mismatch` stopped while it climbed on
+purpose through a vout below the comparator's working range, and a comparator deck kept outside
+the project still stopped in 1 of 8 samples at vout 2.43 V on its ramp (notes on
 clock-edge stops and on comparator regeneration stops in `doc/failures/`, and `signoff/pending`).
 The planted circuit fault (comparator inputs swapped) was caught: its power-up at typical never
 settled, pgood was low at the end, and `error_mv` over the last pulse periods was -581 mV.
@@ -71,7 +72,7 @@ in the band. `settle_ns` was 498.9 to 499.6 ns in every regulation run, against 
 `stress_v`, the largest voltage between two terminals of any sg13_hv device, was at most 2.89 V
 (powerup, slow) in the powerup and rowline benches, against 3.3 V.
 
-Each run's cost, from its `sim_cpu_s`, `sim_points` and `sim_length_us`, with the 16 runs
+Each run's cost, from its `sim_cpu_s`, `sim_points` and `sim_length_us`, with the 18 runs
 sharing the 8 cores:
 
 | Bench | CPU s (simulated us) | CPU s a microsecond | Budget |
