@@ -112,10 +112,10 @@ results table.
        a floating node between the two series PMOS of a pump output path, which now has a hold.
        Stops where the StrongARM regenerates were bisected to steps as long as its regeneration
        time constant. Its NMOS latch pair is now narrow and long and the hold latch's set
-       devices long, and the comparator benches stack their clock edges too. Stops remain in the
-       comparator decks that climb through a vout below the comparator's working range (notes
-       on clock-edge stops, on the floating m node and on comparator regeneration stops in
-       ``doc/failures/``).
+       devices long, and the comparator benches stack their clock edges too. Stops remain in
+       comparator decks outside CI, mostly where they climb through a vout below the
+       comparator's working range (notes on clock-edge stops, on the floating m node and on
+       comparator regeneration stops in ``doc/failures/``).
      - every whole-circuit run of the CI run, at three corners, the 8 samples and the fault. In
        the CI run of commit 6635331 all 18 runs and the fault run finished. Not met outside CI:
        the offset sweep of sample 3 in ``make comparator-mismatch`` stopped, as

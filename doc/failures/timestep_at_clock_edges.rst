@@ -78,11 +78,12 @@ Fix
 ---
 
 The bench builds each 2 ns clock edge from eight stacked pulse sources of vdd/8, 0.25 ns apart
-(``benches/clock_edges.inc``, included by every whole-circuit and comparator bench). The pin still sees a 1 MHz clock through 1 kOhm with 2 ns
-edges, but ngspice now has a breakpoint every 0.25 ns along each edge. A point that lands short
-of one breakpoint can step at most to the next, during which the source moves by vdd/8, too
-little for a kit cell to switch within one step. vdd is fed through 1 Ohm again. ``minbreak=1e-11`` stays in
-the options because every run here used it, but it does not prevent the stop.
+(``benches/clock_edges.inc``, included by every whole-circuit and comparator bench). The pin still
+sees a 1 MHz clock through 1 kOhm with 2 ns edges, but ngspice now has a breakpoint every 0.25 ns
+along each edge. A point that lands short of one breakpoint can step at most to the next, during
+which the source moves by vdd/8, too little for a kit cell to switch within one step. vdd is fed
+through 1 Ohm again. ``minbreak=1e-11`` stays in the options because every run here used it, but it
+does not prevent the stop.
 
 The fix changes only the clock source, so it holds for any netlist of sg13g2 cells.
 
