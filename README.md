@@ -90,6 +90,10 @@ the rowline at slow 970 CPU s beside other work (note on simulation cost). The w
 took 27 minutes (1,627 s) on 8 cores. Its 19 ngspice runs add up to 2.1 CPU hours, so it would
 take about 65 minutes on 2 cores.
 
+The CI run of commit 3f06a7b, after the benches' clock edges moved into one include file, gave
+every figure of `spec/values.csv` unchanged, and the fault run again -581 mV. Its whole-circuit
+runs cost 233 to 825 CPU s, and `.ci/run` took 24 minutes (1,429 s).
+
 The controller draws 177 nA at typical and 474 nA at fast (`ctrl_vdd_na` of the ctrl bench,
 `signoff sim signoff/ronboost.toml ctrl` at commit 583e7d8), over its budget of 100 and 330 nA
 after three recorded attempts; see the note on controller current.
