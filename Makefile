@@ -65,7 +65,7 @@ plot-tools:
 powerup: all plot-tools
 	@command -v signoff >/dev/null || { echo "error: the signoff command is not on PATH" >&2; exit 1; }
 	signoff sim signoff/ronboost.toml powerup --corner typ --samples 0 --out $(BUILD)/powerup
-	$(TCLSH) benches/plot.tcl $(BUILD)/powerup/spec/powerup/typ/waves.dat $(BUILD)/powerup/powerup_typ.png
+	$(TCLSH) benches/plot.tcl $(BUILD)/powerup/powerup_typ.png $(BUILD)/powerup/spec/powerup/typ/waves.dat
 
 # rb_pump layout, drawn by Magic from the kit's device generators
 MAGIC    ?= magic
@@ -118,3 +118,13 @@ comparator-mismatch: all
 	@command -v signoff >/dev/null || { echo "error: the signoff command is not on PATH" >&2; exit 1; }
 	$(TCLSH) benches/comparator_mismatch.tcl run $(MISMATCH_OUT) $(MISMATCH_JOBS)
 	$(TCLSH) benches/comparator_mismatch.tcl report $(MISMATCH_OUT) doc/comparator_mismatch.rst
+
+# Whole circuit powering up at the three corners, plotted for the datasheet, outside CI
+POWERUP_CORNERS_OUT ?= $(BUILD)/powerup_corners
+
+.PHONY: powerup-corners
+
+powerup-corners: all plot-tools
+	@command -v signoff >/dev/null || { echo "error: the signoff command is not on PATH" >&2; exit 1; }
+	signoff sim signoff/ronboost.toml powerup --corner typ,slow,fast --samples 0 -j 3 --out $(POWERUP_CORNERS_OUT)
+	$(TCLSH) benches/plot.tcl doc/powerup_corners.png $(foreach corner,typ slow fast,$(POWERUP_CORNERS_OUT)/spec/powerup/$(corner)/waves.dat)
