@@ -98,23 +98,30 @@ layout-plot: $(BUILD)/rb_pump.gds | layout-tools
 	@grep "^plot:" $(BUILD)/rb_pump.plot.log
 
 # Block benches at the crossings of the corners, outside CI
+# signoff judges the runs. A failed verdict still writes the document, and make then exits with
+# signoff's own status.
 CROSSINGS_OUT ?= $(BUILD)/crossings
-CROSSINGS_JOBS ?= 2
+MISMATCH_OUT ?= $(BUILD)/comparator_mismatch
+RECORD_JOBS ?= 2
 
-.PHONY: crossings
+.PHONY: crossings comparator-mismatch
 
 crossings: all
-	@command -v ngspice >/dev/null || { echo "error: ngspice is not on PATH" >&2; exit 1; }
-	$(TCLSH) benches/crossings.tcl run $(CROSSINGS_OUT) $(CROSSINGS_JOBS)
-	$(TCLSH) benches/crossings.tcl report $(CROSSINGS_OUT) doc/crossings.rst
-
-# Comparator over the 8 mismatch samples at typical, outside CI
-MISMATCH_OUT ?= $(BUILD)/comparator_mismatch
-MISMATCH_JOBS ?= 2
-
-.PHONY: comparator-mismatch
+	@command -v signoff >/dev/null || { echo "error: the signoff command is not on PATH" >&2; exit 1; }
+	@mkdir -p $(BUILD)
+	@echo "crossings: signoff run crossings/crossings.toml"
+	@{ signoff run crossings/crossings.toml -j $(RECORD_JOBS) --out $(CROSSINGS_OUT) 2>&1; \
+		echo $$? > $(BUILD)/crossings.status; } | tee $(BUILD)/crossings.log
+	$(TCLSH) crossings/write_doc.tcl crossings/crossings.rst.in "make crossings" $(CROSSINGS_OUT)/spec/table.md \
+		$(BUILD)/crossings.log doc/crossings.rst
+	@exit $$(cat $(BUILD)/crossings.status)
 
 comparator-mismatch: all
 	@command -v signoff >/dev/null || { echo "error: the signoff command is not on PATH" >&2; exit 1; }
-	$(TCLSH) benches/comparator_mismatch.tcl run $(MISMATCH_OUT) $(MISMATCH_JOBS)
-	$(TCLSH) benches/comparator_mismatch.tcl report $(MISMATCH_OUT) doc/comparator_mismatch.rst
+	@mkdir -p $(BUILD)
+	@echo "comparator-mismatch: signoff run crossings/comparator_mismatch.toml"
+	@{ signoff run crossings/comparator_mismatch.toml -j $(RECORD_JOBS) --out $(MISMATCH_OUT) 2>&1; \
+		echo $$? > $(BUILD)/comparator_mismatch.status; } | tee $(BUILD)/comparator_mismatch.log
+	$(TCLSH) crossings/write_doc.tcl crossings/comparator_mismatch.rst.in "make comparator-mismatch" \
+		$(MISMATCH_OUT)/spec/table.md $(BUILD)/comparator_mismatch.log doc/comparator_mismatch.rst
+	@exit $$(cat $(BUILD)/comparator_mismatch.status)
