@@ -96,6 +96,18 @@ rhold hold vout 1k
 .meas tran lb1 trig v(s1b) val='vdd/2' fall=1 td=1.3u targ v(p1b) val='vdd/2' fall=1 td=1.3u
 .meas tran lb2 trig v(s2b) val='vdd/2' fall=1 td=1.3u targ v(p2b) val='vdd/2' fall=1 td=1.3u
 
+* order and edges of the regulation phases after each toggle, for the pump core bench
+.meas tran open_up trig v(sr) val='vdd/2' rise=1 td=1.3u targ v(s1r) val='vdd/2' fall=1 td=1.3u
+.meas tran close_up trig v(sr) val='vdd/2' rise=1 td=1.3u targ v(s2r) val='vdd/2' rise=1 td=1.3u
+.meas tran plate_up trig v(sr) val='vdd/2' rise=1 td=1.3u targ v(p1r) val='vdd/2' fall=1 td=1.3u
+.meas tran open_down trig v(sr) val='vdd/2' fall=1 td=1.3u targ v(s2r) val='vdd/2' fall=1 td=1.3u
+.meas tran close_down trig v(sr) val='vdd/2' fall=1 td=1.3u targ v(s1r) val='vdd/2' rise=1 td=1.6u
+.meas tran plate_down trig v(sr) val='vdd/2' fall=1 td=1.3u targ v(p2r) val='vdd/2' fall=1 td=1.3u
+.meas tran plate_fall trig v(p1r) val='0.9 * vdd' fall=1 td=1.3u targ v(p1r) val='0.1 * vdd' fall=1 td=1.3u
+.meas tran plate_rise trig v(p2r) val='0.1 * vdd' rise=1 td=1.3u targ v(p2r) val='0.9 * vdd' rise=1 td=1.3u
+.meas tran switch_fall trig v(s1r) val='0.9 * vdd' fall=1 td=1.3u targ v(s1r) val='0.1 * vdd' fall=1 td=1.3u
+.meas tran switch_rise trig v(s2r) val='0.1 * vdd' rise=1 td=1.3u targ v(s2r) val='0.9 * vdd' rise=1 td=1.3u
+
 * phases supply over ten whole periods
 .meas tran iph avg i(vphase) from=2u to=12u
 
@@ -108,5 +120,10 @@ rhold hold vout 1k
 .meas tran plate_equal_ns param='1e9 * max(equalr, equalb)'
 .meas tran plate_lead_ns param='1e9 * min(min(lr1, lr2), min(lb1, lb2))'
 .meas tran iphases_na param='-iph * 1e9'
+.meas tran switch_open_ns param='1e9 * max(open_up, open_down)'
+.meas tran switch_close_ns param='1e9 * max(close_up, close_down)'
+.meas tran plate_cross_ns param='1e9 * max(plate_up, plate_down)'
+.meas tran plate_edge_ns param='1e9 * max(plate_fall, plate_rise)'
+.meas tran switch_edge_ns param='1e9 * max(switch_fall, switch_rise)'
 .meas tran qtoggle_fc param='-iph * 10u / 14 * 1e15'
 .end
