@@ -58,6 +58,7 @@ vhold hold 0 pwl(0 {vtarget} 22u {vtarget} 22.1u {vtop} 27u {vtop} 27.1u {vlow} 
 bhold vout hold i='v(hold_on) * max(-10u, min(10u, (v(vout) - v(hold)) / 100))'
 
 .save v(vout) v(vdd_pump) i(vhold) i(vpump) i(vphase) v(sr) v(sb) v(p1r) v(p2r) v(s1r) v(s2r)
+.save v(xpump.midb)
 .save v(xpump.kr1) v(xpump.kr2) v(xpump.kb1) v(xpump.kb2) v(xpump.midr) v(xpump.midb)
 .save v(xpump.tr1a) v(xpump.tr1b) v(xpump.tr2a) v(xpump.tr2b) v(xpump.tb1a) v(xpump.tb1b) v(xpump.tb2a) v(xpump.tb2b)
 .save v(xpump.mr1a) v(xpump.mr1b) v(xpump.mr2a) v(xpump.mr2b) v(xpump.mb1a) v(xpump.mb1b) v(xpump.mb2a) v(xpump.mb2b)
@@ -206,6 +207,21 @@ echo "well_charge_start_pc = $&well_charge_start_pc"
 echo "well_charge_reg_pc = $&well_charge_reg_pc"
 echo "well_charge_full_pc = $&well_charge_full_pc"
 echo "well_charge_pc = $&well_charge_pc"
+* Find each isolated p-well's forward bias into its nBuLay, from the stage rails
+* Each stage's p-well sits on its lower rail and shares its nBuLay and n-well ring with the
+* stage's pmos on the upper rail (proc stage of layout/rb_pump.tcl), a junction that the
+* schematic lacks. The kit's isolbox placed there stopped ngspice at every corner, so the bias
+* is taken from the rails (note on start-up junctions). The supply ramp is a window of its own.
+let pwell_fwd = max(max(v(vdd_pump) - v(xpump.midr), v(xpump.midr) - v(vout)), max(v(vdd_pump) - v(xpump.midb), v(xpump.midb) - v(vout)))
+meas tran pwell_ramp max pwell_fwd from=0.1u to=3.2u
+meas tran pwell_start max pwell_fwd from=3.2u to=10u
+meas tran pwell_after max pwell_fwd from=10u to=52u
+let pwell_fwd_ramp_v = pwell_ramp
+let pwell_fwd_start_v = pwell_start
+let pwell_fwd_after_v = pwell_after
+echo "pwell_fwd_ramp_v = $&pwell_fwd_ramp_v"
+echo "pwell_fwd_start_v = $&pwell_fwd_start_v"
+echo "pwell_fwd_after_v = $&pwell_fwd_after_v"
 * Find the largest voltage between any two terminals of any sg13_hv device in the pump
 * The model reports vds, vgs and vsb, and the other three pairs follow from them.
 let stress_v = 0
