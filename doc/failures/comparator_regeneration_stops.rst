@@ -28,7 +28,7 @@ that the first iterates of the failed step throw out of range.
        0.51 ns along that rise. The failed step of 0.9 ns spans the point where the NMOS latch
        pair starts to conduct.
      - out_ref 179 V, out_fb -39 V (the run of the note on clock-edge stops)
-   * - offset sweep, sample 2, written by ``benches/crossings.tcl``, stops at 28.0345 us
+   * - offset sweep, sample 2, deck written by the former crossings script, stops at 28.0345 us
      - vout 0.880 V on the slow climb, vfb 0.213 V, vrst 0.200 V. out_fb has won at 0.879 V,
        out_ref creeps up from 0.40 to 0.55 V, the hold latch is half set (dec_hv 0.30 V) and
        the steps are 2.8 to 4.3 ns.

@@ -43,8 +43,11 @@ junction_fwd_start_v, junction_fwd_reg_v, junction_fwd_full_v for the first star
 each slice alone in regulation and both slices at full strength) and the charge that the
 junctions carry into their wells (well_charge_pc and the same three parts). The runs are
 ``signoff sim signoff/ronboost.toml pump --corner CORNER --samples 0`` on the circuits of commit
-a407e3a with the bench of the commit that adds this text, in /work/runs/pump/pump_typ_3
-(clock from one source), pump_slow_2 and pump_fast_2.
+a407e3a with ``benches/pump.sp`` of commit fd67ad5. The slow and fast runs used that bench as it
+is. The typical run took its clock from one source, so its eight stacked clock sources
+(``vclk0`` to ``vclk7``) were replaced by this line::
+
+   vclk clk_src 0 pulse(0 {vdd} 0.5u 2n 2n 498n 1u)
 
 .. list-table::
    :header-rows: 1

@@ -6,8 +6,8 @@ both slices at least 0.7 uA at the top of the band, while the regulation slice m
 1.2 pC an edge at the fast target (charge-per-edge budget). The pump bench meets them at the
 slow and fast corners. At the crossing of the slow process (ss, 1.08 V, 0 C) with the bcs
 passives it gives the regulation slice 0.314 uA at 2.83 V and both slices 0.621 uA at 2.905 V.
-These figures come from ``make crossings CROSSINGS_OUT=/work/runs/headroom/crossings`` on
-commit 223e7ce (Block benches at the crossings, section Pump). At the slow corner, with wcs
+These figures come from ``make crossings`` on commit 223e7ce (Block benches at the crossings,
+section Pump). At the slow corner, with wcs
 passives, the same bench gives 0.386 and 0.778 uA.
 
 Cause
@@ -71,25 +71,75 @@ Attempts
 --------
 
 Each attempt is a copy of rb_pump placed in a scratch copy of the project, run through the pump
-bench as the crossings script writes it (``crossings::deck`` in ``benches/crossings.tcl``) at
-slow_cold_bcs, fast_cold_1v32, typ and the fast corner. The fast corner is run as a plain deck
-of the same kind with its own settings, not through ``signoff sim``. ngspice ran at most two
-decks at a time and no run stopped. The decks are kept in ``/work/runs/headroom/attempts``
-(``run_pump.tcl ROOT OUT`` writes and runs them) and are not part of the project.
+bench as the crossings script of commit 223e7ce wrote it at slow_cold_bcs, fast_cold_1v32, typ
+and the fast corner. The fast corner is run as a plain deck of the same kind with its own
+settings, not through ``signoff sim``. ngspice ran at most two decks at a time and no run
+stopped. The decks themselves were not kept in the repository, so the lines below are written
+again from each attempt's description against ``circuits/rb_pump.spice`` of commit 223e7ce. They
+were not rerun in this form. To redo an attempt, replace the named lines of rb_pump and run
+the pump bench at the four cases (``make crossings`` runs them).
 
 1. The regulation flying capacitors raised by 17 %, to two cap_cmim of 27 x 27 um each
-   (1.977 pF at bcs).
-2. The stage switches twice as wide with the nominal capacitors. The NMOS are 6 um, the PMOS
-   20 um, and the phase coupling caps and switch drivers are doubled with them so that the
-   gates swing as before.
+   (1.977 pF at bcs). The eight lines ``Xcr1a1`` to ``Xcr2b2`` become::
+
+      Xcr1a1 tr1a kr1 cap_cmim w=27u l=27u
+      Xcr1a2 tr1a kr1 cap_cmim w=27u l=27u
+      Xcr1b1 tr1b kr2 cap_cmim w=27u l=27u
+      Xcr1b2 tr1b kr2 cap_cmim w=27u l=27u
+      Xcr2a1 tr2a kr1 cap_cmim w=27u l=27u
+      Xcr2a2 tr2a kr1 cap_cmim w=27u l=27u
+      Xcr2b1 tr2b kr2 cap_cmim w=27u l=27u
+      Xcr2b2 tr2b kr2 cap_cmim w=27u l=27u
+
+2. The regulation stage switches twice as wide with the nominal capacitors. The NMOS are 6 um,
+   the PMOS 20 um, and the phase coupling caps and switch drivers are doubled with them so that
+   the gates swing as before. In both stages (shown for stage 1, stage 2 alike with ``tr2``,
+   ``mr2``, ``gr2``, its rails midr and vout)::
+
+      Mr1n1 tr1a tr1b vdd vdd sg13_hv_nmos w=6u l=0.45u ng=1 ad=2.04p as=2.04p pd=12.68u ps=12.68u
+      Mr1n2 tr1b tr1a vdd vdd sg13_hv_nmos w=6u l=0.45u ng=1 ad=2.04p as=2.04p pd=12.68u ps=12.68u
+      Mr1ca mr1a tr1b tr1a midr sg13_hv_pmos w=20u l=0.4u ng=1 ad=6.8p as=6.8p pd=40.68u ps=40.68u
+      Mr1ga midr gr1a mr1a midr sg13_hv_pmos w=20u l=0.4u ng=1 ad=6.8p as=6.8p pd=40.68u ps=40.68u
+      Mr1cb mr1b tr1a tr1b midr sg13_hv_pmos w=20u l=0.4u ng=1 ad=6.8p as=6.8p pd=40.68u ps=40.68u
+      Mr1gb midr gr1b mr1b midr sg13_hv_pmos w=20u l=0.4u ng=1 ad=6.8p as=6.8p pd=40.68u ps=40.68u
+      Xkr1a gr1a s1rn cap_cmim w=11.3u l=11.3u
+      Xkr1b gr1b s2rn cap_cmim w=11.3u l=11.3u
+
+   and the regulation switch drivers::
+
+      Mgr1n s1rn s1r vss vss sg13_hv_nmos w=1.2u l=0.45u ng=1 ad=0.408p as=0.408p pd=3.08u ps=3.08u
+      Mgr1p s1rn s1r vdd vdd sg13_hv_pmos w=2.4u l=0.4u ng=1 ad=0.816p as=0.816p pd=5.48u ps=5.48u
+      Mgr2n s2rn s2r vss vss sg13_hv_nmos w=1.2u l=0.45u ng=1 ad=0.408p as=0.408p pd=3.08u ps=3.08u
+      Mgr2p s2rn s2r vdd vdd sg13_hv_pmos w=2.4u l=0.4u ng=1 ad=0.816p as=0.816p pd=5.48u ps=5.48u
+
 3. A third stage in the regulation slice, between midr and a new rail upr, with the same
-   switches and flying capacitors of two cap_cmim of 20 x 20 um (1.086 pF at bcs). The bench
-   copy adds the new devices and nodes to its stress and junction checks.
+   switches and flying capacitors of two cap_cmim of 20 x 20 um (1.086 pF at bcs) in all three
+   stages. The bench copy adds the new devices and nodes to its stress and junction checks.
+   Stage 2 moves up to run from upr into vout (its ``midr`` terminals become ``upr``), every
+   ``Xcr`` line takes ``w=20u l=20u``, and the new stage is::
+
+      Mr3n1 tr3a tr3b midr midr sg13_hv_nmos w=3u l=0.45u ng=1 ad=1.02p as=1.02p pd=6.68u ps=6.68u
+      Mr3n2 tr3b tr3a midr midr sg13_hv_nmos w=3u l=0.45u ng=1 ad=1.02p as=1.02p pd=6.68u ps=6.68u
+      Mr3ca mr3a tr3b tr3a upr sg13_hv_pmos w=10u l=0.4u ng=1 ad=3.4p as=3.4p pd=20.7u ps=20.7u
+      Mr3ga upr gr3a mr3a upr sg13_hv_pmos w=10u l=0.4u ng=1 ad=3.4p as=3.4p pd=20.7u ps=20.7u
+      Mr3cb mr3b tr3a tr3b upr sg13_hv_pmos w=10u l=0.4u ng=1 ad=3.4p as=3.4p pd=20.7u ps=20.7u
+      Mr3gb upr gr3b mr3b upr sg13_hv_pmos w=10u l=0.4u ng=1 ad=3.4p as=3.4p pd=20.7u ps=20.7u
+      Mhr3a mr3a midr upr upr sg13_hv_pmos w=0.15u l=4u ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u
+      Mhr3b mr3b midr upr upr sg13_hv_pmos w=0.15u l=4u ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u
+      Xcr3a1 tr3a kr1 cap_cmim w=20u l=20u
+      Xcr3a2 tr3a kr1 cap_cmim w=20u l=20u
+      Xcr3b1 tr3b kr2 cap_cmim w=20u l=20u
+      Xcr3b2 tr3b kr2 cap_cmim w=20u l=20u
+      Xkr3a gr3a s1rn cap_cmim w=8u l=8u
+      Xkr3b gr3b s2rn cap_cmim w=8u l=8u
+      Mkr3a gr3a gr3b upr upr sg13_hv_pmos w=0.15u l=0.4u ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u
+      Mkr3b gr3b gr3a upr upr sg13_hv_pmos w=0.15u l=0.4u ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u
 
 The third stage's inner rails settle over about ten edges, so the bench's windows, 2 us after
 each change, read its charge low and not yet settled (the charge at 2.905 V came out above the
 charge at 2.83 V). Attempt 3 was therefore run again with the regulation slice held 15 us longer
-at the target before its window. The same longer deck moves the committed circuit's figures by
+at the target before its window (every time from 17 us on, in the ``vhold``, ``vrstr`` and
+``vrstb`` sources and in the measures, moved 15 us later, and ``.tran`` extended by 15 us). The same longer deck moves the committed circuit's figures by
 less than 0.3 %. A first sizing with 1.6 pF flying capacitors settled at 1.276 pC at fast and
 was dropped.
 
@@ -187,9 +237,10 @@ The slice still covers the 200 nA load and the 72 nA that the replica and compar
 vout at this crossing, but not the budget's margin. The row stays in the pending list.
 
 The whole circuit meets its rows at this crossing. The powerup, regulation and rowline decks
-were written for slow_cold_bcs as ``benches/crossings.tcl`` writes its block decks (every block
-from its schematic, circuits of commit 223e7ce), run in plain ngspice on one thread, and
-measured by ``benches/measure.tcl``. None stopped.
+were written for slow_cold_bcs as the crossings script of commit 223e7ce wrote its block decks
+(every block from its schematic, circuits of commit 223e7ce), run in plain ngspice on one
+thread, and measured by ``benches/measure.tcl``. None stopped. The same runs can now be made
+with ``signoff sim crossings/crossings.toml`` after adding those benches to its list.
 
 .. list-table::
    :header-rows: 1
