@@ -113,7 +113,7 @@ crossings: all
 	@{ signoff run crossings/crossings.toml -j $(RECORD_JOBS) --out $(CROSSINGS_OUT) 2>&1; \
 		echo $$? > $(BUILD)/crossings.status; } | tee $(BUILD)/crossings.log
 	$(TCLSH) crossings/write_doc.tcl crossings/crossings.rst.in "make crossings" $(CROSSINGS_OUT)/spec/table.md \
-		$(BUILD)/crossings.log doc/crossings.rst
+		$(CROSSINGS_OUT)/spec/values.csv $(BUILD)/crossings.log doc/crossings.rst
 	@exit $$(cat $(BUILD)/crossings.status)
 
 comparator-mismatch: all
@@ -123,5 +123,6 @@ comparator-mismatch: all
 	@{ signoff run crossings/comparator_mismatch.toml -j $(RECORD_JOBS) --out $(MISMATCH_OUT) 2>&1; \
 		echo $$? > $(BUILD)/comparator_mismatch.status; } | tee $(BUILD)/comparator_mismatch.log
 	$(TCLSH) crossings/write_doc.tcl crossings/comparator_mismatch.rst.in "make comparator-mismatch" \
-		$(MISMATCH_OUT)/spec/table.md $(BUILD)/comparator_mismatch.log doc/comparator_mismatch.rst
+		$(MISMATCH_OUT)/spec/table.md $(MISMATCH_OUT)/spec/values.csv $(BUILD)/comparator_mismatch.log \
+		doc/comparator_mismatch.rst
 	@exit $$(cat $(BUILD)/comparator_mismatch.status)

@@ -33,17 +33,27 @@ proc verdict {log} {
     error "$log holds no signoff verdict"
 }
 
-proc write_doc {template command table log out source} {
+proc write_doc {template command table values log out source} {
     set rows [string trim [slurp $table]]
     if {![string match "|*" $rows]} {
         error "$table holds no table"
     }
+    set figures [string trim [slurp $values]]
+    if {![string match "row,*" $figures]} {
+        error "$values holds no figures"
+    }
     set lines [list [string trimright [slurp $template]] ""]
     lappend lines "Results" "-------" ""
-    lappend lines "The table below is signoff's ``spec/table.md`` from ``$command`` on $source, as it was" \
-        "written. signoff's verdict was ``[verdict $log]``. This section is written by ``$command``." ""
+    lappend lines "The tables below are signoff's ``spec/table.md`` and ``spec/values.csv`` from ``$command``" \
+        "on $source, as they were written. signoff's verdict was ``[verdict $log]``. This section is" \
+        "written by ``$command``." ""
     lappend lines "::" ""
     foreach row [split $rows "\n"] {
+        lappend lines "   $row"
+    }
+    lappend lines "" "Figures of each case" "--------------------" ""
+    lappend lines "::" ""
+    foreach row [split $figures "\n"] {
         lappend lines "   $row"
     }
     set channel [open $out w]
@@ -52,12 +62,12 @@ proc write_doc {template command table log out source} {
 }
 
 if {[info exists ::argv0] && [file normalize $::argv0] eq [file normalize [info script]]} {
-    if {[llength $::argv] != 5} {
-        puts stderr "usage: tclsh crossings/write_doc.tcl TEMPLATE COMMAND TABLE LOG OUT"
+    if {[llength $::argv] != 6} {
+        puts stderr "usage: tclsh crossings/write_doc.tcl TEMPLATE COMMAND TABLE VALUES LOG OUT"
         exit 2
     }
-    lassign $::argv template command table log out
-    if {[catch {write_doc $template $command $table $log $out [source_commit]} message]} {
+    lassign $::argv template command table values log out
+    if {[catch {write_doc $template $command $table $values $log $out [source_commit]} message]} {
         puts stderr "write_doc: $message"
         exit 1
     }
