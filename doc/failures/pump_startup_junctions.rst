@@ -334,20 +334,20 @@ isolbox of the lines above, which stay reverse-biased here.
      - slow
      - fast
    * - frozen_junction_fwd_v, over the edge
-     - FROZEN_TYP
-     - FROZEN_SLOW
-     - FROZEN_FAST
+     - 0.869 V
+     - 0.797 V
+     - 0.904 V
    * - frozen_well_charge_pc
-     - QFROZEN_TYP
-     - QFROZEN_SLOW
-     - QFROZEN_FAST
+     - 0.0026 pC
+     - 0.00005 pC
+     - 0.0137 pC
    * - frozen_isolbox_fwd_v
-     - IFROZEN_TYP
-     - IFROZEN_SLOW
-     - IFROZEN_FAST
+     - -0.594 V (reverse)
+     - -0.765 V (reverse)
+     - -0.427 V (reverse)
 
 The figures come from ``signoff sim signoff/ronboost.toml pump_frozen --corner C --samples 0
---schematic`` on commit FROZEN_COMMIT. The edge after a long freeze forward-biases a switch
+--schematic`` on commit 9497f5e. The edge after a long freeze forward-biases a switch
 junction by as much as the first start-up edge. The fix is a static latch on each switch gate,
 so that a frozen slice keeps its gates where its last phase left them. It has not yet been
 attempted.
