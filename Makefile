@@ -118,3 +118,15 @@ comparator-mismatch: all
 	@command -v signoff >/dev/null || { echo "error: the signoff command is not on PATH" >&2; exit 1; }
 	$(TCLSH) benches/comparator_mismatch.tcl run $(MISMATCH_OUT) $(MISMATCH_JOBS)
 	$(TCLSH) benches/comparator_mismatch.tcl report $(MISMATCH_OUT) doc/comparator_mismatch.rst
+
+# Controller benches in Icarus and the stock flow
+CONTROLLER_OUT ?= $(BUILD)/controller
+FLOW_OUT       ?= $(BUILD)/flow
+
+.PHONY: controller flow
+
+controller: ctrl
+	$(TCLSH) tests/controller/run.tcl $(CONTROLLER_OUT)
+
+flow:
+	$(TCLSH) flow/run.tcl $(FLOW_OUT)

@@ -1,0 +1,1 @@
+# Stand-in for the stock flow's Makefile, for the missing Liberty case

@@ -1,0 +1,2 @@
+model/rb_model.sv
+rtl/rb_ctrl.sv
