@@ -55,6 +55,9 @@ module rb_ctrl_tb;
     int   ref_arm_periods;
     int   ref_highs;
     bit   ref_full;
+    int   ref_rises;
+    int   ref_drops;
+    int   ref_full_edges;
 
     task automatic reference_reset();
         ref_sr          = 1'b0;
@@ -80,12 +83,19 @@ module rb_ctrl_tb;
             if (ref_seen) ref_highs = decision ? ref_highs + 1 : 0;
             ref_full = decision && !ref_arming && ref_highs >= 4;
             if (decision) ref_sr = !ref_sr;
-            if (ref_full) ref_sb = !ref_sb;
+            if (ref_full) begin
+                ref_sb = !ref_sb;
+                ref_full_edges++;
+            end
             if (ref_pgood) begin
-                if (ref_highs >= 32) ref_pgood = 1'b0;
+                if (ref_highs >= 32) begin
+                    ref_pgood = 1'b0;
+                    ref_drops++;
+                end
             end else if (ref_arming) begin
                 ref_arm_periods++;
                 if (ref_arm_periods == 8) begin
+                    ref_rises++;
                     ref_pgood  = 1'b1;
                     ref_arming = 1'b0;
                     ref_highs  = 0;
@@ -176,7 +186,11 @@ module rb_ctrl_tb;
         expect_true(pgood === 1'b1, "pgood high 8 periods after arming");
     endtask
 
+    localparam int random_periods = 5000;
+
     string pattern = "1001011010001";
+    int    seed;
+    int    length;
     int    count;
     int    edges;
     int    low_decisions;
@@ -350,6 +364,34 @@ module rb_ctrl_tb;
         @(negedge clk);
         decide(1'b1, 1'b1);
         expect_true(sr_moved, "gate opens for a high decision");
+
+        // Run random decisions against the reference
+        $display("controller: %0d random periods", random_periods);
+        seed  = 27;
+        count = 0;
+        ref_rises      = 0;
+        ref_drops      = 0;
+        ref_full_edges = 0;
+        while (count < random_periods) begin
+            if (($random(seed) & 63) == 0) begin
+                pulse_reset("random decisions");
+                count += 2;
+            end else if (($random(seed) & 31) == 0) begin
+                decide_many(1'b1, 1'b0, 1 + ($random(seed) & 3));
+                count += 1;
+            end else begin
+                length = 1 + ($random(seed) & 7);
+                if (($random(seed) & 7) == 0) length += 24 + ($random(seed) & 15);
+                decide_many(1'b1, 1'b1, length);
+                decide_many(1'b0, 1'b1, 1 + ($random(seed) & 7) * ($random(seed) & 1));
+                count += length + 1;
+            end
+        end
+
+        expect_true(ref_rises > 0 && ref_drops > 0 && ref_full_edges > 0,
+                    "random decisions raise pgood, drop it on 32 highs and reach full strength");
+        $display("controller: random decisions raised pgood %0d times, dropped it %0d times on 32 highs, %0d full-strength edges",
+                 ref_rises, ref_drops, ref_full_edges);
 
         release dut.dec;
         release dut.rdy;
