@@ -72,7 +72,9 @@ pgood follows these rules:
   edge after the arming edge, provided rdy is high on every one of them. Full strength is held
   off during these eight periods, whatever dec does.
 - pgood falls when rst_n is asserted, on the first edge that registers rdy low, and on the 32nd
-  high decision in a row taken with pgood high. The count of highs restarts when pgood rises.
+  high decision in a row taken with pgood high. The count of highs restarts when pgood rises,
+  and the decision on that edge is not counted. Highs taken while arming therefore count
+  neither towards full strength nor towards the fall.
 - After a fall on 32 highs, full strength goes on while dec stays high, and the next low
   decision arms pgood again.
 
