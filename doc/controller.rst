@@ -175,33 +175,43 @@ only where the model is not at hand, by naming it on that line instead.
 Results
 -------
 
-The figures below were printed by ``make controller`` on commit b841a5c, with the plant
-stand-in named in ``tests/controller/sources.f`` in place of the model. They have not been run
-with ``model/rb_model.sv`` yet.
+The figures below were printed by ``tclsh tests/controller/run.tcl`` on commit d8651f7, with
+``model/rb_model.sv`` of commit 79874af named in ``tests/controller/sources.f``, and by ``make
+controller`` on commit b841a5c with the plant stand-in named there instead. ``signoff sim
+signoff/ronboost.toml controller`` printed the same two counts with the model.
 
 .. list-table::
    :header-rows: 1
 
    * - Figure
-     - Value
+     - Model
+     - Stand-in
      - Limit
-   * - ``failures`` (6,475 periods)
-     - 0
+   * - ``failures``
+     - 0 (6,443 periods)
+     - 0 (6,475 periods)
      - 0
    * - ``unknown_outputs`` (4 releases, RTL and gates)
      - 0
      - 0
+     - 0
    * - closed-loop power-up, periods from reset to pgood
+     - 37
      - 69
      -
+   * - closed-loop regulation, pump edges and skipped pulses in 40 periods
+     - 14 and 26
+     - 10 and 30
+     -
    * - random part, pgood rises, falls on 32 highs, full-strength edges
+     - 64, 41, 2,685
      - 64, 41, 2,685
      -
 
 The planted logic fault (``tests/faults/counter_never_clears.patch``), in which a low decision
-no longer clears the count, gave 3,776 failures of the controller bench. It was run by
-``signoff run --only faults`` on a configuration kept in the build folder that holds only the
-controller bench and this fault, on the same commit and stand-in.
+no longer clears the count, gave 3,764 failures of the controller bench with the model and
+3,776 with the stand-in. It was run by ``signoff run --only faults`` on a configuration kept in
+the build folder that holds only the controller bench and this fault, on the same commits.
 
 Stock flow
 ----------
