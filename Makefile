@@ -136,3 +136,15 @@ powerup-corners: all plot-tools
 	@command -v signoff >/dev/null || { echo "error: the signoff command is not on PATH" >&2; exit 1; }
 	signoff sim signoff/ronboost.toml powerup --corner typ,slow,fast --samples 0 -j 3 --out $(POWERUP_CORNERS_OUT)
 	$(TCLSH) benches/plot.tcl doc/powerup_corners.png $(foreach corner,typ slow fast,$(POWERUP_CORNERS_OUT)/spec/powerup/$(corner)/waves.dat)
+
+# Controller benches in Icarus and the stock flow
+CONTROLLER_OUT ?= $(BUILD)/controller
+FLOW_OUT       ?= $(BUILD)/flow
+
+.PHONY: controller flow
+
+controller: ctrl
+	$(TCLSH) tests/controller/run.tcl $(CONTROLLER_OUT)
+
+flow:
+	$(TCLSH) flow/run.tcl $(FLOW_OUT)
