@@ -118,3 +118,31 @@ comparator-mismatch: all
 	@command -v signoff >/dev/null || { echo "error: the signoff command is not on PATH" >&2; exit 1; }
 	$(TCLSH) benches/comparator_mismatch.tcl run $(MISMATCH_OUT) $(MISMATCH_JOBS)
 	$(TCLSH) benches/comparator_mismatch.tcl report $(MISMATCH_OUT) doc/comparator_mismatch.rst
+
+# Real-number model, compiled from source with the controller's RTL and the kit's clock gate
+IVERILOG ?= iverilog
+MODEL_SOURCES := model/rb_model.sv model/rb_model_tb.sv rtl/rb_ctrl.sv \
+	$(CELLS)/verilog/sg13g2_stdcell.v $(CELLS)/verilog/sg13g2_udp.v
+
+.PHONY: model energy
+
+all: model
+
+model: $(BUILD)/rb_model.vvp
+
+$(BUILD)/rb_model.vvp: $(MODEL_SOURCES) | kit
+	@mkdir -p $(BUILD)
+	@command -v $(IVERILOG) >/dev/null || { echo "error: $(IVERILOG) is not on PATH" >&2; exit 1; }
+	@echo "model: compiling model/rb_model.sv"
+	$(IVERILOG) -g2012 -s rb_model_tb -o $@ $(MODEL_SOURCES) > $(BUILD)/rb_model.iverilog.log 2>&1 \
+		|| { cat $(BUILD)/rb_model.iverilog.log >&2; exit 1; }
+
+# Supply energy of the model at fast with the tracked target and with the slow corner's target
+ENERGY_OUT ?= $(BUILD)/energy
+
+energy: all
+	@command -v signoff >/dev/null || { echo "error: the signoff command is not on PATH" >&2; exit 1; }
+	signoff sim signoff/ronboost.toml model_fit --corner slow --samples 0 -j 1 --out $(ENERGY_OUT)/slow
+	signoff sim signoff/ronboost.toml model_fit --corner fast --samples 0 -j 1 --out $(ENERGY_OUT)/fast
+	$(TCLSH) model/model_bench.tcl energy \
+		$(ENERGY_OUT)/fast/spec/model_fit/fast/model.params $(ENERGY_OUT)/slow/spec/model_fit/slow/model.params $(ENERGY_OUT)

@@ -1,0 +1,3 @@
+* sources
+.include ../../../circuits/rb_replica.spice
+vinner b 0 dc 2
