@@ -142,23 +142,23 @@ test comparator-no-pgood {pgood that never rises fails} -body {
 } -returnCodes error -match glob -result {*pgood never rose*}
 
 test measures-good {a measure is read from the ngspice log} -body {
-    dict get [model::measures [file join $cases good.log] c_out_pf] c_out_pf
+    dict get [model::measures [file join $cases good_run.txt] c_out_pf] c_out_pf
 } -result 3.295000e+01
 
 test measures-missing {a measure absent from the log fails} -body {
-    model::measures [file join $cases good.log] {c_out_pf target_v}
+    model::measures [file join $cases good_run.txt] {c_out_pf target_v}
 } -returnCodes error -match glob -result {*no figure target_v}
 
 test measures-garbled {a garbled measure fails} -body {
-    model::measures [file join $cases garbled.log] c_out_pf
+    model::measures [file join $cases garbled_run.txt] c_out_pf
 } -returnCodes error -match glob -result {*no figure c_out_pf}
 
 test log-missing {a log that is missing fails} -body {
-    model::measures [file join $cases absent.log] c_out_pf
+    model::measures [file join $cases absent_run.txt] c_out_pf
 } -returnCodes error -match glob -result {*missing}
 
 test log-stopped {a run that stopped in ngspice fails} -body {
-    model::check_log [file join $cases stopped.log] fit_pump.sp
+    model::check_log [file join $cases stopped_run.txt] fit_pump.sp
 } -returnCodes error -match glob -result {fit_pump.sp stopped in ngspice*}
 
 test params-garbled {a parameter line with three fields fails} -body {
