@@ -32,12 +32,13 @@ xpump p1r p2r s1r s2r p1b p2b s1b s2b vdd_pump vout 0 rb_pump
 xreservoir vout 0 rb_reservoir
 
 * vout held by the bench, at most 15 uA, so it moves at 0.45 V/us or less
-* A faster step locks the capacitor-coupled switch drivers.
+* A faster step locks the capacitor-coupled switch drivers. From 28 us vout falls at 10 mV/us, as
+* the load lets it fall between edges, so that the pump's share of the output capacitance shows.
 vhold hold 0 pwl(0 0 1.5u 0 9.5u {vlow} 13.1u {vlow} 13.3u {target_fit} 16.1u {target_fit}
-+ 16.3u {vtop} 22.1u {vtop} 22.3u {vlow})
++ 16.3u {vtop} 22.1u {vtop} 22.3u {vlow} 28u {vlow} 31u {vlow - 0.03})
 bhold vout hold i='max(-15u, min(15u, (v(vout) - v(hold)) / 100))'
 
-.tran 5n 28u 0 10n
+.tran 5n 31u 0 10n
 
 * charge into vout and from vdd over two edges a level
 .meas tran q_reg_low integ i(vhold) from=11u to=13u
@@ -61,10 +62,15 @@ bhold vout hold i='max(-15u, min(15u, (v(vout) - v(hold)) / 100))'
 .meas tran v_boost_top avg v(vout) from=20u to=22u
 .meas tran v_boost_low avg v(vout) from=23u to=25u
 
-* idle currents with both slices held
+* idle currents with both slices held, with vout steady and falling
 .meas tran i_vout_idle avg i(vhold) from=25.5u to=27.5u
 .meas tran i_pump_idle avg i(vpump) from=25.5u to=27.5u
 .meas tran i_phases_idle avg i(vphase) from=25.5u to=27.5u
+.meas tran i_vout_fall avg i(vhold) from=29u to=31u
+.meas tran i_pump_fall avg i(vpump) from=29u to=31u
+.meas tran i_phases_fall avg i(vphase) from=29u to=31u
+.meas tran v_fall_from find v(vout) at=29u
+.meas tran v_fall_to find v(vout) at=31u
 
 .control
 run

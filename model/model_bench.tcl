@@ -253,6 +253,18 @@ proc model::comparator_fit {data ramp_from} {
     # Average the currents with the gate closed, and the extra charge of each open period
     set closed [expr {-[measure::average $times [dict get $data i(vlogic)] $closed_from $closed_to]}]
     set open [expr {-[measure::average $times [dict get $data i(vlogic)] $open_from $open_to]}]
+    set comparator_vdd [expr {-[measure::average $times [dict get $data i(vsupply)] $closed_from $closed_to]}]
+
+    # Take the charge that a rising dec draws from vdd before the gate opens
+    # The controller's next-state logic and the comparator's down-shifter switch with dec, while
+    # the gate is still closed, so the open periods of the fit do not hold this charge.
+    set burst_from [expr {$first_high - 0.1e-6}]
+    set burst_to [expr {$first_high + 0.3e-6}]
+    set burst 0.0
+    foreach name {i(vlogic) i(vsupply)} {
+        set burst [expr {$burst - [measure::average $times [dict get $data $name] $burst_from $burst_to] * ($burst_to - $burst_from)}]
+    }
+    set burst [expr {$burst - ($closed + $comparator_vdd) * ($burst_to - $burst_from)}]
     return [dict create \
         offset_v $offset \
         trip_v $trip_vout \
@@ -260,9 +272,10 @@ proc model::comparator_fit {data ramp_from} {
         rdy_on_v $rdy_on \
         i_comparator_vout_a [measure::average $times [dict get $data i(vmeter)] $closed_from $closed_to] \
         i_replica_a [measure::average $times [dict get $data i(vmeter_replica)] $closed_from $closed_to] \
-        i_comparator_vdd_a [expr {-[measure::average $times [dict get $data i(vsupply)] $closed_from $closed_to]}] \
+        i_comparator_vdd_a $comparator_vdd \
         i_ctrl_closed_a $closed \
-        q_ctrl_open_c [expr {($open - $closed) * 1e-6}]]
+        q_ctrl_open_c [expr {($open - $closed) * 1e-6}] \
+        q_dec_c $burst]
 }
 
 # Pump from the measures of its fit deck, each over two edges
@@ -291,6 +304,21 @@ proc model::pump_fit {figures} {
     dict set result i_phases_idle_a [expr {-[dict get $figures i_phases_idle]}]
     dict set result i_pump_vout_a $idle_vout
     return $result
+}
+
+# Pump's share of the output capacitance, and what it draws from vdd, while vout falls
+proc model::fall_fit {figures c_out} {
+    set slope [expr {([dict get $figures v_fall_from] - [dict get $figures v_fall_to]) / 2e-6}]
+    if {$slope <= 0} {
+        error "vout does not fall in the pump deck's last window"
+    }
+    set c_total [expr {([dict get $figures i_vout_fall] - [dict get $figures i_vout_idle]) / $slope}]
+    if {$c_total <= 0} {
+        error "the output capacitance with the pump is not positive ([format %.4g $c_total] F)"
+    }
+    set drawn [expr {-[dict get $figures i_pump_fall] - [dict get $figures i_phases_fall] \
+        + [dict get $figures i_pump_idle] + [dict get $figures i_phases_idle]}]
+    return [list [expr {$c_total - $c_out}] [expr {$drawn / $slope}]]
 }
 
 proc model::write_params {path params} {
@@ -347,13 +375,18 @@ proc model::fit {folder} {
         lappend names q_boost_$level s_boost_$level p_boost_$level v_boost_$level
     }
     lappend names v_low v_mid v_top i_vout_idle i_pump_idle i_phases_idle
-    set slices [pump_fit [measures [file join $folder pump run.log] $names]]
+    lappend names i_vout_fall i_pump_fall i_phases_fall v_fall_from v_fall_to
+    set pump_figures [measures [file join $folder pump run.log] $names]
+    set slices [pump_fit $pump_figures]
+    lassign [fall_fit $pump_figures $c_out] c_pump c_pump_vdd
+    dict set slices c_pump_f $c_pump
+    dict set slices c_pump_vdd_f $c_pump_vdd
 
     foreach part {reservoir replica comparator pump} {
         set cpu [expr {$cpu + [cpu_seconds [file join $folder $part run.log]]}]
     }
     set params [dict create c_out_f $c_out vgs_v $vgs follower_gain $gain]
-    foreach name {i_replica_a offset_v delay_s rdy_on_v i_comparator_vout_a i_comparator_vdd_a i_ctrl_closed_a q_ctrl_open_c} {
+    foreach name {i_replica_a offset_v delay_s rdy_on_v i_comparator_vout_a i_comparator_vdd_a i_ctrl_closed_a q_ctrl_open_c q_dec_c} {
         dict set params $name [dict get $comparison $name]
     }
     set params [dict merge $params $slices]
@@ -374,7 +407,8 @@ proc model::report_fit {params target trip cpu} {
         ratio_reg {fit_ratio_reg 1} loss_reg_c {fit_loss_reg_fc 1e15} g_boost_f {fit_g_boost_ff 1e15}
         vopen_boost_v {fit_vopen_boost_v 1} ratio_boost {fit_ratio_boost 1} loss_boost_c {fit_loss_boost_fc 1e15}
         i_pump_idle_a {fit_i_pump_idle_na 1e9} i_phases_idle_a {fit_i_phases_idle_na 1e9}
-        i_pump_vout_a {fit_i_pump_vout_na 1e9}
+        i_pump_vout_a {fit_i_pump_vout_na 1e9} c_pump_f {fit_c_pump_pf 1e12} c_pump_vdd_f {fit_c_pump_vdd_pf 1e12}
+        q_dec_c {fit_q_dec_fc 1e15}
     }
     foreach {name scale} $scales {
         lassign $scale label factor

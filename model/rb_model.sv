@@ -35,9 +35,11 @@ module rb_model (
     real i_comparator_vout_a = 50.0e-9;
     real i_comparator_vdd_a = 10.0e-9;
 
-    // Controller clock (fit_comparator ctrl_closed_na, ctrl_open_fc)
+    // Controller clock (fit_comparator ctrl_closed_na, ctrl_open_fc), and the charge from vdd of
+    // a rising dec while the gate is closed (fit_comparator q_dec_fc)
     real i_ctrl_closed_a = 60.0e-9;
     real q_ctrl_open_c = 300.0e-15;
+    real q_dec_c = 100.0e-15;
 
     // Pump slices (fit_pump): charge into vout per edge g (v_open - vout), and charge from vdd
     // per edge ratio q + loss
@@ -54,6 +56,11 @@ module rb_model (
     real i_pump_idle_a = 1.0e-9;
     real i_phases_idle_a = 5.0e-9;
     real i_pump_vout_a = 0.0;
+
+    // Pump between edges: its share of the output capacitance, and the charge it draws from vdd
+    // for each volt that vout falls (fit_pump i_vout_fall, i_pump_fall)
+    real c_pump_f = 0.0;
+    real c_pump_vdd_f = 0.0;
 
     // Target fixed at another corner's Vgs for the energy comparison; 0 tracks the replica
     real vgs_fixed_v = 0.0;
@@ -107,6 +114,12 @@ module rb_model (
             i_ctrl_closed_a = value;
         end else if (name == "q_ctrl_open_c") begin
             q_ctrl_open_c = value;
+        end else if (name == "q_dec_c") begin
+            q_dec_c = value;
+        end else if (name == "c_pump_f") begin
+            c_pump_f = value;
+        end else if (name == "c_pump_vdd_f") begin
+            c_pump_vdd_f = value;
         end else if (name == "g_reg_f") begin
             g_reg_f = value;
         end else if (name == "vopen_reg_v") begin
@@ -169,7 +182,7 @@ module rb_model (
             end
             $display("rb_model: %0d parameters from %0s", count, path);
         end
-        if (c_out_f <= 0.0 || g_reg_f <= 0.0 || g_boost_f <= 0.0 || follower_gain <= 0.0) begin
+        if (c_out_f + c_pump_f <= 0.0 || g_reg_f <= 0.0 || g_boost_f <= 0.0 || follower_gain <= 0.0) begin
             $fatal(1, "rb_model: a capacitance or gain is not positive");
         end
     end
@@ -193,7 +206,7 @@ module rb_model (
         real charge;
         charge = slice_charge(g, v_open, vout);
         if (!hold) begin
-            vout = vout + charge / c_out_f;
+            vout = vout + charge / (c_out_f + c_pump_f);
         end
         draw(ratio * charge + loss);
     endtask
@@ -201,13 +214,18 @@ module rb_model (
     // Integrate the reservoir: load and overheads from vout, overheads from vdd
     always #(step_ns) begin
         real step_s;
+        real fall;
         step_s = step_ns * 1.0e-9;
         if (hold) begin
             vout = hold_v;
         end else begin
-            vout = vout - (iload + i_replica_a + i_comparator_vout_a - i_pump_vout_a) * step_s / c_out_f;
-            if (vout < 0.0) begin
-                vout = 0.0;
+            fall = (iload + i_replica_a + i_comparator_vout_a - i_pump_vout_a) * step_s / (c_out_f + c_pump_f);
+            if (fall > vout) begin
+                fall = vout;
+            end
+            vout = vout - fall;
+            if (fall > 0.0) begin
+                draw(c_pump_vdd_f * fall);
             end
         end
         draw((i_comparator_vdd_a + i_ctrl_closed_a + i_pump_idle_a + i_phases_idle_a) * step_s);
@@ -241,6 +259,11 @@ module rb_model (
             pump_edge(g_boost_f, vopen_boost_v, ratio_boost, loss_boost_c);
         end
         sb_last = sb;
+    end
+
+    // Switch the controller's logic and the comparator's down-shifter on a rising dec
+    always @(posedge dec) begin
+        draw(q_dec_c);
     end
 
     // Clock the controller's flip-flops while its gate is open

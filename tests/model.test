@@ -86,7 +86,8 @@ test replica-sign {a vfb that falls as vout rises fails} -body {
 # Comparator deck waves: vout rises to 2.715 V, holds, and falls at 2 mV/us from 22 us. dec is
 # high 20 ns after each falling clock edge at which vrst - vfb exceeded 5 mV, so it trips at
 # 33 us, between offsets of 5 and 7 mV. pgood rises at 15 us, and the controller draws 20 nA
-# with its gate closed and 300 nA more with it open.
+# with its gate closed and 300 nA more with it open, and 120 fC more in the 100 ns after the
+# decision at which dec first rises.
 proc comparator_data {} {
     set vout {expr {$t < 2e-6 ? 0.0 : $t < 8e-6 ? 2.715 * ($t - 2e-6) / 6e-6 : $t < 22e-6 ? 2.715 : 2.715 - 0.002 * ($t - 22e-6) / 1e-6}}
     synth 38e-6 10e-9 [list \
@@ -105,7 +106,7 @@ proc comparator_data {} {
         i(vmeter) {expr {40e-9}} \
         i(vmeter_replica) {expr {30e-9}} \
         i(vsupply) {expr {-14e-9}} \
-        i(vlogic) {expr {$t > 15e-6 ? -20e-9 : -320e-9}}]
+        i(vlogic) {expr {$t > 33.005e-6 && $t < 33.105e-6 ? -1.22e-6 : $t > 15e-6 ? -20e-9 : -320e-9}}]
 }
 
 set comparator [comparator_data]
@@ -129,6 +130,10 @@ test comparator-controller {20 nA with the gate closed and 300 fC an open period
         [close_to 40e-9 [dict get $fit i_comparator_vout_a] 1e-12] [close_to 14e-9 [dict get $fit i_comparator_vdd_a] 1e-12]
 } -result {1 1 1 1}
 
+test comparator-dec-charge {a rising dec draws 120 fC} -body {
+    close_to 120e-15 [dict get [model::comparator_fit $comparator 22e-6] q_dec_c] 2e-15
+} -result 1
+
 test comparator-never-trips {dec that stays low on the ramp fails} -body {
     set data $comparator
     dict set data v(dec) [lmap v [dict get $data v(dec)] {expr {0.0}}]
@@ -140,6 +145,22 @@ test comparator-no-pgood {pgood that never rises fails} -body {
     dict set data v(pgood) [lmap v [dict get $data v(pgood)] {expr {0.0}}]
     model::comparator_fit $data 22e-6
 } -returnCodes error -match glob -result {*pgood never rose*}
+
+# Pump deck's last window: vout falls at 10 mV/us, 35 pF of it drawing 350 nA beside 1 nA idle,
+# and vdd gives 30 nA more than idle
+proc fall_figures {from to} {
+    dict create v_fall_from $from v_fall_to $to i_vout_idle 1e-9 i_vout_fall 351e-9 \
+        i_pump_idle -1e-9 i_phases_idle -2e-9 i_pump_fall -31e-9 i_phases_fall -2e-9
+}
+
+test fall-known {35 pF with 33 pF of reservoir leaves 2 pF to the pump, and 3 pF from vdd} -body {
+    lassign [model::fall_fit [fall_figures 2.64 2.62] 33e-12] c_pump c_vdd
+    list [close_to 2e-12 $c_pump 1e-16] [close_to 3e-12 $c_vdd 1e-16]
+} -result {1 1}
+
+test fall-rising {vout that rises in the last window fails} -body {
+    model::fall_fit [fall_figures 2.62 2.64] 33e-12
+} -returnCodes error -match glob -result {vout does not fall*}
 
 test measures-good {a measure is read from the ngspice log} -body {
     dict get [model::measures [file join $cases good_run.txt] c_out_pf] c_out_pf
