@@ -498,18 +498,23 @@ proc model::agreement {folder} {
     set vdd $::env(SIGNOFF_VDD)
     set deck_source [file join $root benches regulation.sp]
 
-    # Run the regulation deck beside the fits
+    # Run the regulation deck beside the fits, or before them with one job
     set regulation [write_deck $deck_source [file join $folder regulation] {}]
-    set channel [open [list | sh -c "cd '[file dirname $regulation]' && exec ngspice -b regulation.sp > run.log 2>&1"] r]
-    puts "model: running regulation.sp"
-    set model::jobs 1
-    set failure [catch {fit $folder} fitted]
-    set model::jobs 2
-    if {[catch {close $channel} message]} {
-        error "ngspice failed on regulation.sp (see [file join $folder regulation run.log]): $message"
-    }
-    if {$failure} {
-        error $fitted
+    if {$model::jobs == 1} {
+        run_decks [list $regulation]
+        set fitted [fit $folder]
+    } else {
+        set channel [open [list | sh -c "cd '[file dirname $regulation]' && exec ngspice -b regulation.sp > run.log 2>&1"] r]
+        puts "model: running regulation.sp"
+        set model::jobs 1
+        set failure [catch {fit $folder} fitted]
+        set model::jobs 2
+        if {[catch {close $channel} message]} {
+            error "ngspice failed on regulation.sp (see [file join $folder regulation run.log]): $message"
+        }
+        if {$failure} {
+            error $fitted
+        }
     }
     lassign $fitted params target trip cpu
     report_fit $params $target $trip $cpu
@@ -582,6 +587,15 @@ proc model::energy {params_path fixed_params_path folder} {
 
 if {[info exists ::argv0] && [file normalize $::argv0] eq [file normalize [info script]]} {
     set usage "usage: tclsh model/model_bench.tcl agreement | fit | energy PARAMS FIXED_PARAMS FOLDER"
+
+    # Allow one ngspice run at a time beside other work
+    if {[info exists ::env(MODEL_JOBS)]} {
+        if {$::env(MODEL_JOBS) ni {1 2}} {
+            puts stderr "model: MODEL_JOBS must be 1 or 2"
+            exit 2
+        }
+        set model::jobs $::env(MODEL_JOBS)
+    }
     set mode [lindex $::argv 0]
     if {$mode in {agreement fit}} {
         foreach name {SIGNOFF_DIR SIGNOFF_HEADER SIGNOFF_NETLIST SIGNOFF_VDD SIGNOFF_VRST} {

@@ -1,0 +1,208 @@
+Real-number model
+=================
+
+``model/rb_model.sv`` is the ronboost loop written as its equations in real numbers, around the
+controller's own RTL (``rtl/rb_ctrl.sv``, instantiated as ``ctrl``, with the kit's Verilog model
+of ``sg13g2_lgcp_1``). It runs in Icarus (``iverilog -g2012``). Every parameter comes from a short
+fit deck in ``model/`` that the model bench runs at the same corner as the transistors, through
+the corner's header and netlist from signoff, so rb_pump is its extracted layout and the other
+blocks are their schematics.
+
+Ports
+-----
+
+.. list-table::
+   :header-rows: 1
+
+   * - Port
+     - Type
+     - Use
+   * - clk
+     - logic
+     - 1 MHz clock. The rising edge moves the pump, the falling edge decides.
+   * - rst_n
+     - logic
+     - reset of the controller, active low
+   * - vdd
+     - real, V
+     - supply, used for the supply energy
+   * - vrst
+     - real, V
+     - pixel reset level
+   * - iload
+     - real, A
+     - load current drawn from vout
+   * - vout
+     - real, V
+     - the boosted level
+   * - vfb
+     - real, V
+     - the replica follower's output
+   * - dec, rdy
+     - logic
+     - comparator decision and ready level, variables that a testbench may ``force``
+   * - sr, sb, pgood
+     - logic
+     - the controller's outputs
+
+Equations
+---------
+
+The model integrates Vout in steps of 5 ns on the reservoir and the pump's share of the output
+capacitance, C = C_out + C_pump. Between pump edges Vout falls by
+
+  dVout = (iload + I_replica + I_comp,vout - I_pump,vout) dt / C
+
+and each volt of that fall draws C_pump,vdd from vdd, because the stage-2 flying capacitors follow
+Vout through their closed output switches with their bottom plates held at vdd.
+
+The replica follower gives
+
+  vfb = vrst + k (Vout - vrst - Vgs)
+
+where Vgs is the follower's gate-source voltage at vfb = vrst and k its slope. The comparator
+decides on each falling clock edge and sets dec, after its delay t_dec, to
+
+  dec = (vrst - vfb > V_os)
+
+so Vout regulates near vrst + Vgs - V_os / k. V_os holds the comparator's own offset, the
+kickback offset of the unequal input loads (note on the comparator's kickback offset) and the lag
+of vfb behind a falling Vout. rdy is high while Vout is at or above V_rdy.
+
+The controller's RTL toggles sr and sb. Each toggle of a slice adds its charge per edge
+
+  q = g (V_open - Vout), at least 0
+
+to C, and draws r q + q_loss from vdd, where g and V_open describe the slice's charge against
+Vout and r and q_loss its supply charge against its output charge. While a bench holds Vout (the
+precharge of the transistor benches), the charge goes into the holding source and the supply
+charge is still drawn.
+
+Besides the pump edges, vdd supplies I_comp,vdd + I_ctrl + I_pump,idle + I_phases,idle all the
+time, q_open for each clock edge that passes the controller's clock gate, and q_dec each time dec
+rises. The model totals the supply charge and energy (``supply_charge_c``, ``supply_energy_j``)
+from the start of the run.
+
+Parameters
+----------
+
+``model/model_bench.tcl`` writes the parameters into ``model.params`` in the run folder, one name
+and value a line. The model reads the file named by ``+params=FILE`` and stops on a name it does
+not know or a line that is not a name and a number. Without a file it runs with the typical
+values in its source.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Parameter
+     - Fit deck and figure
+     - typ
+     - slow
+     - fast
+   * - C_out, pF
+     - ``fit_reservoir.sp``: rb_reservoir charged by a 0.4 V/us ramp
+     - @c_out@
+   * - C_pump, pF
+     - ``fit_pump.sp``: hold current while Vout falls at 10 mV/us, less C_out
+     - @c_pump@
+   * - C_pump,vdd, pF
+     - ``fit_pump.sp``: pump and phase supply current while Vout falls, over the fall rate
+     - @c_pump_vdd@
+   * - Vgs, mV
+     - ``fit_replica.sp``: DC sweep of Vout, Vout at vfb = vrst, less vrst
+     - @vgs@
+   * - k
+     - ``fit_replica.sp``: 50 mV of vfb over the Vout that gives it
+     - @gain@
+   * - I_replica, nA
+     - ``fit_comparator.sp``: follower supply current with the clock gate closed
+     - @i_replica@
+   * - V_os, mV
+     - ``fit_comparator.sp``: vrst - vfb midway between the last low and the first high decision on a 2 mV/us fall of Vout
+     - @offset@
+   * - t_dec, ns
+     - ``fit_comparator.sp``: falling clock edge to the rise of dec
+     - @delay@
+   * - V_rdy, V
+     - ``fit_comparator.sp``: Vout when rdy rises on a 0.45 V/us ramp
+     - @rdy@
+   * - I_comp,vout, nA
+     - ``fit_comparator.sp``: comparator current from Vout, gate closed
+     - @i_comp_vout@
+   * - I_comp,vdd, nA
+     - ``fit_comparator.sp``: comparator current from vdd, gate closed
+     - @i_comp_vdd@
+   * - I_ctrl, nA
+     - ``fit_comparator.sp``: controller current with the clock gate closed
+     - @i_ctrl@
+   * - q_open, fC
+     - ``fit_comparator.sp``: controller charge of an open period (arming), less I_ctrl
+     - @q_open@
+   * - q_dec, fC
+     - ``fit_comparator.sp``: vdd charge of the period in which dec first rises, less the closed-gate currents
+     - @q_dec@
+   * - g, fF (regulation slice)
+     - ``fit_pump.sp``: line through the charge per edge at the target and 60 mV below and above it
+     - @g_reg@
+   * - V_open, V (regulation slice)
+     - as g
+     - @vopen_reg@
+   * - r (regulation slice)
+     - ``fit_pump.sp``: line through the supply charge against the output charge per edge
+     - @ratio_reg@
+   * - q_loss, fC (regulation slice)
+     - as r
+     - @loss_reg@
+   * - g, fF (boost slice)
+     - ``fit_pump.sp``: line through the charge per edge 60 mV above and below the target
+     - @g_boost@
+   * - V_open, V (boost slice)
+     - as g
+     - @vopen_boost@
+   * - r (boost slice)
+     - as for the regulation slice
+     - @ratio_boost@
+   * - q_loss, fC (boost slice)
+     - as r
+     - @loss_boost@
+   * - I_pump,idle, nA
+     - ``fit_pump.sp``: pump supply current with both slices held
+     - @i_pump_idle@
+   * - I_phases,idle, nA
+     - ``fit_pump.sp``: phase generator supply current with both slices held
+     - @i_phases_idle@
+   * - I_pump,vout, nA
+     - ``fit_pump.sp``: current from the pump into the held Vout with both slices held
+     - @i_pump_vout@
+
+@provenance@
+
+Agreement with the transistors
+------------------------------
+
+The model bench (``signoff sim signoff/ronboost.toml model --corner C``, command bench ``model``)
+runs the fit decks and the regulation deck (``benches/regulation.sp``, the whole circuit at 200 nA
+with rb_pump extracted), then the model in Icarus over the same time with the same precharge of
+Vout (``model/rb_model_tb.sv``). The model's testbench writes its waves in the columns of the
+regulation deck, so ``benches/measure.tcl`` finds both windows by the same rule: whole pulse
+periods from the first low decision after the precharge switch opens to the end of the run. The
+row ``model_agreement`` holds ``vout_error_mv``, the model's mean Vout over its window minus the
+transistors' over theirs, within 25 mV at every corner.
+
+@agreement@
+
+Use
+---
+
+``make model`` compiles the model and its regulation testbench into ``build/rb_model.vvp``, and
+``make all`` builds it. The testbench takes ``+params=FILE``, ``+vdd=V``, ``+vrst=V``,
+``+iload=A``, ``+stop_us=T``, ``+precharge_v=V`` (Vout held on a ramp from 2 to 8 us until
+``+release_us``, 8.8 us by default), ``+waves=FILE``, and ``+from_us`` and ``+to_us`` for the
+supply and load energy and the mean Vout over a window, which it prints at the end. A run of
+1,000 us takes about a second.
+
+The model has no mismatch, no noise and no supply ramp (vdd is a constant), and rdy is a level of
+Vout rather than the comparator's clocked ready detector. It is fitted around the regulated
+target, so start-up from 0 V is only roughly right. The first edge of the boost slice after it
+has been frozen delivers less charge in the transistors than in the model, so the model climbs
+back from the precharge a few periods sooner.
