@@ -101,81 +101,133 @@ values in its source.
      - fast
    * - C_out, pF
      - ``fit_reservoir.sp``: rb_reservoir charged by a 0.4 V/us ramp
-     - @c_out@
+     - 32.97
+     - 36.26
+     - 29.69
    * - C_pump, pF
      - ``fit_pump.sp``: hold current while Vout falls at 10 mV/us, less C_out
-     - @c_pump@
+     - 5.14
+     - 5.59
+     - 4.64
    * - C_pump,vdd, pF
      - ``fit_pump.sp``: pump and phase supply current while Vout falls, over the fall rate
-     - @c_pump_vdd@
+     - 5.01
+     - 5.41
+     - 4.52
    * - Vgs, mV
      - ``fit_replica.sp``: DC sweep of Vout, Vout at vfb = vrst, less vrst
-     - @vgs@
+     - 902.2
+     - 1025.6
+     - 762.5
    * - k
      - ``fit_replica.sp``: 50 mV of vfb over the Vout that gives it
-     - @gain@
+     - 0.9022
+     - 0.9031
+     - 0.8995
    * - I_replica, nA
      - ``fit_comparator.sp``: follower supply current with the clock gate closed
-     - @i_replica@
+     - 29.7
+     - 29.6
+     - 30.0
    * - V_os, mV
      - ``fit_comparator.sp``: vrst - vfb midway between the last low and the first high decision on a 2 mV/us fall of Vout
-     - @offset@
+     - 5.55
+     - 3.73
+     - 7.41
    * - t_dec, ns
      - ``fit_comparator.sp``: falling clock edge to the rise of dec
-     - @delay@
+     - 17.3
+     - 26.6
+     - 16.4
    * - V_rdy, V
      - ``fit_comparator.sp``: Vout when rdy rises on a 0.45 V/us ramp
-     - @rdy@
+     - 2.269
+     - 2.376
+     - 2.152
    * - I_comp,vout, nA
      - ``fit_comparator.sp``: comparator current from Vout, gate closed
-     - @i_comp_vout@
+     - 41.7
+     - 43.4
+     - 40.2
    * - I_comp,vdd, nA
      - ``fit_comparator.sp``: comparator current from vdd, gate closed
-     - @i_comp_vdd@
+     - 13.9
+     - 12.2
+     - 16.3
    * - I_ctrl, nA
      - ``fit_comparator.sp``: controller current with the clock gate closed
-     - @i_ctrl@
+     - 22.4
+     - 10.1
+     - 260.2
    * - q_open, fC
      - ``fit_comparator.sp``: controller charge of an open period (arming), less I_ctrl
-     - @q_open@
+     - 296
+     - 253
+     - 375
    * - q_dec, fC
      - ``fit_comparator.sp``: vdd charge of the period in which dec first rises, less the closed-gate currents
-     - @q_dec@
+     - 148
+     - 102
+     - 242
    * - g, fF (regulation slice)
      - ``fit_pump.sp``: line through the charge per edge at the target and 60 mV below and above it
-     - @g_reg@
+     - 933
+     - 1025
+     - 856
    * - V_open, V (regulation slice)
      - as g
-     - @vopen_reg@
+     - 3.577
+     - 3.206
+     - 3.921
    * - r (regulation slice)
      - ``fit_pump.sp``: line through the supply charge against the output charge per edge
-     - @ratio_reg@
+     - 3.076
+     - 3.063
+     - 3.021
    * - q_loss, fC (regulation slice)
      - as r
-     - @loss_reg@
+     - 147
+     - 184
+     - 216
    * - g, fF (boost slice)
      - ``fit_pump.sp``: line through the charge per edge 60 mV above and below the target
-     - @g_boost@
+     - 1632
+     - 1859
+     - 1450
    * - V_open, V (boost slice)
      - as g
-     - @vopen_boost@
+     - 3.454
+     - 3.145
+     - 3.766
    * - r (boost slice)
      - as for the regulation slice
-     - @ratio_boost@
+     - 2.670
+     - 2.575
+     - 2.708
    * - q_loss, fC (boost slice)
      - as r
-     - @loss_boost@
+     - 668
+     - 506
+     - 806
    * - I_pump,idle, nA
      - ``fit_pump.sp``: pump supply current with both slices held
-     - @i_pump_idle@
+     - 0.04
+     - 0.94
+     - -0.05
    * - I_phases,idle, nA
      - ``fit_pump.sp``: phase generator supply current with both slices held
-     - @i_phases_idle@
+     - 1.11
+     - 0.11
+     - 25.92
    * - I_pump,vout, nA
      - ``fit_pump.sp``: current from the pump into the held Vout with both slices held
-     - @i_pump_vout@
+     - 0.01
+     - 0.38
+     - -0.19
 
-@provenance@
+The parameters were printed by ``signoff sim signoff/ronboost.toml model --corner C --samples 0``
+at commit 63b7ebf, at typ, slow and fast, each with its ``fit_`` name. The fits of the three
+corners cost 157, 156 and 141 CPU s.
 
 Agreement with the transistors
 ------------------------------
@@ -189,7 +241,67 @@ periods from the first low decision after the precharge switch opens to the end 
 row ``model_agreement`` holds ``vout_error_mv``, the model's mean Vout over its window minus the
 transistors' over theirs, within 25 mV at every corner.
 
-@agreement@
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - typ
+     - slow
+     - fast
+   * - Model mean Vout, V
+     - 2.6982
+     - 2.8194
+     - 2.5639
+   * - Transistor mean Vout, V (extracted rb_pump)
+     - 2.6972
+     - 2.8203
+     - 2.5621
+   * - ``vout_error_mv``
+     - +0.97
+     - -0.88
+     - +1.81
+   * - Model ripple, mV
+     - 23.0
+     - 15.7
+     - 39.7
+   * - Transistor ripple, mV
+     - 25.6
+     - 15.9
+     - 38.2
+   * - Model efficiency, %
+     - 36.9
+     - 40.0
+     - 27.0
+   * - Transistor efficiency, %
+     - 34.3
+     - 35.3
+     - 26.2
+   * - Transistor window, us
+     - 20.5 to 34.5
+     - 20.5 to 26.5
+     - 20.5 to 45.5
+   * - Model window, us
+     - 20.5 to 35.5
+     - 16.5 to 26.5
+     - 19.5 to 45.5
+   * - Fit decks, CPU s
+     - 157
+     - 156
+     - 141
+   * - Regulation deck, CPU s
+     - 269
+     - 216
+     - 281
+   * - Whole bench, CPU s
+     - 426
+     - 372
+     - 422
+
+The figures were printed by ``signoff sim signoff/ronboost.toml model --corner C --samples 0``
+(with ``MODEL_JOBS=1``, one ngspice run at a time) at commit 63b7ebf, one corner after the other.
+The row is met at every corner, with at most 1.8 mV between model and transistors. The model's
+efficiency is 0.8 to 4.7 points high, most at slow, where the transistors' window is the shortest
+(6 us).
 
 Use
 ---
