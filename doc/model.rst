@@ -318,3 +318,12 @@ Vout rather than the comparator's clocked ready detector. It is fitted around th
 target, so start-up from 0 V is only roughly right. The first edge of the boost slice after it
 has been frozen delivers less charge in the transistors than in the model, so the model climbs
 back from the precharge a few periods sooner.
+
+Planted fault
+-------------
+
+``tests/faults/reservoir_units_missing.patch`` builds rb_reservoir with 6 units instead of 25. The
+model bench takes C_out from rb_reservoir itself, so the slip moves the model as it moves the
+transistors. Its ``[[fault]]`` entry names the ripple row, which reruns the regulation bench at
+each corner. On a patched copy the regulation bench gave a ripple of 111.8 mV at fast against
+80 mV, and the model with 7.1 pF of reservoir 119 mV (note on the planted reservoir fault).
