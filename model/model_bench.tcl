@@ -426,10 +426,9 @@ proc model::compile {folder} {
     set image [file join $folder rb_model.vvp]
     set sources [list [file join $root model rb_model.sv] [file join $root model rb_model_tb.sv] \
         [file join $root rtl rb_ctrl.sv] [file join $cells sg13g2_stdcell.v] [file join $cells sg13g2_udp.v]]
+    file delete -force $image
     if {[catch {exec iverilog -g2012 -s rb_model_tb -o $image {*}$sources 2>@1} message] || ![file exists $image]} {
-        if {![file exists $image]} {
-            error "iverilog failed: [string range $message 0 2000]"
-        }
+        error "iverilog failed: [string range $message 0 2000]"
     }
     return $image
 }

@@ -17,50 +17,54 @@ module rb_model (
     output logic pgood
 );
 
-    // Parameters at the typical corner, each from a figure of the fit decks in model/
-    // (model bench, commit of doc/model.rst). A parameter file from the fit replaces them.
+    // Parameters at the typical corner, as the model bench printed them at typ at commit 63b7ebf,
+    // each beside its fit deck and figure. A parameter file from the fit replaces them.
 
-    // Reservoir and vout wiring (fit_reservoir c_out_pf)
-    real c_out_f = 33.0e-12;
+    // Reservoir (fit_reservoir.sp, fit_c_out_pf)
+    real c_out_f = 32.97e-12;
 
-    // Replica follower (fit_replica target_v, target_up_v, ifollow_a)
-    real vgs_v = 0.902;
-    real follower_gain = 0.9;
-    real i_replica_a = 30.0e-9;
+    // Replica follower (fit_replica.sp, fit_vgs_mv and fit_follower_gain; fit_comparator.sp,
+    // fit_i_replica_na)
+    real vgs_v = 0.9022;
+    real follower_gain = 0.9023;
+    real i_replica_a = 29.75e-9;
 
-    // Comparator (fit_comparator offset_mv, delay_ns, rdy_on_v, ivout_na, ivdd_na)
-    real offset_v = 0.0046;
-    real delay_s = 20.0e-9;
-    real rdy_on_v = 2.05;
-    real i_comparator_vout_a = 50.0e-9;
-    real i_comparator_vdd_a = 10.0e-9;
+    // Comparator (fit_comparator.sp, fit_offset_mv, fit_delay_ns, fit_rdy_on_v,
+    // fit_i_comparator_vout_na, fit_i_comparator_vdd_na)
+    real offset_v = 0.005554;
+    real delay_s = 17.29e-9;
+    real rdy_on_v = 2.269;
+    real i_comparator_vout_a = 41.7e-9;
+    real i_comparator_vdd_a = 13.95e-9;
 
-    // Controller clock (fit_comparator ctrl_closed_na, ctrl_open_fc), and the charge from vdd of
-    // a rising dec while the gate is closed (fit_comparator q_dec_fc)
-    real i_ctrl_closed_a = 60.0e-9;
-    real q_ctrl_open_c = 300.0e-15;
-    real q_dec_c = 100.0e-15;
+    // Controller clock, and the charge from vdd of a rising dec while the gate is closed
+    // (fit_comparator.sp, fit_i_ctrl_closed_na, fit_q_ctrl_open_fc, fit_q_dec_fc)
+    real i_ctrl_closed_a = 22.4e-9;
+    real q_ctrl_open_c = 295.5e-15;
+    real q_dec_c = 147.6e-15;
 
-    // Pump slices (fit_pump): charge into vout per edge g (v_open - vout), and charge from vdd
-    // per edge ratio q + loss
-    real g_reg_f = 0.75e-12;
-    real vopen_reg_v = 3.8;
-    real ratio_reg = 3.2;
-    real loss_reg_c = 0.2e-12;
-    real g_boost_f = 1.1e-12;
-    real vopen_boost_v = 3.8;
-    real ratio_boost = 3.2;
-    real loss_boost_c = 0.3e-12;
+    // Pump slices: charge into vout per edge g (v_open - vout), and charge from vdd per edge
+    // ratio q + loss (fit_pump.sp, fit_g_reg_ff, fit_vopen_reg_v, fit_ratio_reg, fit_loss_reg_fc
+    // and the same for boost)
+    real g_reg_f = 933.0e-15;
+    real vopen_reg_v = 3.577;
+    real ratio_reg = 3.076;
+    real loss_reg_c = 146.8e-15;
+    real g_boost_f = 1.632e-12;
+    real vopen_boost_v = 3.454;
+    real ratio_boost = 2.67;
+    real loss_boost_c = 668.5e-15;
 
-    // Idle currents with both slices held (fit_pump i_pump_idle, i_phases_idle, i_vout_idle)
-    real i_pump_idle_a = 1.0e-9;
-    real i_phases_idle_a = 5.0e-9;
-    real i_pump_vout_a = 0.0;
+    // Idle currents with both slices held (fit_pump.sp, fit_i_pump_idle_na, fit_i_phases_idle_na,
+    // fit_i_pump_vout_na)
+    real i_pump_idle_a = 38.13e-12;
+    real i_phases_idle_a = 1.111e-9;
+    real i_pump_vout_a = 11.56e-12;
 
     // Pump between edges: its share of the output capacitance, and the charge it draws from vdd
-    // for each volt that vout falls (fit_pump i_vout_fall, i_pump_fall)
-    real c_pump_f = 0.0;
-    real c_pump_vdd_f = 0.0;
+    // for each volt that vout falls (fit_pump.sp, fit_c_pump_pf, fit_c_pump_vdd_pf)
+    real c_pump_f = 5.137e-12;
+    real c_pump_vdd_f = 5.007e-12;
 
     // Target fixed at another corner's Vgs for the energy comparison; 0 tracks the replica
     real vgs_fixed_v = 0.0;

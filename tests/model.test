@@ -200,4 +200,16 @@ test deck-setting-length {the regulation deck's length at fast} -body {
     close_to 47e-6 [model::deck_setting [file join $here .. benches regulation.sp] tstop 1.32] 1e-12
 } -result 1
 
+# Compile the model once for the runs below
+set image [model::compile [makeDirectory model_build]]
+
+test model-typical {with no parameter file the model regulates near the typical target} -body {
+    set output [model::simulate $image +precharge_v=2.612 +stop_us=60 +from_us=30 +to_us=59]
+    close_to 2.699 [dict get [model::totals $output] vout_mean_v] 0.01
+} -result 1
+
+test model-garbled-params {a garbled parameter file stops the model} -body {
+    model::simulate $image +params=[file join $cases garbled.params] +stop_us=5
+} -returnCodes error -match glob -result {*not a name and a number*}
+
 cleanupTests
