@@ -313,6 +313,12 @@ Use
 supply and load energy and the mean Vout over a window, which it prints at the end. A run of
 1,000 us takes about a second.
 
+The model bench runs at most two ngspice runs at a time: the regulation deck beside the fit decks,
+one after the other. With ``MODEL_JOBS=1`` in the environment it runs them one at a time, so that
+it can share the machine with another run. Bench ``model_fit`` runs the fit decks alone and
+writes ``model.params`` and ``corner.params`` (vdd and vrst) into its run folder, which is what
+``make energy`` reads.
+
 The model has no mismatch, no noise and no supply ramp (vdd is a constant), and rdy is a level of
 Vout rather than the comparator's clocked ready detector. It is fitted around the regulated
 target, so start-up from 0 V is only roughly right. The first edge of the boost slice after it
