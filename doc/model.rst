@@ -49,29 +49,29 @@ Equations
 ---------
 
 The model integrates Vout in steps of 5 ns on the reservoir and the pump's share of the output
-capacitance, C = C_out + C_pump. Between pump edges Vout falls by
+capacitance, C = C_out + C_pump. Between pump edges Vout falls by::
 
-  dVout = (iload + I_replica + I_comp,vout - I_pump,vout) dt / C
+    dVout = (iload + I_replica + I_comp,vout - I_pump,vout) dt / C
 
 and each volt of that fall draws C_pump,vdd from vdd, because the stage-2 flying capacitors follow
 Vout through their closed output switches with their bottom plates held at vdd.
 
-The replica follower gives
+The replica follower gives::
 
-  vfb = vrst + k (Vout - vrst - Vgs)
+    vfb = vrst + k (Vout - vrst - Vgs)
 
 where Vgs is the follower's gate-source voltage at vfb = vrst and k its slope. The comparator
-decides on each falling clock edge and sets dec, after its delay t_dec, to
+decides on each falling clock edge and sets dec, after its delay t_dec, to::
 
-  dec = (vrst - vfb > V_os)
+    dec = (vrst - vfb > V_os)
 
 so Vout regulates near vrst + Vgs - V_os / k. V_os holds the comparator's own offset, the
 kickback offset of the unequal input loads (note on the comparator's kickback offset) and the lag
 of vfb behind a falling Vout. rdy is high while Vout is at or above V_rdy.
 
-The controller's RTL toggles sr and sb. Each toggle of a slice adds its charge per edge
+The controller's RTL toggles sr and sb. Each toggle of a slice adds its charge per edge::
 
-  q = g (V_open - Vout), at least 0
+    q = g (V_open - Vout), at least 0
 
 to C, and draws r q + q_loss from vdd, where g and V_open describe the slice's charge against
 Vout and r and q_loss its supply charge against its output charge. While a bench holds Vout (the
