@@ -38,7 +38,8 @@ vhold hold 0 pwl(0 0 1.5u 0 9.5u {vlow} 13.1u {vlow} 13.3u {target_fit} 16.1u {t
 + 16.3u {vtop} 22.1u {vtop} 22.3u {vlow} 28u {vlow} 31u {vlow - 0.03})
 bhold vout hold i='max(-15u, min(15u, (v(vout) - v(hold)) / 100))'
 
-.tran 5n 31u 0 10n
+* Run 0.2 us past the last window, so that its end is no end of the run for the measures.
+.tran 5n 31.2u 0 10n
 
 * charge into vout and from vdd over two edges a level
 .meas tran q_reg_low integ i(vhold) from=11u to=13u
