@@ -332,4 +332,5 @@ Planted fault
 model bench takes C_out from rb_reservoir itself, so the slip moves the model as it moves the
 transistors. Its ``[[fault]]`` entry names the ripple row, which reruns the regulation bench at
 each corner. On a patched copy the regulation bench gave a ripple of 111.8 mV at fast against
-80 mV, and the model with 7.1 pF of reservoir 119 mV (note on the planted reservoir fault).
+80 mV. On the same copy the fit read 7.13 pF of reservoir at fast instead of 29.69 pF, and the
+model gave 118.7 mV of ripple (note on the planted reservoir fault).

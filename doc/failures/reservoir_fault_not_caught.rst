@@ -24,3 +24,15 @@ The patch now keeps 6 units (``Xunit01`` to ``Xunit06``, 7.9 pF at typical) inst
 at fast on 7.1 pF, and the regulation bench on a patched copy of the project
 (``signoff sim signoff/ronboost.toml regulation --corner fast --samples 0``) gave ``ripple_mv``
 111.79 against 80, with ``error_mv`` 13.3.
+
+In ``signoff run signoff/ronboost.toml --only faults -j 2`` at commit a691ef4 the patched
+regulation bench gave ``ripple_mv`` 58.5, 40.0 and 111.79 at typ, slow and fast, so the ripple
+row failed at fast and the fault was caught.
+
+The fit-only bench on the patched copy at fast (``signoff sim signoff/ronboost.toml model_fit
+--corner fast --samples 0``) first stopped with an error: the pump fit deck measured Vout at
+31 us, the end of its run, and ngspice reported that instant out of its interval. The deck now
+runs to 31.2 us (commit 4ee9b7c). The bench then printed ``fit_c_out_pf`` 7.13 against 29.69
+unpatched, and the model with those parameters gave 118.7 mV of ripple at fast and a mean Vout
+17.0 mV over its target, against 111.8 mV and 13.3 mV for the transistors.
+
