@@ -299,6 +299,8 @@ transistors' over theirs, within 25 mV at every corner.
 
 The figures were printed by ``signoff sim signoff/ronboost.toml model --corner C --samples 0``
 (with ``MODEL_JOBS=1``, one ngspice run at a time) at commit 63b7ebf, one corner after the other.
+The same command at commit 76dbe95, after the pump fit deck was lengthened by 0.2 us, printed the
+same parameters and figures, at a cost of 461, 377 and 430 CPU s.
 The row is met at every corner, with at most 1.8 mV between model and transistors. The model's
 efficiency is 0.8 to 4.7 points high, most at slow, where the transistors' window is the shortest
 (6 us).
