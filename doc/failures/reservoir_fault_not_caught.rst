@@ -27,7 +27,9 @@ at fast on 7.1 pF, and the regulation bench on a patched copy of the project
 
 In ``signoff run signoff/ronboost.toml --only faults -j 2`` at commit a691ef4 the patched
 regulation bench gave ``ripple_mv`` 58.5, 40.0 and 111.79 at typ, slow and fast, so the ripple
-row failed at fast and the fault was caught.
+row failed at fast. The faults check itself gave no verdict: its run of the unpatched rows
+(powerup and regulation at three corners, one after the other on a shared machine) had not
+finished after signoff's 60 minutes, and both faults were reported as errors.
 
 The fit-only bench on the patched copy at fast (``signoff sim signoff/ronboost.toml model_fit
 --corner fast --samples 0``) first stopped with an error: the pump fit deck measured Vout at
