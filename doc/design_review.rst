@@ -65,7 +65,8 @@ in the design, and the bench or sign-off row that now covers it.
      - minor
      - pgood is armed only by a low decision taken after rdy was registered high, and rdy
        rises one start-up edge above the comparator's lowest working Vout.
-     - ctrl bench sequence with a stale low decision; the powerup bench prints
+     - ctrl bench sequence with a stale low decision and the controller bench's stale-decision
+       sequence in Icarus; the powerup bench prints
        ``pgood_band_mv``, Vout's distance outside the band when pgood rises
    * - 7
      - Fast. The budgets used the nominal 33 pF, but cap_cmim is 0.9 times nominal at bcs,
@@ -143,8 +144,8 @@ results table.
      - ``rtl/rb_ctrl.sv`` is one synchronous design: eight sg13g2_dfrbpq_1 on one sg13g2_lgcp_1,
        rst_n the only asynchronous reset. ``rtl/synth.tcl`` stops if a flip-flop is clocked or
        reset from any other net.
-     - ctrl bench sequence counts at three corners; ``tests/netlist.test``; the flow slack rows
-       (not built yet, in ``signoff/pending``)
+     - ctrl bench sequence counts at three corners; ``tests/netlist.test``; the ``slack_slow`` and
+       ``slack_fast`` rows of the stock flow, which times the clock gate's gating check
    * - R5
      - Every corner. With both bottom plates low in the dead time a falling plate is held by no
        switch, and its junction into the isolated well forward-biases by up to 1.1 V.
@@ -172,7 +173,8 @@ results table.
        150 fF on vfb.
      - minor
      - Accepted and documented in the note on the comparator's kickback offset.
-     - the model bench, not built yet
+     - the model bench, whose fitted comparator offset (5.55, 3.73 and 7.41 mV at typ, slow and
+       fast) includes the kickback offset; ``model_agreement`` met at three corners
    * - 9
      - Fast. The clock gate and eight kit flip-flops alone take 193 nA, and the mode table
        needed 9 flip-flops.
@@ -180,7 +182,7 @@ results table.
      - One shared five-bit count serves the full-strength run, the arming of pgood and its
        32-period fall; 8 flip-flops, 462 transistors. The current limit is still missed (R3).
      - ctrl bench ``ctrl_transistors`` and ``ctrl_vdd_na`` at fast; ctrl_clock bench for the
-       clock floor
+       clock floor; the controller bench's arming sequence with highs during arming
    * - 10
      - Fast, regulation. A falling plate lands 0.66 V below its rail; no phase order keeps its
        junction off.
@@ -208,11 +210,99 @@ results table.
    * - 14
      - Reset released on a clock edge takes a different first edge at each corner.
      - minor
-     - Belongs to the controller's reset test in Icarus, not built yet.
-     - controller reset test, in ``signoff/pending``
+     - The controller's reset test in Icarus releases rst_n mid-high, mid-low, on the rising and
+       on the falling edge, on the RTL and on the gate-level netlist.
+     - ``controller_reset`` row, ``unknown_outputs`` 0
    * - 15
      - The controller's budget assumed the gate open in 4 of 20 periods; clears and arming open
        it in about 8.
      - minor
      - The ctrl bench runs 20 periods with 4 high decisions and prints how often the gate opens.
      - ctrl bench ``regulation_gate_open``
+
+Review after the pump core was drawn
+------------------------------------
+
+The landed design was run again on a clean clone, its netlists and benches were read, and four
+whole-circuit cases outside the benches (a stopped clock, a Vrst step, load steps, and a train of
+row lines with a supply step) were run at typ, slow, fast and off-corner with the extracted core.
+Every one of those 16 runs ended and each case was graceful. These are its findings.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 30 24
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 16
+     - The crossings and the comparator's mismatch record were run by about 1,000 lines of Tcl
+       that wrote decks, ran ngspice and judged figures beside signoff, which runs extra
+       corners with their passives and mismatch samples itself.
+     - serious
+     - Both records are configurations in ``crossings/`` (``crossings.toml`` with the crossing
+       cases as corners and their checks as rows, ``comparator_mismatch.toml`` with 8 samples),
+       run by ``make crossings`` and ``make comparator-mismatch`` through ``signoff run``. The
+       deck-writing scripts and their tests are removed.
+     - ``make crossings`` and ``make comparator-mismatch`` on commit b68ca87, both SIGNOFF OPEN
+       with only the misses listed in ``signoff/pending`` (``doc/crossings.rst``,
+       ``doc/comparator_mismatch.rst``)
+   * - 17
+     - A testbench with one pulse source for the clock, as a user writes it, stopped with
+       "Timestep too small" in 3 of 3 whole-circuit runs at typ.
+     - serious
+     - The datasheet's section on simulating the IP gives the files to include, the clock built
+       from stacked edges as ``benches/clock_edges.inc`` builds it and why, the options and the
+       cost of a run.
+     - ``doc/datasheet.rst``, Simulating the IP
+   * - 18
+     - Clock stopped for 20 us at fast. Vout fell 155 mV under its target while pgood stayed
+       high, and stayed high through the recovery after the restart.
+     - minor
+     - The datasheet states that regulation and pgood are clocked, that pgood is valid only while
+       clk runs, and what happens after a restart.
+     - ``doc/datasheet.rst``, Clock stops
+   * - 19
+     - Notes named a scratch folder of the machine, so their attempts could not be redone.
+     - minor
+     - No committed file names a machine folder. Each attempt's changed netlist lines are in
+       its note. Where they were no longer in the history they were written again from the
+       note's description, and the note says so.
+     - notes on pump headroom at the crossing, on dead-time junctions and on start-up junctions
+   * - 20
+     - The pump core bench drove rb_pump's phase inputs from ideal sources with no source
+       impedance and a switch timing that was not rb_phases'.
+     - minor
+     - The phases bench prints rb_phases' order and edges at each corner, and the pump core
+       bench drives the phases with that timing through 1 kOhm.
+     - ``pump_current_top`` 0.766 uA at slow, against 0.7 (``signoff sim signoff/rb_pump.toml
+       pump_core --corner slow`` on commit 7e57da8)
+   * - 21
+     - ``model_agreement`` was a lone maximum, so a model far below the transistors passed.
+     - minor
+     - The locked row is now at least -25 and at most 25 mV, and the project's copy follows it.
+     - ``signoff lock``; the model bench at three corners
+   * - 22
+     - Each isolated p-well shares its nBuLay and n-well ring with the stage's pmos on the upper
+       rail, so at start-up, while the upper rail is below the lower, the p-well to nBuLay
+       junction conducts into the substrate. No netlist has this junction.
+     - serious
+     - Measured only. The pump bench prints each p-well's forward bias into its nBuLay, 0.832,
+       0.787 and 0.944 V at typ, slow and fast in the first start-up edges. The kit's isolbox
+       with the drawn areas stopped ngspice at every corner, so the charge is not measured. The
+       circuit fix, each ring on its pair's own lower rail apart from the pmos n-well, is not
+       yet attempted.
+     - pump bench ``pwell_fwd_start_v`` and ``pwell_fwd_ramp_v`` (commit 9497f5e); listed in
+       ``signoff/pending`` as ``pump_startup_junctions``
+   * - 23
+     - A slice frozen for milliseconds holds its switch gates only on coupling capacitors,
+       which leak toward the upper rail, and its next edge then forward-biases a clamp
+       junction as the uncharged first start-up edge does.
+     - serious
+     - Measured only. The pump_frozen bench fires one edge from a slice whose switch gates sit
+       at the upper rail and prints 0.869, 0.797 and 0.904 V at typ, slow and fast. The circuit
+       fix, a static latch on each switch gate, is not yet attempted.
+     - ``pump_frozen`` bench (commit 9497f5e); listed in ``signoff/pending`` as
+       ``pump_frozen_slice``
