@@ -176,3 +176,42 @@ energy: all
 	signoff sim signoff/ronboost.toml model_fit --corner fast --samples 0 -j 1 --out $(ENERGY_OUT)/fast
 	$(TCLSH) model/model_bench.tcl energy \
 		$(ENERGY_OUT)/fast/spec/model_fit/fast/model.params $(ENERGY_OUT)/slow/spec/model_fit/slow/model.params $(ENERGY_OUT)
+
+# Model sweeps for the datasheet: load at typical, and temperature and supply at typical process
+# Each fit folder is kept with a stamp, so the plots can be redrawn without fitting again.
+SWEEP_OUT   ?= $(BUILD)/sweep
+comma       := ,
+SWEEP_TEMPS := 0,27,50,70
+SWEEP_VDDS  := 1.08,1.32
+FIT_SOURCES := model/model_bench.tcl $(wildcard model/fit_*.sp) $(BLOCKS)
+
+.PHONY: sweep-load sweep-conditions
+
+$(SWEEP_OUT)/typ/done: $(FIT_SOURCES) | all
+	@command -v signoff >/dev/null || { echo "error: the signoff command is not on PATH" >&2; exit 1; }
+	signoff sim signoff/ronboost.toml model_fit --corner typ --samples 0 -j 1 --out $(SWEEP_OUT)/typ
+	touch $@
+
+# Two fits run side by side, each with one ngspice at a time.
+$(SWEEP_OUT)/temp/done: $(FIT_SOURCES) | all
+	@command -v signoff >/dev/null || { echo "error: the signoff command is not on PATH" >&2; exit 1; }
+	MODEL_JOBS=1 signoff sim signoff/ronboost.toml model_fit --corner typ --samples 0 --at temp=$(SWEEP_TEMPS) -j 2 \
+		--out $(SWEEP_OUT)/temp
+	touch $@
+
+$(SWEEP_OUT)/vdd/done: $(FIT_SOURCES) | all
+	@command -v signoff >/dev/null || { echo "error: the signoff command is not on PATH" >&2; exit 1; }
+	MODEL_JOBS=1 signoff sim signoff/ronboost.toml model_fit --corner typ --samples 0 --at vdd=$(SWEEP_VDDS) -j 2 \
+		--out $(SWEEP_OUT)/vdd
+	touch $@
+
+sweep-load: $(SWEEP_OUT)/typ/done plot-tools
+	$(TCLSH) model/sweeps.tcl load $(SWEEP_OUT)/typ/spec/model_fit/typ/model.params $(SWEEP_OUT)/load \
+		doc/efficiency_vs_load.png 0 400 25
+
+# The fit at 27 C and 1.2 V is the middle point of both panels.
+sweep-conditions: $(SWEEP_OUT)/temp/done $(SWEEP_OUT)/vdd/done plot-tools
+	$(TCLSH) model/sweeps.tcl conditions $(SWEEP_OUT)/conditions doc/vout_vs_conditions.png \
+		$(foreach temp,$(subst $(comma), ,$(SWEEP_TEMPS)),temp=$(temp) $(SWEEP_OUT)/temp/spec/model_fit/typ_temp_$(temp).0) \
+		vdd=1.2 $(SWEEP_OUT)/temp/spec/model_fit/typ_temp_27.0 \
+		$(foreach vdd,$(subst $(comma), ,$(SWEEP_VDDS)),vdd=$(vdd) $(SWEEP_OUT)/vdd/spec/model_fit/typ_vdd_$(vdd))
