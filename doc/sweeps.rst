@@ -11,6 +11,10 @@ Every model run lasts 1,000 us, starts from the precharge at the target less 90 
 averaged over 100 to 999 us, as in ``make energy``. The efficiency is the load energy over the
 supply energy of that window, and the supply current is the supply charge over the window.
 
+Each fit took 165 to 215 CPU s of ngspice (``fit_cpu_s``), and each model run about 2 s in Icarus.
+The fits are kept in ``build/sweep/`` with a stamp, so the plots are redrawn without fitting again
+until a fit deck, the model bench or a block's netlist changes.
+
 Efficiency against load
 -----------------------
 
