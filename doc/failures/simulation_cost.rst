@@ -78,3 +78,17 @@ relaxed ``reltol`` (half the points), the precharged bench starts and the larges
 from 20 to 100 ns (4 %). Meeting 480 CPU s for the powerup at slow would need about half the
 points or half the cost of each, which means fewer kit cells switching at each clock edge.
 The row ``run_cost`` stays in ``signoff/pending``.
+
+With the model bench and three faults
+-------------------------------------
+
+The CI run of commit 704791e added the model bench at three corners (each a regulation run of the
+whole circuit beside its fit decks), the reservoir fault (the regulation bench at three corners)
+and the controller and flow benches. It took 2,226 s on 8 cores, against the 30 minutes aimed at.
+The spec runs took 1,571 s and the faults 636 s. Each model bench ran its fit decks and its
+regulation run two at a time, so up to 11 ngspice runs shared the 8 cores, and two ngspice runs of
+another job shared the machine for the first 22 minutes. The whole-circuit runs then cost 30 to 50
+% more CPU time than with fewer runs beside them (the powerup at typ took 842 CPU s, against 525 at
+commit ab78aed with a few other runs on the machine). Not fixed. The powerup at slow (811 CPU s at
+commit ab78aed) sets the floor of the spec runs at about 13 minutes, and the faults follow the spec
+runs, so the cost of a whole-circuit time point is still the lever.

@@ -28,9 +28,10 @@ rb_pump is drawn in Magic and simulated from its extracted layout in the whole c
 
 rb_pump is simulated from its drawn layout with the capacitance that Magic extracts; the other
 blocks are simulated from their schematics with estimated wire loads. Every figure below is from
-the sign-off run of `.ci/run` on a clean clone of commit 6635331, on 8 cores (its `spec/table.md`
-and each run's `post.log` and `run.log`). Each row of the specification is judged at the corners
-it names. Figures marked (x) come from runs with the extracted rb_pump.
+the sign-off run of `.ci/run` on a clean clone of commit 704791e, on 8 cores (its `spec/table.md`,
+`spec/values.csv`, `report.json` and each run's logs). Each row of the specification is judged at
+the corners it names. Figures marked (x) come from runs with the extracted rb_pump, and (m) from
+the real-number model. The datasheet, `doc/datasheet.rst`, is the user guide.
 
 | Row | Limit | typ | slow | fast | Status |
 |---|---|---|---|---|---|
@@ -46,25 +47,31 @@ it names. Figures marked (x) come from runs with the extracted rb_pump.
 | supply_current_stretch | at most 0.6 uA at typ | 0.351 | | | stretch, met |
 | droop, rowline `droop_mv` (x) | at most 120 mV | 78.9 | 75.4 | 83.0 | met |
 | recovery, rowline `recovery_us` (x) | at most 30 us | 0 | 0 | 0 | met |
-| model_agreement | at most 25 mV | | | | open: the model is not built |
-| controller_bench, controller_reset | 0 | | | | open: not built |
-| flow_violations, slack_slow, slack_fast | 0, at least 0 ns | | | | open: the flow is not run |
+| model_agreement, model `vout_error_mv` (m against x) | +-25 mV | +0.97 | -0.88 | +1.81 | met |
+| controller_bench, controller `failures` | 0 | 0 | | | met |
+| controller_reset, controller `unknown_outputs` | 0 | 0 | | | met |
+| flow_violations, flow `violations` | 0 | 0 | | | met |
+| slack_slow, slack_fast, flow `slack_slow_ns`, `slack_fast_ns` | at least 0 ns | 0.551, 0.116 | | | met |
 
-The verdict of `signoff run signoff/ronboost.toml` was SIGNOFF OPEN, with every transistor row
-met and only the rows of the parts not built yet open. That of `signoff run
-signoff/rb_pump.toml` was SIGNOFF PASS: zero DRC errors in the kit's KLayout decks, an LVS match
-(28 nmos, 60 pmos, 28 cap_cmim), 25,397 um2, the row `pump_current_top` at slow met with
-0.768 uA against 0.7, and the layout fault (a cross-coupled pair's gates crossed) caught by LVS.
+The verdict of `signoff run signoff/ronboost.toml` was SIGNOFF PASS: every row met, the lock
+clean, and the three planted faults caught. The comparator's inputs swapped gave `error_mv`
+-580.9 mV at typ (function_typ), the reservoir built with 6 units in place of 25 gave a ripple of
+111.8 mV at fast (ripple), and the full-strength count that never clears gave 3,776 failures of
+the controller bench (controller_bench). The verdict of `signoff run signoff/rb_pump.toml` was
+SIGNOFF PASS: zero DRC errors in the kit's KLayout decks, an LVS match, 25,397 um2, the row
+`pump_current_top` at slow met with 0.766 uA against 0.7 (phases with rb_phases' timing through
+1 kOhm), and the layout fault (a cross-coupled pair's gates crossed) caught by LVS.
 
-All 18 whole-circuit runs and the fault run ran to their ends, the rowline bench at slow included,
-which stopped at 18.0104 us in the CI runs of commits a30e9cb and e0b7236 and runs since the
-comparator's regeneration was slowed. Runs stopping in ngspice are review finding R1. It is not
-closed: the offset sweep of sample 3 in `make comparator-mismatch` stopped while it climbed on
-purpose through a vout below the comparator's working range, and a comparator deck kept outside
-the project still stopped in 1 of 8 samples at vout 2.43 V on its ramp (notes on
-clock-edge stops and on comparator regeneration stops in `doc/failures/`, and `signoff/pending`).
-The planted circuit fault (comparator inputs swapped) was caught: its power-up at typical never
-settled, pgood was low at the end, and `error_mv` over the last pulse periods was -581 mV.
+The model's mean regulated Vout was 2.6982, 2.8194 and 2.5639 V at typ, slow and fast, against
+2.6972, 2.8203 and 2.5621 V from the transistors in the model bench's own regulation runs. The
+stock flow placed and routed rb_ctrl in 1,127 um2 of cells; the slacks are the hold slacks, the
+worst at both corners (setup slack is about 398 ns).
+
+All 18 whole-circuit runs, the 3 model-bench regulation runs and the 4 fault runs ran to their
+ends. Runs stopping in ngspice are review finding R1. It is not closed outside CI: the offset
+sweep of sample 3 in `make comparator-mismatch` stopped while it climbed on purpose through a
+vout below the comparator's working range (notes on clock-edge stops and on comparator
+regeneration stops in `doc/failures/`, and `signoff/pending`).
 
 A recovery of 0 us means that the mean Vout of every clock period after the row-line step stayed
 in the band. `settle_ns` was 498.9 to 499.6 ns in every regulation run, against at least 400.
@@ -72,36 +79,34 @@ in the band. `settle_ns` was 498.9 to 499.6 ns in every regulation run, against 
 `stress_v`, the largest voltage between two terminals of any sg13_hv device, was at most 2.89 V
 (powerup, slow) in the powerup and rowline benches, against 3.3 V.
 
-Each run's cost, from its `sim_cpu_s`, `sim_points` and `sim_length_us`, with the 18 runs
-sharing the 8 cores:
+Each run's cost, from its `sim_cpu_s` and `sim_length_us`, with the runs sharing the 8 cores:
 
 | Bench | CPU s (simulated us) | CPU s a microsecond | Budget |
 |---|---|---|---|
-| powerup typ, slow, fast | 668 (75), 994 (100), 562 (75) | 8.9, 9.9, 7.5 | 480, missed |
-| regulation typ, slow, fast | 317 (37), 259 (28), 351 (47) | 8.6, 9.2, 7.5 | 300, 2 of 3 missed |
-| regulation, samples 1 to 8 at typ | 325 to 337 (37) | 8.8 to 9.1 | 300, missed |
-| rowline typ, slow, fast | 359 (37.7), 429 (41.7), 305 (36.7) | 9.5, 10.3, 8.3 | 300, missed |
-| noload typ | 332 (45) | 7.4 | 300, missed |
-| fault, powerup typ patched | 515 (75) | 6.9 | 480, missed |
+| powerup typ, slow, fast | 842 (75), 1,277 (100), 725 (75) | 11.2, 12.8, 9.7 | 480, missed |
+| regulation typ, slow, fast | 461 (37), 363 (28), 507 (47) | 12.5, 13.0, 10.8 | 300, missed |
+| regulation, samples 1 to 8 at typ | 368 to 497 (37) | 9.9 to 13.4 | 300, missed |
+| rowline typ, slow, fast | 469 (37.7), 539 (41.7), 422 (36.7) | 12.4, 12.9, 11.5 | 300, missed |
+| noload typ | 452 (45) | 10.0 | 300, missed |
+| model bench typ, slow, fast (fits and regulation, `cost_cpu_s`) | 769, 691, 515 | | |
+| faults, patched powerup typ and regulation | 594, and 263 to 367 | | |
 
-The budget is listed as missed in `signoff/pending`. The same runs cost more or less with the
-load on the machine: the regulation bench at typical took 353 CPU s alone on this machine, and
-the rowline at slow 970 CPU s beside other work (note on simulation cost). The whole of `.ci/run`
-took 27 minutes (1,627 s) on 8 cores. Its 19 ngspice runs add up to 2.1 CPU hours, so it would
-take about 65 minutes on 2 cores.
-
-The CI run of commit 3f06a7b, after the benches' clock edges moved into one include file, gave
-every figure of `spec/values.csv` unchanged, and the fault run again -581 mV. Its whole-circuit
-runs cost 233 to 825 CPU s, and `.ci/run` took 24 minutes (1,429 s).
+The whole of `.ci/run` took 37 minutes (2,226 s) on 8 cores, against the 30 minutes aimed at.
+Two ngspice runs of another job shared the machine for its first 22 minutes, and each model
+bench ran two ngspice jobs beside the other runs, so the machine carried up to 11 runs on 8 cores
+and the runs cost 30 to 50 % more CPU time than with fewer runs beside them (the powerup at typ
+took 525 CPU s at commit ab78aed with a few other runs on the machine). The cost budget and the CI
+duration are listed as missed in `signoff/pending` (note on simulation cost).
 
 The controller draws 177 nA at typical and 474 nA at fast (`ctrl_vdd_na` of the ctrl bench,
 `signoff sim signoff/ronboost.toml ctrl` at commit 583e7d8), over its budget of 100 and 330 nA
 after three recorded attempts; see the note on controller current.
 
-![vout and pgood powering up at the typical corner](doc/powerup_typ.png)
+![vout and pgood powering up at typ, slow and fast](doc/powerup_corners.png)
 
-The plot was written by `benches/plot.tcl` from the powerup run at typical of that CI run
-(commit 6635331).
+The plot was written by `benches/plot.tcl` from `signoff sim signoff/ronboost.toml powerup
+--corner C --samples 0` at commit ab78aed, whose circuits are those of the CI run above
+(`make powerup-corners` runs the same). `make powerup` draws the typical curve alone.
 
 ## Principal budget
 
@@ -127,17 +132,16 @@ With the holds on the pump's m nodes (commit 1220c81, the same bench command) th
 The slow target is 0.17 V below the 3.0 V bound. The margins are thin: 3 % on the slow regulation
 slice, 9 % on both slices together, and 3.5 % on the fast charge per edge. At the crossing of the
 slow process with bcs passives both slow figures fall below their need (note on pump headroom at
-the crossing). The whole circuit still meets its rows there: with the decks that
-`benches/crossings.tcl` writes for that case (all blocks from their schematics, circuits of commit
-223e7ce), the powerup bench gave `startup_us` 71.5 and `error_mv` -5.6, the regulation bench
+the crossing). The whole circuit still meets its rows there: with decks written for that case
+by the crossings script of commit 223e7ce (all blocks from their schematics), the powerup bench gave `startup_us` 71.5 and `error_mv` -5.6, the regulation bench
 `error_mv` -7.2, `ripple_mv` 14.6 and `efficiency_pct` 42.2, and the rowline bench `droop_mv` 91.0
 and `recovery_us` 0, each measured by `benches/measure.tcl`.
 
 ## Getting started
 
-You need the tools of this machine's kind on PATH (ngspice, Yosys, Magic, tclsh) with the kit in
-`$PDK_ROOT/ihp-sg13g2`, and the sign-off command `signoff`, which the project needs and does not
-contain. Two commands do the whole set-up and the main work:
+You need the tools of this machine's kind on PATH (ngspice, Yosys, Magic, Icarus Verilog, OpenROAD,
+tclsh) with the kit in `$PDK_ROOT/ihp-sg13g2` and the stock OpenROAD flow in `$FLOW_HOME`, and the
+sign-off command `signoff`, which the project needs and does not contain. Two commands do the whole set-up and the main work:
 
 ```
 make powerup    # the whole circuit powering up at typical, plot in build/powerup/powerup_typ.png
@@ -146,8 +150,8 @@ make test       # the project's own tests; .ci/run calls this after the sign-off
 
 `make powerup` installs gnuplot-nox from Debian if it is missing, builds the controller netlist
 and the rb_pump layout, runs the powerup bench at the typical corner through `signoff sim`, and plots vout and pgood.
-`make test` runs the tests of the project's own measurement scripts and of the build's kit
-checks, and closes with a line of the form `tests: N passed, N failed`.
+`make test` runs the tests of the project's own measurement, fitting, flow-report and record
+scripts and of the build's kit checks, and closes with a line of the form `tests: N passed, N failed`.
 
 The full sign-off is `signoff run signoff/ronboost.toml` for the whole circuit and `signoff run
 signoff/rb_pump.toml` for the drawn pump (DRC, LVS, its own row and the layout fault), which
@@ -155,10 +159,19 @@ signoff/rb_pump.toml` for the drawn pump (DRC, LVS, its own row and the layout f
 row, cell and fault that is not met or not built yet is listed in `signoff/pending`, which CI
 prints.
 
-Three longer runs stay outside CI and write their results into `doc/`: `make crossings` (each
-block bench at the three corner crossings, `doc/crossings.rst`), `make comparator-mismatch` (the
-comparator over the 8 mismatch samples, `doc/comparator_mismatch.rst`) and `make layout-plot`
-(the layout picture, `doc/rb_pump_layout.png`).
+The user guide is the datasheet, `doc/datasheet.rst`. These longer runs stay outside CI and write
+their results into `doc/`:
+
+| Command | Runs | Record |
+|---|---|---|
+| `make crossings` | `signoff run crossings/crossings.toml`, every block bench at the crossings of the corners | `doc/crossings.rst` |
+| `make comparator-mismatch` | `signoff run crossings/comparator_mismatch.toml`, the comparator over 8 mismatch samples | `doc/comparator_mismatch.rst` |
+| `make energy` | the model at fast with the tracked and with the slow corner's target | `doc/energy.rst` |
+| `make powerup-corners` | the powerup bench at typ, slow and fast | `doc/powerup_corners.png` |
+| `make layout-plot` | the layout picture | `doc/rb_pump_layout.png` |
+
+`make model`, `make controller` and `make flow` build and run the model, the controller's benches
+and the stock flow alone (`doc/model.rst`, `doc/controller.rst`).
 
 ## Benches
 
@@ -178,11 +191,16 @@ and sources 10 nA into ibias with 1 GOhm beside it. Each writes its waveforms to
 | rowline | whole, 200 nA, vout precharged 90 mV under the target, a 1 pF row line switched on by an sg13_hv_pmos | `target_v`, `droop_mv`, `recovery_us`, `stress_v` |
 | replica | rb_replica into the comparator's input capacitor | `target_v`, `vgs_mv` |
 | comparator | rb_comparator, vfb driven through rb_replica | `vfb_err_mv`, `delay_ns`, `offset_mv`, `rdy_on_v`, `ivout_na`, `ivdd_na` |
-| pump | rb_phases and rb_pump from kit toggle flip-flops, vout held (run with `--schematic`, as it probes devices by name) | `q_reg_pc`, `i_reg_ua`, `i_both_ua`, `ratio_reg`, `junction_fwd_v` and its start, regulation and full-strength parts, `well_charge_pc` and its parts |
-| pump_core (in `signoff/rb_pump.toml`) | the extracted rb_pump alone from ideal phases, vout held at the top of the slow band | `i_both_ua` |
-| phases | rb_phases from kit flip-flops, loaded by rb_pump, mode changes | `runt_ns`, `dead_min_ns`, `frozen`, `iphases_na` |
+| pump | rb_phases and rb_pump from kit toggle flip-flops, vout held (run with `--schematic`, as it probes devices by name) | `q_reg_pc`, `i_reg_ua`, `i_both_ua`, `ratio_reg`, `junction_fwd_v` and its start, regulation and full-strength parts, `well_charge_pc` and its parts, `pwell_fwd_start_v` and `pwell_fwd_ramp_v` (each isolated p-well into its nBuLay) |
+| pump_frozen | one slice frozen with its switch gates at the upper rail, firing one edge (`--schematic`) | `frozen_junction_fwd_v` |
+| pump_core (in `signoff/rb_pump.toml`) | the extracted rb_pump alone, its phases with rb_phases' measured order and edges through 1 kOhm, vout held at the top of the slow band | `i_both_ua` |
+| phases | rb_phases from kit flip-flops, loaded by rb_pump, mode changes | `runt_ns`, `dead_min_ns`, `frozen`, `iphases_na`, and the switch and plate timing that pump_core uses |
 | ctrl | rb_ctrl at transistor level through a scripted sequence | `ctrl_vdd_na`, `ctrl_idle_na`, `ctrl_transistors`, `regulation_gate_open`, sequence counts |
 | ctrl_clock | the controller's clock gate and eight flip-flops alone, gate open then closed | `clock_open_fc`, `clock_closed_na`, `clock_floor_na` |
+| model (command) | the fit decks of each block, the model in Icarus and the regulation deck with the extracted rb_pump | `vout_error_mv`, the fitted parameters |
+| model_fit (command) | the fit decks alone, for `make energy` | the fitted parameters |
+| controller (command, no corners) | the controller's self-checking bench around the model and its reset test, in Icarus | `failures`, `unknown_outputs` |
+| flow (command, no corners) | rb_ctrl through the stock OpenROAD flow | `violations`, `slack_slow_ns`, `slack_fast_ns` |
 
 Only powerup starts unprepared. The other whole-circuit benches also start from 0 V with the same
 supply ramp and reset, but `benches/precharge.inc` adds an sg13_hv_pmos switch that precharges
@@ -251,7 +269,10 @@ The band is the target plus or minus 75 mV.
 | circuits/ | one block a file, and the top cell `ronboost.spice` |
 | layout/ | the Magic script that draws rb_pump, and the script that plots it |
 | rtl/ | the controller and the scripts that turn it into a transistor-level subcircuit |
+| model/ | the real-number model, its fit decks and its command bench |
+| flow/ | the stock OpenROAD configuration, constraints and script of rb_ctrl |
 | benches/ | ngspice decks, and the Tcl measurement and plot scripts |
-| signoff/ | the locked limits, the sign-off configuration and the pending list |
-| tests/ | tests of the measurement scripts, their cases and the planted faults |
-| doc/ | the design review table and the design notes |
+| signoff/ | the locked limits, the sign-off configurations and the pending list |
+| crossings/ | the configurations of the crossings and of the comparator's mismatch record, outside CI |
+| tests/ | the controller's bench and reset test, tests of the project's own scripts, their cases and the planted faults |
+| doc/ | the datasheet, the design review table, the design notes and the plots |
