@@ -87,8 +87,8 @@ whole circuit beside its fit decks), the reservoir fault (the regulation bench a
 and the controller and flow benches. It took 2,226 s on 8 cores, against the 30 minutes aimed at.
 The spec runs took 1,571 s and the faults 636 s. Each model bench ran its fit decks and its
 regulation run two at a time, so up to 11 ngspice runs shared the 8 cores, and two ngspice runs of
-another job shared the machine for the first 22 minutes. The whole-circuit runs then cost 30 to 50
-% more CPU time than with fewer runs beside them (the powerup at typ took 842 CPU s, against 525 at
+another job shared the machine for the first 22 minutes. The whole-circuit runs then cost 30 to
+50 % more CPU time than with fewer runs beside them (the powerup at typ took 842 CPU s, against 525 at
 commit ab78aed with a few other runs on the machine). Not fixed. The powerup at slow (811 CPU s at
 commit ab78aed) sets the floor of the spec runs at about 13 minutes, and the faults follow the spec
 runs, so the cost of a whole-circuit time point is still the lever.

@@ -168,6 +168,8 @@ their results into `doc/`:
 | `make comparator-mismatch` | `signoff run crossings/comparator_mismatch.toml`, the comparator over 8 mismatch samples | `doc/comparator_mismatch.rst` |
 | `make energy` | the model at fast with the tracked and with the slow corner's target | `doc/energy.rst` |
 | `make powerup-corners` | the powerup bench at typ, slow and fast | `doc/powerup_corners.png` |
+| `make sweep-load` | the model at typ from 0 to 400 nA of load | `doc/sweeps.rst`, `doc/efficiency_vs_load.png` |
+| `make sweep-conditions` | the model at typ from 0 to 70 C and from 1.08 to 1.32 V | `doc/sweeps.rst`, `doc/vout_vs_conditions.png` |
 | `make layout-plot` | the layout picture | `doc/rb_pump_layout.png` |
 
 `make model`, `make controller` and `make flow` build and run the model, the controller's benches
