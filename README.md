@@ -98,6 +98,9 @@ and the runs cost 30 to 50 % more CPU time than with fewer runs beside them (the
 took 525 CPU s at commit ab78aed with a few other runs on the machine). The cost budget and the CI
 duration are listed as missed in `signoff/pending` (note on simulation cost).
 
+The CI run of commit 56523b1, after the datasheet and the sweeps, with no other job on the machine,
+gave the same verdicts and figures and took 35 minutes (2,078 s), still over the 30 aimed at.
+
 The controller draws 177 nA at typical and 474 nA at fast (`ctrl_vdd_na` of the ctrl bench,
 `signoff sim signoff/ronboost.toml ctrl` at commit 583e7d8), over its budget of 100 and 330 nA
 after three recorded attempts; see the note on controller current.
