@@ -10,6 +10,7 @@ namespace eval model {
     variable energy_stop_us 1000.0
     variable energy_from_us 100.0
     variable energy_load_a 200e-9
+    variable agreement_periods 3
 }
 
 source [file join $model::root benches measure.tcl]
@@ -44,10 +45,18 @@ proc model::flatten {path} {
     return $lines
 }
 
-# Write a run deck: the title, the corner's header and netlist, parameters, then the deck body
-proc model::write_deck {source folder params} {
+# Write a run deck: the title, the corner's header and netlist, parameters, then the deck body,
+# with its own run length in place of the deck's when stop is given (seconds)
+proc model::write_deck {source folder params {stop {}}} {
     file mkdir $folder
     set lines [flatten $source]
+    if {$stop ne ""} {
+        set index [lsearch -regexp $lines {^\.param tstop=}]
+        if {$index < 0} {
+            error "[file tail $source] sets no tstop"
+        }
+        lset lines $index [format ".param tstop=%.6gu" [expr {1e6 * $stop}]]
+    }
     set deck [list [lindex $lines 0] \
         ".include $::env(SIGNOFF_HEADER)" \
         ".include $::env(SIGNOFF_NETLIST)"]
@@ -469,13 +478,32 @@ proc model::deck_setting {deck name vdd} {
     return [expr $body]
 }
 
-# Measure regulation as the regulation bench does, on transistor or model waves
-proc model::regulation {path} {
+# Length of the transistor run for the agreement. The regulation deck runs long enough for five
+# pulse periods after its loop settles; the agreement needs three, which end at 28.5, 23.5 and
+# 33.5 us at typ, slow and fast in the regulation deck's runs (signoff sim signoff/ronboost.toml
+# regulation --corner C --samples 0 on commit 985ef4f), and each stop leaves about one more
+# period (2 to 3, 1 to 2 and 4 us).
+proc model::agreement_stop {vdd} {
+    if {![string is double -strict $vdd] || $vdd <= 0} {
+        error "the supply is no positive number: $vdd"
+    }
+    if {$vdd < 1.1} {
+        return 25.5e-6
+    }
+    if {$vdd > 1.3} {
+        return 38e-6
+    }
+    return 31e-6
+}
+
+# Measure regulation as the regulation bench does, over all whole pulse periods after the loop
+# settles (at least the given count), on transistor or model waves
+proc model::regulation {path {periods {}}} {
     set columns {time v(clk) v(vout) v(xdut.vfb) v(vrst_src) v(vdd_src) v(xdut.sr) v(xdut.sb) v(xdut.dec) v(pgood) i(vsupply) i(vload) v(precharge_gate)}
     set data [measure::read_waves $path $columns]
     set edges [measure::pump_edges $data]
     set settled [measure::first_low_decision $data [measure::switch_open $data]]
-    lassign [measure::pulse_window $edges $settled] from to
+    lassign [measure::pulse_window $edges $settled 1e99 $periods] from to
     set figures [measure::regulation $data $from $to]
     dict set figures vout_v [expr {[dict get $figures target_v] + [dict get $figures error_mv] / 1000.0}]
     dict set figures efficiency_pct [measure::efficiency $data $from $to]
@@ -493,12 +521,14 @@ proc model::report {prefix figures} {
 # Fit, run the model and the transistors at the corner, and compare mean regulated vout
 proc model::agreement {folder} {
     variable root
+    variable agreement_periods
     set started [clock milliseconds]
     set vdd $::env(SIGNOFF_VDD)
     set deck_source [file join $root benches regulation.sp]
+    set stop [agreement_stop $vdd]
 
-    # Run the regulation deck beside the fits, or before them with one job
-    set regulation [write_deck $deck_source [file join $folder regulation] {}]
+    # Run the regulation deck, to the agreement's stop, beside the fits, or before them with one job
+    set regulation [write_deck $deck_source [file join $folder regulation] {} $stop]
     if {$model::jobs == 1} {
         run_decks [list $regulation]
         set fitted [fit $folder]
@@ -522,17 +552,16 @@ proc model::agreement {folder} {
 
     # Measure the transistors
     puts "model: the transistor run has rb_pump from its extracted layout and the other blocks from their schematics"
-    set transistors [regulation [file join $folder regulation waves.dat]]
+    set transistors [regulation [file join $folder regulation waves.dat] $agreement_periods]
     report extracted $transistors
 
     # Run the model over the same time with the same precharge
-    set stop [deck_setting $deck_source tstop $vdd]
     set precharge [expr {[deck_setting $deck_source target $vdd] - 0.09}]
     set image [compile $folder]
     puts "model: running the real-number model in Icarus"
     simulate $image +params=[file join $folder model.params] +waves=[file join $folder model_waves.dat] \
         +vdd=$vdd +vrst=$::env(SIGNOFF_VRST) +precharge_v=$precharge +stop_us=[expr {1e6 * $stop}]
-    set modelled [regulation [file join $folder model_waves.dat]]
+    set modelled [regulation [file join $folder model_waves.dat] $agreement_periods]
     report model $modelled
 
     puts [format "vout_error_mv = %.4f" [expr {1000.0 * ([dict get $modelled vout_v] - [dict get $transistors vout_v])}]]

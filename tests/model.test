@@ -200,6 +200,31 @@ test deck-setting-length {the regulation deck's length at fast} -body {
     close_to 47e-6 [model::deck_setting [file join $here .. benches regulation.sp] tstop 1.32] 1e-12
 } -result 1
 
+test agreement-stop {the agreement's transistor run is shorter than the regulation deck at each supply} -body {
+    list [close_to 25.5e-6 [model::agreement_stop 1.08] 1e-12] [close_to 31e-6 [model::agreement_stop 1.2] 1e-12] \
+        [close_to 38e-6 [model::agreement_stop 1.32] 1e-12]
+} -result {1 1 1}
+
+test agreement-stop-garbled {a supply that is no number fails} -body {
+    model::agreement_stop 1.2V
+} -returnCodes error -match glob -result {the supply is no positive number*}
+
+test write-deck-stop {the written deck runs to the given stop, once, with the header first} -setup {
+    set ::env(SIGNOFF_HEADER) header.spice
+    set ::env(SIGNOFF_NETLIST) netlist.spice
+} -body {
+    set deck [model::write_deck [file join $here .. benches regulation.sp] [makeDirectory deck_stop] {} 31e-6]
+    set lines [split [model::slurp $deck] "\n"]
+    list [lsearch -all -inline -regexp $lines {^\.param tstop=}] [lindex $lines 1]
+} -result {{{.param tstop=31u}} {.include header.spice}}
+
+test write-deck-no-tstop {a deck with no tstop cannot take a stop} -setup {
+    set ::env(SIGNOFF_HEADER) header.spice
+    set ::env(SIGNOFF_NETLIST) netlist.spice
+} -body {
+    model::write_deck [file join $cases top.sp] [makeDirectory deck_no_stop] {} 31e-6
+} -returnCodes error -result {top.sp sets no tstop}
+
 # Compile the model once for the runs below
 set image [model::compile [makeDirectory model_build]]
 

@@ -92,3 +92,56 @@ another job shared the machine for the first 22 minutes. The whole-circuit runs 
 commit ab78aed with a few other runs on the machine). Not fixed. The powerup at slow (811 CPU s at
 commit ab78aed) sets the floor of the spec runs at about 13 minutes, and the faults follow the spec
 runs, so the cost of a whole-circuit time point is still the lever.
+
+The CI duration against its aim
+-------------------------------
+
+``signoff run signoff/ronboost.toml`` runs its spec check first and its planted faults after it.
+In the CI run of commit 56523b1 (2,078 s, nothing else on the machine) the spec check took about
+1,450 s and the faults about 610 s; the build, ``signoff run signoff/rb_pump.toml`` (9 s alone at
+commit 985ef4f) and ``make test`` (5 s) take the rest.
+
+The spec check starts its 21 runs in the order of the specification's rows, eight at a time: the
+powerup at three corners, the regulation bench at three corners and its 8 mismatch samples, the
+noload bench, the rowline bench at three corners, then the model bench at three corners, the
+controller bench (9 s) and the flow (72 s). The powerup at slow, 100 us long, is the longest
+run and starts first. The model benches start last, after the mismatch samples, and the one at
+fast, whose regulation deck is the longest of the three (47 us), ended the check. The faults then
+run five runs on the 8 cores; the comparator fault's patched powerup at typ is the longest. The
+two stages therefore last at least the powerup at slow plus the patched powerup at typ. The first
+cost 811 CPU s alone (commit ab78aed), 983 with four to six other runs beside it (commit 985ef4f)
+and 1,277 in the CI run of commit 704791e; the second 515 and 594 in the CI runs of commits
+78a065f and 704791e. Together they take 22 to 31 minutes before anything else, so the aim of 30
+minutes holds only where the runs cost close to what they cost alone. The powerup at slow cannot
+be shorter: its window needs five whole pulse periods after pgood rises at 71.5 us plus 3 us,
+which end at 83.5 us, and a shorter run would fail any start-up later than about 75 us, where
+the startup row allows 120.
+
+Three attempts on the duration were made at commit 985ef4f:
+
+1. The comparator fault aimed at the regulation row, as the plan's table of faults has it, in
+   place of function_typ (``fails = "spec:regulation"`` for ``fails = "spec:function_typ"`` in
+   the comparator fault's entry of ``signoff/ronboost.toml``), so that the faults would end with
+   the reservoir fault's regulation runs. On a copy with the fault's patch applied, ``signoff sim
+   signoff/ronboost.toml regulation --corner typ --samples 0`` stopped in ngspice at 0.779 us
+   ("Timestep too small", trouble with node vdd). The run's deck, rerun by plain ngspice to
+   0.7794 us with every node saved, shows the controller's clock gate (sg13g2_lgcp_1, its nodes
+   net3 from 0.40 to 0.43 V and int_gate from 0.19 to 0.17 V) resolving in the supply ramp at
+   steps of 10 ns, the stop of the note on clock-edge stops, here in a circuit with a deliberate
+   bug. A run that stops gives no value, which signoff does not count as a catch, and the
+   precharged benches find their window only after dec falls, which a swapped comparator need not
+   do. Not kept: the fault stays aimed at function_typ. The stop was not fixed, because it lies
+   in the faulty copy and the unpatched regulation runs finish.
+2. The model bench's regulation deck run only as long as the agreement needs: three whole pulse
+   periods, to 31, 25.5 and 38 us at typ, slow and fast in place of the deck's 37, 28 and 47 us
+   (``model::agreement_stop`` and ``agreement_periods`` in ``model/model_bench.tcl``, and
+   ``write_deck`` replacing the deck's ``.param tstop``). ``signoff sim signoff/ronboost.toml
+   model --corner C --samples 0`` on the changed bench ran the deck in 259, 238 and 284 CPU s at
+   typ, slow and fast, against 304, 310 and 436 for the whole deck (``signoff sim
+   signoff/ronboost.toml regulation --corner C --samples 0``, the same day, with up to five other
+   runs on the machine), and printed ``vout_error_mv`` +2.46, -0.34 and +3.04 mV over the
+   transistors' windows of 20.5 to 28.5, 20.5 to 23.5 and 20.5 to 37.5 us.
+3. The powerup at typ and fast run to 70 us in place of 75 (``.param tstop={vdd < 1.1 ? 100u :
+   70u}`` in ``benches/powerup.sp``). Their runs to 75 us held eight and seven whole pulse periods
+   after the settling time, where five are needed; 70 us holds six. This shortens the
+   comparator fault's patched run, the longest of the faults, by a fifteenth.
