@@ -7,10 +7,10 @@ vload vout load 0
 bload load 0 i=200n*min(1, max(0, v(load)) / 0.1)
 
 .save v(clk) v(vout) v(xdut.vfb) v(vrst_src) v(vdd_src) v(xdut.sr) v(xdut.sb) v(xdut.dec) v(pgood) i(vsupply) i(vload)
-* The run must hold five whole pulse periods from 3 us after pgood rises. At typ and fast, 70 us
-* holds six (51.5 to 69.5 us and 42.5 to 67.5 us in the runs of signoff sim signoff/ronboost.toml
-* powerup --corner C --samples 0 on commit 985ef4f, which ran to 75 us).
-.param tstop={vdd < 1.1 ? 100u : 70u}
+* The run must hold five whole pulse periods from 3 us after pgood rises. They end at 66.5 us at
+* typ and 63.5 us at fast (signoff sim signoff/ronboost.toml powerup --corner C --samples 0 on
+* commit 985ef4f, which ran to 75 us), so 70 and 66 us hold them with 3.5 and 2.5 us to spare.
+.param tstop={vdd < 1.1 ? 100u : vdd > 1.3 ? 66u : 70u}
 .tran 5n {tstop} 0 10n
 
 .control

@@ -13,7 +13,11 @@ vload vout load 0
 bload load 0 i=200n*min(1, max(0, v(load)) / 0.1)
 
 .save v(clk) v(vout) v(xdut.vfb) v(vrst_src) v(vdd_src) v(xdut.sr) v(xdut.sb) v(xdut.dec) v(pgood) i(vsupply) i(vload) v(precharge_gate)
-.param tstop={vdd < 1.1 ? 28u : vdd > 1.3 ? 47u : 37u}
+* The run must hold five whole pulse periods from the first low decision after the switch opens.
+* At fast they end at 41.5 us (signoff sim signoff/ronboost.toml regulation --corner fast
+* --samples 0 on commit 985ef4f, and the CI run of commit 0eeec6b, which ran to 47 us), so 44 us
+* holds them with 2.5 us to spare; at typ and slow they end at 34.5 and 26.5 us.
+.param tstop={vdd < 1.1 ? 28u : vdd > 1.3 ? 44u : 37u}
 .tran 5n {tstop} 0 10n
 
 .control

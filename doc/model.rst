@@ -238,8 +238,8 @@ with rb_pump extracted), then the model in Icarus over the same time with the sa
 Vout (``model/rb_model_tb.sv``). The model's testbench writes its waves in the columns of the
 regulation deck, so ``benches/measure.tcl`` finds both windows by the same rule: whole pulse
 periods from the first low decision after the precharge switch opens to the end of the run, at
-least three. The regulation deck runs to its own stop of 37, 28 and 47 us at typ, slow and fast
-for five pulse periods; the model bench runs it to 31, 25.5 and 38 us
+least three. The regulation deck runs to its own stop of 37, 28 and 44 us at typ, slow and fast
+for five pulse periods; the model bench runs it to 31, 25.5 and 35 us
 (``model::agreement_stop``), which holds three with about one period to spare, so that its
 transistor run, the longest part of the bench, ends sooner. The
 row ``model_agreement`` holds ``vout_error_mv``, the model's mean Vout over its window minus the

@@ -481,8 +481,8 @@ proc model::deck_setting {deck name vdd} {
 # Length of the transistor run for the agreement. The regulation deck runs long enough for five
 # pulse periods after its loop settles; the agreement needs three, which end at 28.5, 23.5 and
 # 33.5 us at typ, slow and fast in the regulation deck's runs (signoff sim signoff/ronboost.toml
-# regulation --corner C --samples 0 on commit 985ef4f), and each stop leaves about one more
-# period (2 to 3, 1 to 2 and 4 us).
+# regulation --corner C --samples 0 on commit 985ef4f) and at 29.5, 21.5 and 32.5 us in the
+# model's (the CI run of commit 0eeec6b). Each stop leaves 1.5 us or more to spare.
 proc model::agreement_stop {vdd} {
     if {![string is double -strict $vdd] || $vdd <= 0} {
         error "the supply is no positive number: $vdd"
@@ -491,7 +491,7 @@ proc model::agreement_stop {vdd} {
         return 25.5e-6
     }
     if {$vdd > 1.3} {
-        return 38e-6
+        return 35e-6
     }
     return 31e-6
 }

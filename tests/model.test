@@ -197,12 +197,12 @@ test deck-setting {the regulation deck's precharge target at slow} -body {
 } -result 2.826
 
 test deck-setting-length {the regulation deck's length at fast} -body {
-    close_to 47e-6 [model::deck_setting [file join $here .. benches regulation.sp] tstop 1.32] 1e-12
+    close_to 44e-6 [model::deck_setting [file join $here .. benches regulation.sp] tstop 1.32] 1e-12
 } -result 1
 
 test agreement-stop {the agreement's transistor run is shorter than the regulation deck at each supply} -body {
     list [close_to 25.5e-6 [model::agreement_stop 1.08] 1e-12] [close_to 31e-6 [model::agreement_stop 1.2] 1e-12] \
-        [close_to 38e-6 [model::agreement_stop 1.32] 1e-12]
+        [close_to 35e-6 [model::agreement_stop 1.32] 1e-12]
 } -result {1 1 1}
 
 test agreement-stop-garbled {a supply that is no number fails} -body {

@@ -145,3 +145,21 @@ Three attempts on the duration were made at commit 985ef4f:
    70u}`` in ``benches/powerup.sp``). Their runs to 75 us held eight and seven whole pulse periods
    after the settling time, where five are needed; 70 us holds six. This shortens the
    comparator fault's patched run, the longest of the faults, by a fifteenth.
+
+The CI run of commit 0eeec6b, with attempts 2 and 3 and nothing else on the machine, took 1,827 s
+(30.5 minutes): the spec check 1,147 s and the faults 662 s, ``signoff run
+signoff/rb_pump.toml`` 9 s. Both verdicts were SIGNOFF PASS with every fault caught. In the spec
+check the path that ended last was the powerup at fast (497 CPU s), then mismatch sample 8 (372),
+which started when it ended, then the model bench at fast (272 s), which started after sample 8.
+signoff gives each fault's run ``-j 2`` (8 cores over 3 faults), so the reservoir fault's three
+regulation runs ran two and then one: slow (274 CPU s) and then fast (382) ended the faults, 70 s
+after the comparator fault's patched powerup at typ (588 CPU s for 70 us).
+
+4. Each run on those two paths cut to its measurement's need with a little to spare, from the
+   pulse edges of that CI run: the regulation deck at fast to 44 us (``vdd > 1.3 ? 44u`` in
+   ``benches/regulation.sp``; its five periods end at 41.5 us, and on those waves the window of
+   five periods gives ``efficiency_pct`` 26.38 against 26.23 over six, and the reservoir fault's
+   ripple stays 111.79 mV over 15.5 to 40.5 us), the powerup at fast to 66 us (``vdd > 1.3 ?
+   66u``; five periods end at 63.5 us) and the model bench's deck at fast to 35 us (return
+   ``35e-6`` in ``model::agreement_stop``; the third period ends at 33.5 us in the transistors
+   and 32.5 us in the model).
