@@ -108,7 +108,7 @@ and pgood stays high through the recovery unless 32 decisions in a row are high.
 Performance
 -----------
 
-The figures below come from the sign-off run of ``.ci/run`` on a clean clone of commit 704791e
+The figures below come from the sign-off run of ``.ci/run`` on a clean clone of commit ab26f79
 (``signoff run signoff/ronboost.toml``, verdict SIGNOFF PASS). The whole circuit is simulated at
 transistor level with rb_pump from its extracted layout (x) and the other blocks from their
 schematics with estimated wire loads. The model figures (m) come from the real-number model,
@@ -118,17 +118,17 @@ passives) and fast (ff, 1.32 V, 70 C, bcs passives). The load is 200 nA unless s
 ============================================== ====================== ============ ======== ======== ==========
 Parameter                                      Limit                  typ          slow     fast     Source
 ============================================== ====================== ============ ======== ======== ==========
-Mean Vout minus target after power-up, mV      within 75              -5.46        -5.68    -0.22    x
-Mean Vout minus target, regulation, mV         within 75              -4.79        -5.57    -0.57    x
+Mean Vout minus target after power-up, mV      within 75              -6.02        -5.68    -0.51    x
+Mean Vout minus target, regulation, mV         within 75              -4.79        -5.57    -1.06    x
 Same, 8 mismatch samples, least and most, mV   within 75              -12.1, -1.9                    x
 Target (Vrst plus the replica's Vgs), V                               2.702        2.826    2.563    x
 Ripple, peak to peak, mV                       at most 80             25.6         15.9     38.2     x
-Power efficiency, %                            at least 25            34.3         35.3     26.2     x
+Power efficiency, %                            at least 25            34.3         35.3     26.4     x
 Supply current with no load, uA                at most 1.2 at typ     0.351                          x
 Start-up from 0 V to the band with pgood, us   at most 120 at slow    47.5         71.5     37.5     x
 Droop on a 1 pF row-line step, mV              at most 120            78.9         75.4     83.0     x
 Recovery into the band after the step, us      at most 30             0            0        0        x
-Model mean Vout minus transistors', mV         within 25              +0.97        -0.88    +1.81    m and x
+Model mean Vout minus transistors', mV         within 25              +2.46        -0.34    +3.03    m and x
 Largest terminal-pair voltage, V               at most 3.3            2.79         2.89     2.72     x
 ============================================== ====================== ============ ======== ======== ==========
 

@@ -253,61 +253,63 @@ transistors' over theirs, within 25 mV at every corner.
      - slow
      - fast
    * - Model mean Vout, V
-     - 2.6982
-     - 2.8194
-     - 2.5639
+     - 2.6978
+     - 2.8188
+     - 2.5637
    * - Transistor mean Vout, V (extracted rb_pump)
-     - 2.6972
-     - 2.8203
-     - 2.5621
+     - 2.6953
+     - 2.8191
+     - 2.5607
    * - ``vout_error_mv``
-     - +0.97
-     - -0.88
-     - +1.81
+     - +2.46
+     - -0.34
+     - +3.03
    * - Model ripple, mV
-     - 23.0
-     - 15.7
-     - 39.7
+     - 22.2
+     - 13.3
+     - 39.3
    * - Transistor ripple, mV
-     - 25.6
-     - 15.9
+     - 20.5
+     - 13.1
      - 38.2
    * - Model efficiency, %
-     - 36.9
-     - 40.0
+     - 36.8
+     - 38.6
      - 27.0
    * - Transistor efficiency, %
-     - 34.3
-     - 35.3
-     - 26.2
+     - 32.4
+     - 30.4
+     - 27.0
    * - Transistor window, us
-     - 20.5 to 34.5
-     - 20.5 to 26.5
-     - 20.5 to 45.5
+     - 20.5 to 28.5
+     - 20.5 to 23.5
+     - 20.5 to 33.5
    * - Model window, us
-     - 20.5 to 35.5
-     - 16.5 to 26.5
-     - 19.5 to 45.5
+     - 20.5 to 29.5
+     - 16.5 to 23.5
+     - 19.5 to 32.5
    * - Fit decks, CPU s
-     - 157
-     - 156
-     - 141
+     - 292
+     - 301
+     - 234
    * - Regulation deck, CPU s
-     - 269
-     - 216
-     - 281
-   * - Whole bench, CPU s
-     - 426
+     - 427
+     - 363
      - 372
-     - 422
+   * - Whole bench, CPU s
+     - 719
+     - 664
+     - 606
 
-The figures were printed by ``signoff sim signoff/ronboost.toml model --corner C --samples 0``
-(with ``MODEL_JOBS=1``, one ngspice run at a time) at commit 63b7ebf, one corner after the other.
-The same command at commit 76dbe95, after the pump fit deck was lengthened by 0.2 us, printed the
-same parameters and figures, at a cost of 461, 377 and 430 CPU s.
-The row is met at every corner, with at most 1.8 mV between model and transistors. The model's
-efficiency is 0.8 to 4.7 points high, most at slow, where the transistors' window is the shortest
-(6 us).
+The figures were printed by the model bench in the sign-off run of ``.ci/run`` on a clean clone of
+commit ab26f79, with the other runs of the spec check beside it (each bench ran its fit decks beside
+its regulation deck). The row is met at every corner, with at most 3.1 mV between model and
+transistors. The model's efficiency is up to 8.2 points high, most at slow, where the transistors'
+window is the shortest (3 us); over the regulation deck's whole window the transistors gave 34.3,
+35.3 and 26.4 % (regulation bench, same run). Before the bench's deck was shortened, the same
+bench at commit 63b7ebf, run one corner after the other with ``MODEL_JOBS=1``, gave
+``vout_error_mv`` +0.97, -0.88 and +1.81 mV over the deck's whole windows (20.5 to 34.5, 20.5 to
+26.5 and 20.5 to 45.5 us).
 
 Use
 ---

@@ -163,3 +163,15 @@ after the comparator fault's patched powerup at typ (588 CPU s for 70 us).
    66u``; five periods end at 63.5 us) and the model bench's deck at fast to 35 us (return
    ``35e-6`` in ``model::agreement_stop``; the third period ends at 33.5 us in the transistors
    and 32.5 us in the model).
+
+The CI run of commit ab26f79, with attempt 4 and nothing else on the machine, took 2,131 s
+(35.5 minutes): the spec check 1,385 s and the faults 727 s. Both verdicts were again SIGNOFF
+PASS with every fault caught, and the figures moved only where the windows changed (function at
+fast -0.51 mV, regulation at fast -1.06 mV and efficiency 26.4 %). Every run cost 20 to 40 % more
+than in the run of commit 0eeec6b, though it simulated the same or less: the powerup at slow
+1,234 CPU s against 976, the mismatch samples 332 to 449 against 287 to 372, and the model
+bench's deck at fast 372 CPU s for 35 us against 270 for 38 us. The CI duration therefore moves
+by a sixth with the machine, around the aim, and the attempts take less from it than that. Not
+fixed: the row ``run_cost`` stays in ``signoff/pending``. Meeting the aim on every run needs the
+powerup at slow and the patched powerup at typ cheaper, which again means fewer kit cells
+switching at each clock edge.

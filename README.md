@@ -28,26 +28,26 @@ rb_pump is drawn in Magic and simulated from its extracted layout in the whole c
 
 rb_pump is simulated from its drawn layout with the capacitance that Magic extracts; the other
 blocks are simulated from their schematics with estimated wire loads. Every figure below is from
-the sign-off run of `.ci/run` on a clean clone of commit 704791e, on 8 cores (its `spec/table.md`,
+the sign-off run of `.ci/run` on a clean clone of commit ab26f79, on 8 cores (its `spec/table.md`,
 `spec/values.csv`, `report.json` and each run's logs). Each row of the specification is judged at
 the corners it names. Figures marked (x) come from runs with the extracted rb_pump, and (m) from
 the real-number model. The datasheet, `doc/datasheet.rst`, is the user guide.
 
 | Row | Limit | typ | slow | fast | Status |
 |---|---|---|---|---|---|
-| function_typ, powerup `error_mv` (x) | +-75 mV | -5.46 | | | met |
-| function, powerup `error_mv` (x) | +-75 mV | -5.46 | -5.68 | -0.22 | met |
+| function_typ, powerup `error_mv` (x) | +-75 mV | -6.02 | | | met |
+| function, powerup `error_mv` (x) | +-75 mV | -6.02 | -5.68 | -0.51 | met |
 | startup, powerup `startup_us` (x) | at most 120 us, slow | 47.5 | 71.5 | 37.5 | met |
-| regulation, regulation `error_mv` (x) | +-75 mV | -4.79 | -5.57 | -0.57 | met |
+| regulation, regulation `error_mv` (x) | +-75 mV | -4.79 | -5.57 | -1.06 | met |
 | regulation_mismatch, 8 samples at typ (x) | +-75 mV | -12.12 to -1.90 | | | met |
 | ripple, regulation `ripple_mv` (x) | at most 80 mV | 25.6 | 15.9 | 38.2 | met |
-| efficiency, regulation `efficiency_pct` (x) | at least 25 % | 34.3 | 35.3 | 26.2 | met |
+| efficiency, regulation `efficiency_pct` (x) | at least 25 % | 34.3 | 35.3 | 26.4 | met |
 | efficiency_stretch | at least 45 % at typ | 34.3 | | | stretch, missed |
 | supply_current, noload `supply_ua` (x) | at most 1.2 uA at typ | 0.351 | | | met |
 | supply_current_stretch | at most 0.6 uA at typ | 0.351 | | | stretch, met |
 | droop, rowline `droop_mv` (x) | at most 120 mV | 78.9 | 75.4 | 83.0 | met |
 | recovery, rowline `recovery_us` (x) | at most 30 us | 0 | 0 | 0 | met |
-| model_agreement, model `vout_error_mv` (m against x) | +-25 mV | +0.97 | -0.88 | +1.81 | met |
+| model_agreement, model `vout_error_mv` (m against x) | +-25 mV | +2.46 | -0.34 | +3.03 | met |
 | controller_bench, controller `failures` | 0 | 0 | | | met |
 | controller_reset, controller `unknown_outputs` | 0 | 0 | | | met |
 | flow_violations, flow `violations` | 0 | 0 | | | met |
@@ -62,8 +62,10 @@ SIGNOFF PASS: zero DRC errors in the kit's KLayout decks, an LVS match, 25,397 u
 `pump_current_top` at slow met with 0.766 uA against 0.7 (phases with rb_phases' timing through
 1 kOhm), and the layout fault (a cross-coupled pair's gates crossed) caught by LVS.
 
-The model's mean regulated Vout was 2.6982, 2.8194 and 2.5639 V at typ, slow and fast, against
-2.6972, 2.8203 and 2.5621 V from the transistors in the model bench's own regulation runs. The
+The model's mean regulated Vout was 2.6978, 2.8188 and 2.5637 V at typ, slow and fast, against
+2.6953, 2.8191 and 2.5607 V from the transistors in the model bench's own regulation runs, each
+over three whole pulse periods or more (the model bench runs the regulation deck to 31, 25.5 and
+35 us). The
 stock flow placed and routed rb_ctrl in 1,127 um2 of cells; the slacks are the hold slacks, the
 worst at both corners (setup slack is about 398 ns).
 
@@ -83,23 +85,23 @@ Each run's cost, from its `sim_cpu_s` and `sim_length_us`, with the runs sharing
 
 | Bench | CPU s (simulated us) | CPU s a microsecond | Budget |
 |---|---|---|---|
-| powerup typ, slow, fast | 842 (75), 1,277 (100), 725 (75) | 11.2, 12.8, 9.7 | 480, missed |
-| regulation typ, slow, fast | 461 (37), 363 (28), 507 (47) | 12.5, 13.0, 10.8 | 300, missed |
-| regulation, samples 1 to 8 at typ | 368 to 497 (37) | 9.9 to 13.4 | 300, missed |
-| rowline typ, slow, fast | 469 (37.7), 539 (41.7), 422 (36.7) | 12.4, 12.9, 11.5 | 300, missed |
-| noload typ | 452 (45) | 10.0 | 300, missed |
-| model bench typ, slow, fast (fits and regulation, `cost_cpu_s`) | 769, 691, 515 | | |
-| faults, patched powerup typ and regulation | 594, and 263 to 367 | | |
+| powerup typ, slow, fast | 732 (70), 1,234 (100), 554 (66) | 10.5, 12.3, 8.4 | 480, missed |
+| regulation typ, slow, fast | 325 (37), 258 (28), 325 (44) | 8.8, 9.2, 7.4 | 300, 2 of 3 missed |
+| regulation, samples 1 to 8 at typ | 332 to 449 (37) | 9.0 to 12.1 | 300, missed |
+| rowline typ, slow, fast | 511 (37.7), 606 (41.7), 435 (36.7) | 13.6, 14.5, 11.9 | 300, missed |
+| noload typ | 474 (45) | 10.5 | 300, missed |
+| model bench typ, slow, fast (fits and regulation, `cost_cpu_s`) | 719, 664, 606 | | |
+| faults, patched powerup typ and regulation | 652 (70), and 333 to 411 | | |
 
-The whole of `.ci/run` took 37 minutes (2,226 s) on 8 cores, against the 30 minutes aimed at.
-Two ngspice runs of another job shared the machine for its first 22 minutes, and each model
-bench ran two ngspice jobs beside the other runs, so the machine carried up to 11 runs on 8 cores
-and the runs cost 30 to 50 % more CPU time than with fewer runs beside them (the powerup at typ
-took 525 CPU s at commit ab78aed with a few other runs on the machine). The cost budget and the CI
+The whole of `.ci/run` took 36 minutes (2,131 s) on 8 cores with nothing else on the machine,
+against the 30 minutes aimed at: the spec check 1,385 s and the faults 727 s. The CI run of the
+commit before it, 0eeec6b, with the same circuits and only the regulation deck at fast, the
+powerup at fast and the model bench's deck at fast longer (47, 70 and 38 us), took 30.5 minutes
+(1,827 s: spec check 1,147 s, faults 662 s), with every run 20 to 40 % cheaper than in the later
+run (the powerup at slow 976 CPU s against 1,234). The duration thus moves by a sixth with the
+machine, around the aim. The powerup at slow, which sets the end of the spec check, and the
+faults, which follow it, together take 22 to 31 minutes of it. The cost budget and the CI
 duration are listed as missed in `signoff/pending` (note on simulation cost).
-
-The CI run of commit 56523b1, after the datasheet and the sweeps, with no other job on the machine,
-gave the same verdicts and figures and took 35 minutes (2,078 s), still over the 30 aimed at.
 
 The controller draws 177 nA at typical and 474 nA at fast (`ctrl_vdd_na` of the ctrl bench,
 `signoff sim signoff/ronboost.toml ctrl` at commit 583e7d8), over its budget of 100 and 330 nA
@@ -108,8 +110,9 @@ after three recorded attempts; see the note on controller current.
 ![vout and pgood powering up at typ, slow and fast](doc/powerup_corners.png)
 
 The plot was written by `benches/plot.tcl` from `signoff sim signoff/ronboost.toml powerup
---corner C --samples 0` at commit ab78aed, whose circuits are those of the CI run above
-(`make powerup-corners` runs the same). `make powerup` draws the typical curve alone.
+--corner C --samples 0` at commit ab78aed, whose circuits are those of the CI run above, when
+the powerup at typ and fast ran to 75 us (`make powerup-corners` now runs them to 70 and 66 us).
+`make powerup` draws the typical curve alone.
 
 ## Principal budget
 
