@@ -240,7 +240,7 @@ regulation deck, so ``benches/measure.tcl`` finds both windows by the same rule:
 periods from the first low decision after the precharge switch opens to the end of the run, at
 least three. The regulation deck runs to its own stop of 37, 28 and 44 us at typ, slow and fast
 for five pulse periods; the model bench runs it to 31, 25.5 and 35 us
-(``model::agreement_stop``), which holds three with about one period to spare, so that its
+(``model::agreement_stop``), which holds three in both with 1.5 us or more to spare, so that its
 transistor run, the longest part of the bench, ends sooner. The
 row ``model_agreement`` holds ``vout_error_mv``, the model's mean Vout over its window minus the
 transistors' over theirs, within 25 mV at every corner.

@@ -98,8 +98,8 @@ The CI duration against its aim
 
 ``signoff run signoff/ronboost.toml`` runs its spec check first and its planted faults after it.
 In the CI run of commit 56523b1 (2,078 s, nothing else on the machine) the spec check took about
-1,450 s and the faults about 610 s; the build, ``signoff run signoff/rb_pump.toml`` (9 s alone at
-commit 985ef4f) and ``make test`` (5 s) take the rest.
+1,450 s and the faults about 610 s; the build, ``signoff run signoff/rb_pump.toml`` (9 s at
+commit 985ef4f, beside two powerup runs) and ``make test`` (5 s) take the rest.
 
 The spec check starts its 21 runs in the order of the specification's rows, eight at a time: the
 powerup at three corners, the regulation bench at three corners and its 8 mismatch samples, the
@@ -167,9 +167,10 @@ after the comparator fault's patched powerup at typ (588 CPU s for 70 us).
 The CI run of commit ab26f79, with attempt 4 and nothing else on the machine, took 2,131 s
 (35.5 minutes): the spec check 1,385 s and the faults 727 s. Both verdicts were again SIGNOFF
 PASS with every fault caught, and the figures moved only where the windows changed (function at
-fast -0.51 mV, regulation at fast -1.06 mV and efficiency 26.4 %). Every run cost 20 to 40 % more
-than in the run of commit 0eeec6b, though it simulated the same or less: the powerup at slow
-1,234 CPU s against 976, the mismatch samples 332 to 449 against 287 to 372, and the model
+fast -0.51 mV, regulation at fast -1.06 mV and efficiency 26.4 %). Its runs cost 3 to 40 % more
+than in the run of commit 0eeec6b, though they simulated the same or less: the regulation bench
+at slow 258 CPU s against 251, the powerup at slow 1,234 against 976, the rowline at slow 606
+against 447, the mismatch samples 332 to 449 against 287 to 372, and the model
 bench's deck at fast 372 CPU s for 35 us against 270 for 38 us. The CI duration therefore moves
 by a sixth with the machine, around the aim, and the attempts take less from it than that. Not
 fixed: the row ``run_cost`` stays in ``signoff/pending``. Meeting the aim on every run needs the

@@ -97,10 +97,11 @@ The whole of `.ci/run` took 36 minutes (2,131 s) on 8 cores with nothing else on
 against the 30 minutes aimed at: the spec check 1,385 s and the faults 727 s. The CI run of the
 commit before it, 0eeec6b, with the same circuits and only the regulation deck at fast, the
 powerup at fast and the model bench's deck at fast longer (47, 70 and 38 us), took 30.5 minutes
-(1,827 s: spec check 1,147 s, faults 662 s), with every run 20 to 40 % cheaper than in the later
-run (the powerup at slow 976 CPU s against 1,234). The duration thus moves by a sixth with the
-machine, around the aim. The powerup at slow, which sets the end of the spec check, and the
-faults, which follow it, together take 22 to 31 minutes of it. The cost budget and the CI
+(1,827 s: spec check 1,147 s, faults 662 s), with its runs 3 to 40 % cheaper than in the later
+run (the regulation bench at slow 251 CPU s against 258, the powerup at slow 976 against 1,234).
+The duration thus moves by a sixth with the machine, around the aim. The powerup at slow,
+which sets the end of the spec check, and the faults, which follow it, together take 22 to 31
+minutes of it. The cost budget and the CI
 duration are listed as missed in `signoff/pending` (note on simulation cost).
 
 The controller draws 177 nA at typical and 474 nA at fast (`ctrl_vdd_na` of the ctrl bench,
