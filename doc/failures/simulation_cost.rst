@@ -176,3 +176,7 @@ by a sixth with the machine, around the aim, and the attempts take less from it 
 fixed: the row ``run_cost`` stays in ``signoff/pending``. Meeting the aim on every run needs the
 powerup at slow and the patched powerup at typ cheaper, which again means fewer kit cells
 switching at each clock edge.
+
+The CI run of commit 35a44d1, whose changes since ab26f79 are in documents only, gave the same
+verdicts and the same ``spec/values.csv`` and took 2,138 s (spec check 1,428 s, faults 684 s;
+the powerup at slow 1,282 CPU s).

@@ -101,8 +101,10 @@ powerup at fast and the model bench's deck at fast longer (47, 70 and 38 us), to
 run (the regulation bench at slow 251 CPU s against 258, the powerup at slow 976 against 1,234).
 The duration thus moves by a sixth with the machine, around the aim. The powerup at slow,
 which sets the end of the spec check, and the faults, which follow it, together take 22 to 31
-minutes of it. The cost budget and the CI
-duration are listed as missed in `signoff/pending` (note on simulation cost).
+minutes of it. The CI run of commit 35a44d1, whose changes since ab26f79 are in documents only,
+gave the same verdicts and the same `spec/values.csv`, and took 2,138 s (spec check 1,428 s,
+faults 684 s). The cost budget and the CI duration are listed as missed in `signoff/pending`
+(note on simulation cost).
 
 The controller draws 177 nA at typical and 474 nA at fast (`ctrl_vdd_na` of the ctrl bench,
 `signoff sim signoff/ronboost.toml ctrl` at commit 583e7d8), over its budget of 100 and 330 nA
