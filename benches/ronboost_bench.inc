@@ -1,5 +1,10 @@
 * ronboost whole-circuit bench sources
 
+* loosen the charge tolerance for the whole circuit
+* The kit cells' small nodes set the steps at chgtol=1e-16, which the block benches keep. At
+* 1e-15 a whole-circuit run takes about 40 % fewer time points (note on simulation cost).
+.option chgtol=1e-15
+
 .include ../circuits/rb_replica.spice
 .include ../circuits/rb_comparator.spice
 .include ../build/rb_ctrl.spice

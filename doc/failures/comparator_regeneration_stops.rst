@@ -208,3 +208,90 @@ the powerup bench, and the comparator-mismatch decks climb through it on purpose
 that ends the stops would keep every latch of the comparator slower than the longest step
 ngspice takes (10 ns in the whole-circuit benches, 20 ns in the block benches) or make ngspice
 limit the iterates, and neither was found here.
+
+The ready detector
+------------------
+
+With the whole-circuit benches at ``chgtol=1e-15`` (note on simulation cost), the comparator
+fault's patched powerup at typical stopped at 49.0077 us, 7.7 ns after a falling clock edge. In the
+patched copy the loop never pumps past the ready level, so vout drifts down slowly through about
+2.05 V, where vfb is within a few millivolts of vdd and the ready StrongARM compares two nearly
+equal inputs. The deck from that fault run (``build/signoff/ronboost/faults/comparator_inputs_swapped``
+of ``signoff run signoff/ronboost.toml``, its ``.tran`` changed to save every node from 48.95 us)
+stopped at the same time. In its last accepted step, of 1.07 ns, out_ref rose from 0.37 to 0.58 V
+and the ready latch's outputs ``ready_out_vdd`` and ``ready_out_fb`` from 0.31 to 0.45 V and 0.24
+to 0.35 V, so both StrongARMs regenerated within one step. The ready StrongARM still had the
+minimum 0.15/0.45 um NMOS pair and set devices that the decision StrongARM had before the fix
+above.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Ready detector, patched powerup at typ, plain ngspice on the fault run's deck
+     - Result
+   * - as before, NMOS pair and set devices 0.15/0.45 um
+     - stopped at 49.0077 us
+   * - NMOS pair ``Mready_latch_n_fb``, ``Mready_latch_n_vdd`` 0.15/1 um
+     - stopped at 67.0104 us
+   * - NMOS pair 0.15/1 um, set devices ``Mready_n1``, ``Mready_n3`` 0.15/2 um
+     - ran to 70 us, 343 CPU s
+
+The last row is adopted, the same sizes as the decision StrongARM. The changed lines of
+``circuits/rb_comparator.spice`` are::
+
+    Mready_latch_n_fb ready_out_fb ready_out_vdd vss vss sg13_hv_nmos w=0.15u l=1u ...
+    Mready_latch_n_vdd ready_out_vdd ready_out_fb vss vss sg13_hv_nmos w=0.15u l=1u ...
+    Mready_n1 ready ready_out_fb ready_out_vdd vss sg13_hv_nmos w=0.15u l=2u ...
+    Mready_n3 ready_b ready_out_vdd ready_out_fb vss sg13_hv_nmos w=0.15u l=2u ...
+
+The comparator bench (``signoff sim signoff/ronboost.toml comparator --corner typ,slow,fast
+--samples 0``, block benches at ``chgtol=1e-16``) before and after the change:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - typ, before
+     - typ, after
+     - slow, before
+     - slow, after
+     - fast, before
+     - fast, after
+   * - ``rdy_on_v``
+     - 2.0403
+     - 2.0404
+     - 2.0405
+     - 2.0407
+     - 2.0402
+     - 2.0403
+   * - ``delay_ns``
+     - 14.90
+     - 14.88
+     - 21.82
+     - 21.82
+     - 14.65
+     - 14.62
+   * - ``offset_mv``
+     - 3.72
+     - 3.72
+     - 1.89
+     - 1.89
+     - 3.80
+     - 3.80
+   * - ``ivout_na``
+     - 42.66
+     - 46.36
+     - 44.43
+     - 48.21
+     - 41.32
+     - 44.87
+
+The slower ready latch draws about 3.7 nA more from vout while it resolves. With 8 mismatch
+samples at typical (``--samples 8``) the bench ran every sample to its end before and after the
+change, and in both samples 1, 4 and 8 gave no ``offset_mv``, because the measures ``offset_v``
+(all three) and ``t_dec_fall`` (samples 1 and 8) found no crossing.
+
+The block benches keep ``chgtol=1e-16``. With the new ready latch and ``chgtol=1e-15`` the
+comparator bench at typical stopped at 87.3027 us, where vout has just stepped to 2.25 V and the
+hold latch flips slowly with its input pair near cut-off (the third case of the table above), and
+2 of 8 mismatch samples stopped (87.39 and 18.02 us).

@@ -180,3 +180,61 @@ switching at each clock edge.
 The CI run of commit 35a44d1, whose changes since ab26f79 are in documents only, gave the same
 verdicts and the same ``spec/values.csv`` and took 2,138 s (spec check 1,428 s, faults 684 s;
 the powerup at slow 1,282 CPU s).
+
+A looser charge tolerance for the whole circuit
+-----------------------------------------------
+
+The regulation deck at typical, run by plain ngspice to 14 us with ``rusage all`` (its deck from
+``signoff sim signoff/ronboost.toml regulation --corner typ --samples 0`` on commit 03eb996),
+spent 101.6 of its 116.4 s of analysis in loading the devices, with 3.1 Newton iterations a time
+point and 2,526 of 10,166 tried points rejected. The matrix solve took 2.3 s. The same deck with
+one option changed at a time:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Options, otherwise as committed
+     - Tried points
+     - CPU s
+     - Result
+   * - as committed (``abstol=1e-13 chgtol=1e-16 trtol=3``)
+     - 10,166
+     - 116
+     - ran
+   * - ``chgtol=1e-15``
+     - 6,084
+     - 73
+     - ran
+   * - ``chgtol=1e-14``
+     - 1,705
+     - 27
+     - stopped at 7.0126 us, 10.6 ns after a falling clock edge
+   * - ``abstol=1e-12``
+     - 10,184
+     - 114
+     - ran
+   * - ``abstol=1e-12 chgtol=1e-14``
+     - 3,434
+     - 50
+     - stopped at 13.0125 us
+   * - ``trtol=7``
+     - 7,502
+     - 84
+     - ran
+
+The charge tolerance sets the steps. At 1e-16 the small nodes of the kit cells and of the
+comparator hold every step short, and at 1e-15 the runs take about 40 % fewer points. The mean
+vout of the regulation deck at typical from 10 to 14 us moved by 1.1 mV.
+
+5. The whole-circuit benches run at ``chgtol=1e-15``. ``benches/ronboost_bench.inc``, which only
+   the powerup, regulation, noload and rowline benches include (and so the model bench's
+   regulation deck), adds after the options of ``[spice]``::
+
+       .option chgtol=1e-15
+
+   The block benches and the model's fit decks keep ``chgtol=1e-16``. A sign-off run of commit
+   03eb996 on a clone with ``chgtol=1e-15`` in ``[spice]`` met every row in a spec check of 844 s,
+   with the powerup at slow 730 CPU s and the regulation runs 183 to 280. The comparator fault's
+   patched powerup at typical then stopped at 49.0077 us in the ready detector, which was mended
+   (note on comparator regeneration stops, section on the ready detector), so that fault was not
+   caught there. The whole sign-off run then took 1,234 s.
