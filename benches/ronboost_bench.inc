@@ -1,9 +1,9 @@
 * ronboost whole-circuit bench sources
 
-* loosen the charge tolerance for the whole circuit
-* The kit cells' small nodes set the steps at chgtol=1e-16, which the block benches keep. At
-* 1e-15 a whole-circuit run takes about 40 % fewer time points (note on simulation cost).
-.option chgtol=1e-15
+* loosen the truncation error tolerance for the whole circuit
+* The block benches keep trtol=3. At ngspice's default of 7 a whole-circuit run takes about
+* 30 % fewer time points (note on simulation cost).
+.option trtol=7
 
 .include ../circuits/rb_replica.spice
 .include ../circuits/rb_comparator.spice

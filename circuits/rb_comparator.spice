@@ -55,27 +55,24 @@ Mdec_out_p dec dec_hv_b vdd vdd sg13_hv_pmos w=0.3u l=0.4u ng=1 ad=0.102p as=0.1
 
 * compare vfb with vdd for rdy
 * rdy therefore rises near vout = vdd + Vgs of the replica, about 2.05 V.
-* The NMOS latch pair and the set devices are long for the reason given at the StrongARM above.
-* Its inputs are balanced whenever vout passes the ready level, and with minimum devices a slow
-* passage stopped ngspice there.
 Mready_tail ready_tail clk_hv vout vout sg13_hv_pmos w=0.15u l=0.4u ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u $ minimum
 Mready_input_fb ready_node_fb vfb ready_tail vout sg13_hv_pmos w=0.15u l=0.4u ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u $ minimum, threshold is coarse
 Mready_input_vdd ready_node_vdd vdd ready_tail vout sg13_hv_pmos w=0.15u l=0.4u ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u $ minimum, threshold is coarse
 Mready_latch_p_fb ready_out_fb ready_out_vdd ready_node_fb vout sg13_hv_pmos w=0.15u l=0.4u ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u $ minimum
 Mready_latch_p_vdd ready_out_vdd ready_out_fb ready_node_vdd vout sg13_hv_pmos w=0.15u l=0.4u ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u $ minimum
-Mready_latch_n_fb ready_out_fb ready_out_vdd vss vss sg13_hv_nmos w=0.15u l=1u ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u $ long, slow regeneration
-Mready_latch_n_vdd ready_out_vdd ready_out_fb vss vss sg13_hv_nmos w=0.15u l=1u ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u $ long, slow regeneration
+Mready_latch_n_fb ready_out_fb ready_out_vdd vss vss sg13_hv_nmos w=0.15u l=0.45u ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u $ minimum
+Mready_latch_n_vdd ready_out_vdd ready_out_fb vss vss sg13_hv_nmos w=0.15u l=0.45u ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u $ minimum
 Mready_reset_fb ready_out_fb clk_buf vss vss sg13_hv_nmos w=0.15u l=0.45u ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u $ minimum
 Mready_reset_vdd ready_out_vdd clk_buf vss vss sg13_hv_nmos w=0.15u l=0.45u ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u $ minimum
 
 * hold the ready state
 Mready_p1 ready_mid1 ready_out_fb vout vout sg13_hv_pmos w=0.15u l=0.4u ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u $ minimum
 Mready_p2 ready ready_b ready_mid1 vout sg13_hv_pmos w=0.15u l=0.4u ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u $ minimum
-Mready_n1 ready ready_out_fb ready_out_vdd vss sg13_hv_nmos w=0.15u l=2u ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u $ long, set on the difference as for dec
+Mready_n1 ready ready_out_fb ready_out_vdd vss sg13_hv_nmos w=0.15u l=0.45u ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u $ minimum, set on the difference as for dec
 Mready_n2 ready ready_b vss vss sg13_hv_nmos w=0.15u l=0.45u ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u $ minimum
 Mready_p3 ready_mid2 ready_out_vdd vout vout sg13_hv_pmos w=0.15u l=0.4u ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u $ minimum
 Mready_p4 ready_b ready ready_mid2 vout sg13_hv_pmos w=0.15u l=0.4u ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u $ minimum
-Mready_n3 ready_b ready_out_vdd ready_out_fb vss sg13_hv_nmos w=0.15u l=2u ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u $ long, set on the difference as for dec
+Mready_n3 ready_b ready_out_vdd ready_out_fb vss sg13_hv_nmos w=0.15u l=0.45u ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u $ minimum, set on the difference as for dec
 Mready_n4 ready_b ready vss vss sg13_hv_nmos w=0.15u l=0.45u ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u $ minimum
 
 * keep ready low from the vdd side
