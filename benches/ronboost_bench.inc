@@ -1,10 +1,5 @@
 * ronboost whole-circuit bench sources
 
-* loosen the truncation error tolerance for the whole circuit
-* The block benches keep trtol=3. At ngspice's default of 7 a whole-circuit run takes about
-* 30 % fewer time points (note on simulation cost).
-.option trtol=7
-
 .include ../circuits/rb_replica.spice
 .include ../circuits/rb_comparator.spice
 .include ../build/rb_ctrl.spice

@@ -236,8 +236,8 @@ above.
    * - NMOS pair 0.15/1 um, set devices ``Mready_n1``, ``Mready_n3`` 0.15/2 um
      - ran to 70 us, 343 CPU s
 
-The last row is adopted, the same sizes as the decision StrongARM. The changed lines of
-``circuits/rb_comparator.spice`` are::
+The last row, the same sizes as the decision StrongARM, went into commit ff3b6db. Its changed
+lines of ``circuits/rb_comparator.spice`` are::
 
     Mready_latch_n_fb ready_out_fb ready_out_vdd vss vss sg13_hv_nmos w=0.15u l=1u ...
     Mready_latch_n_vdd ready_out_vdd ready_out_fb vss vss sg13_hv_nmos w=0.15u l=1u ...
@@ -291,7 +291,12 @@ samples at typical (``--samples 8``) the bench ran every sample to its end befor
 change, and in both samples 1, 4 and 8 gave no ``offset_mv``, because the measures ``offset_v``
 (all three) and ``t_dec_fall`` (samples 1 and 8) found no crossing.
 
-The block benches keep ``chgtol=1e-16``. With the new ready latch and ``chgtol=1e-15`` the
-comparator bench at typical stopped at 87.3027 us, where vout has just stepped to 2.25 V and the
-hold latch flips slowly with its input pair near cut-off (the third case of the table above), and
-2 of 8 mismatch samples stopped (87.39 and 18.02 us).
+With the new ready latch and ``chgtol=1e-15`` the comparator bench at typical stopped at
+87.3027 us, where vout has just stepped to 2.25 V and the hold latch flips slowly with its input
+pair near cut-off (the third case of the table above), and 2 of 8 mismatch samples stopped (87.39
+and 18.02 us). The CI run of commit ff3b6db then stopped in two whole-circuit runs at the decision
+StrongARM (note on simulation cost, attempt 5), so ``chgtol=1e-15`` was dropped, and the ready
+detector went back to its minimum devices with it, because it was changed only for that
+tolerance. With the committed options its patched powerup ran to the end in the CI runs of commits 0eeec6b,
+ab26f79 and 35a44d1. The
+ready StrongARM is therefore still the one latch of the comparator with a fast regeneration.

@@ -223,8 +223,7 @@ one option changed at a time:
      - ran
 
 The charge tolerance sets the steps. At 1e-16 the small nodes of the kit cells and of the
-comparator hold every step short, and at 1e-15 the runs take about 40 % fewer points. The mean
-vout of the regulation deck at typical from 10 to 14 us moved by 1.1 mV.
+comparator hold every step short, and at 1e-15 the runs take about 40 % fewer points.
 
 5. The whole-circuit benches run at ``chgtol=1e-15``. ``benches/ronboost_bench.inc``, which only
    the powerup, regulation, noload and rowline benches include (and so the model bench's
@@ -238,3 +237,36 @@ vout of the regulation deck at typical from 10 to 14 us moved by 1.1 mV.
    patched powerup at typical then stopped at 49.0077 us in the ready detector, which was mended
    (note on comparator regeneration stops, section on the ready detector), so that fault was not
    caught there. The whole sign-off run then took 1,234 s.
+
+   The CI run of commit ff3b6db, with the mended ready detector, took 1,273 s (21 minutes; spec
+   check 843 s, faults 411 s) but failed. The powerup at slow stopped at 76.0127 us, 10.7 ns after
+   a falling clock edge, while the comparator decided with vfb within 3 mV of vrst in regulation
+   (accepted steps growing from 0.25 to 1.95 ns before the failed one), and the reservoir fault's
+   patched regulation at typical stopped at 11.0092 us, 9.2 ns after a falling edge. Every other
+   run met its row (regulation at typ -3.85 mV against -4.79 in the CI run of commit ab26f79,
+   ripple 25.4 against 25.6 mV, efficiency 35.5 against 34.3 %, model agreement +4.38, +2.30 and
+   +3.28 mV). Two
+   stops in the 37 whole-circuit runs of one sign-off run, where the committed tolerance had none in
+   the three CI runs above, show that 1e-15 lets the steps grow past the regeneration time of the
+   decision StrongARM (note on comparator regeneration stops). Not kept: commit 79b9a5a removes
+   the option and the ready detector's change.
+
+6. The whole-circuit benches at ngspice's default ``trtol=7`` (commit 79b9a5a, the comparator
+   of commit 03eb996 and ``chgtol=1e-16``). ``benches/ronboost_bench.inc`` added after the
+   options of ``[spice]``::
+
+       .option trtol=7
+
+   The regulation deck at typical above took 7,502 points to 14 us against 10,166. A sign-off run
+   of commit 79b9a5a on a clean clone (``signoff run signoff/ronboost.toml``, stopped after its
+   spec check of 945 s) cost about a quarter less a run (the powerup at slow 865 CPU s, the
+   mismatch samples 249 to 303), but the powerup, regulation and rowline benches at typical all
+   stopped, at 54.0082, 31.0084 and 36.0082 us, each 6 to 8 ns after a falling clock edge, where
+   the comparator decides. This is the stop that ``trtol=3`` was adopted against (note on
+   clock-edge stops). Not kept: the next commit returns ``benches/ronboost_bench.inc`` to that of
+   commit 03eb996.
+
+The step control is therefore held where every CI run finished, and the CI duration stays as the
+three CI runs above give it, around the 30 minutes aimed at. Attempts 5 and 6 show that any
+tolerance loose enough to save a quarter of the points lets ngspice step into the comparator's
+regeneration, so a shorter CI needs fewer devices evaluated at each point, not longer steps.
