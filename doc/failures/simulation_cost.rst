@@ -258,8 +258,8 @@ comparator hold every step short, and at 1e-15 the runs take about 40 % fewer po
        .option trtol=7
 
    The regulation deck at typical above took 7,502 points to 14 us against 10,166. A sign-off run
-   of commit 79b9a5a on a clean clone (``signoff run signoff/ronboost.toml``, stopped after its
-   spec check of 945 s) cost about a quarter less a run (the powerup at slow 865 CPU s, the
+   of commit 79b9a5a on a clean clone (``signoff run signoff/ronboost.toml``, ended by hand in
+   its faults, after a spec check of 945 s) cost about a quarter less a run (the powerup at slow 865 CPU s, the
    mismatch samples 249 to 303), but the powerup, regulation and rowline benches at typical all
    stopped, at 54.0082, 31.0084 and 36.0082 us, each 6 to 8 ns after a falling clock edge, where
    the comparator decides. This is the stop that ``trtol=3`` was adopted against (note on
