@@ -29,7 +29,8 @@ rb_pump is drawn in Magic and simulated from its extracted layout in the whole c
 rb_pump is simulated from its drawn layout with the capacitance that Magic extracts; the other
 blocks are simulated from their schematics with estimated wire loads. Every figure below is from
 the sign-off run of `.ci/run` on a clean clone of commit ab26f79, on 8 cores (its `spec/table.md`,
-`spec/values.csv`, `report.json` and each run's logs). Each row of the specification is judged at
+`spec/values.csv`, `report.json` and each run's logs); the CI run of commit 2c0380c gave the
+same `spec/values.csv`. Each row of the specification is judged at
 the corners it names. Figures marked (x) come from runs with the extracted rb_pump, and (m) from
 the real-number model. The datasheet, `doc/datasheet.rst`, is the user guide.
 
@@ -81,30 +82,33 @@ in the band. `settle_ns` was 498.9 to 499.6 ns in every regulation run, against 
 `stress_v`, the largest voltage between two terminals of any sg13_hv device, was at most 2.89 V
 (powerup, slow) in the powerup and rowline benches, against 3.3 V.
 
-Each run's cost, from its `sim_cpu_s` and `sim_length_us`, with the runs sharing the 8 cores:
+Each run's cost in the CI run of commit 2c0380c, whose circuits and benches are those of
+ab26f79 and which gave the same `spec/values.csv`, from its `sim_cpu_s` and `sim_length_us`,
+with the runs sharing the 8 cores:
 
 | Bench | CPU s (simulated us) | CPU s a microsecond | Budget |
 |---|---|---|---|
-| powerup typ, slow, fast | 732 (70), 1,234 (100), 554 (66) | 10.5, 12.3, 8.4 | 480, missed |
-| regulation typ, slow, fast | 325 (37), 258 (28), 325 (44) | 8.8, 9.2, 7.4 | 300, 2 of 3 missed |
-| regulation, samples 1 to 8 at typ | 332 to 449 (37) | 9.0 to 12.1 | 300, missed |
-| rowline typ, slow, fast | 511 (37.7), 606 (41.7), 435 (36.7) | 13.6, 14.5, 11.9 | 300, missed |
-| noload typ | 474 (45) | 10.5 | 300, missed |
-| model bench typ, slow, fast (fits and regulation, `cost_cpu_s`) | 719, 664, 606 | | |
-| faults, patched powerup typ and regulation | 652 (70), and 333 to 411 | | |
+| powerup typ, slow, fast | 612 (70), 1,017 (100), 503 (66) | 8.7, 10.2, 7.6 | 480, missed |
+| regulation typ, slow, fast | 327 (37), 267 (28), 342 (44) | 8.8, 9.6, 7.8 | 300, 2 of 3 missed |
+| regulation, samples 1 to 8 at typ | 309 to 370 (37) | 8.3 to 10.0 | 300, missed |
+| rowline typ, slow, fast | 410 (37.7), 471 (41.7), 355 (36.7) | 10.9, 11.3, 9.7 | 300, missed |
+| noload typ | 380 (45) | 8.4 | 300, missed |
+| model bench typ, slow, fast (fits and regulation, `cost_cpu_s`) | 596, 543, 491 | | |
+| faults, patched powerup typ and regulation | 502 (70), and 255 to 298 | | |
 
-The whole of `.ci/run` took 36 minutes (2,131 s) on 8 cores with nothing else on the machine,
-against the 30 minutes aimed at: the spec check 1,385 s and the faults 727 s. The CI run of the
-commit before it, 0eeec6b, with the same circuits and only the regulation deck at fast, the
-powerup at fast and the model bench's deck at fast longer (47, 70 and 38 us), took 30.5 minutes
-(1,827 s: spec check 1,147 s, faults 662 s), with its runs 3 to 40 % cheaper than in the later
-run (the regulation bench at slow 251 CPU s against 258, the powerup at slow 976 against 1,234).
-The duration thus moves by a sixth with the machine, around the aim. The powerup at slow,
-which sets the end of the spec check, and the faults, which follow it, together take 22 to 31
-minutes of it. The CI run of commit 35a44d1, whose changes since ab26f79 are in documents only,
-gave the same verdicts and the same `spec/values.csv`, and took 2,138 s (spec check 1,428 s,
-faults 684 s). The cost budget and the CI duration are listed as missed in `signoff/pending`
-(note on simulation cost).
+The whole of `.ci/run` on a clean clone of commit 2c0380c took 29.3 minutes (1,756 s) on 8
+cores with nothing else on the machine, within the 30 minutes aimed at: the spec check 1,180 s
+and the faults 556 s, both verdicts SIGNOFF PASS with the three faults caught as above, and
+`make test` 126 passed. Earlier CI runs of the same circuits took longer, because their runs cost
+up to a fifth more on other days: 1,827 s for commit 0eeec6b (whose regulation deck, powerup and
+model deck at fast ran 3 to 5 us longer), 2,131 s for ab26f79 and 2,138 s for 35a44d1 (documents
+changed only). The powerup at slow, which sets the end of the spec check, and the faults, which
+follow it, together take 22 to 31 minutes of it, so the aim holds only where the runs cost close
+to what they cost here. Two looser step controls for the whole-circuit benches, `chgtol=1e-15`
+(commit ff3b6db) and `trtol=7` (commit 79b9a5a), cut a run's cost by about a third and a quarter
+but each stopped ngspice at the comparator's decision in two or three whole-circuit runs, so
+neither was kept (note on simulation cost, attempts 5 and 6). The cost budget and the CI
+duration stay in `signoff/pending`.
 
 The controller draws 177 nA at typical and 474 nA at fast (`ctrl_vdd_na` of the ctrl bench,
 `signoff sim signoff/ronboost.toml ctrl` at commit 583e7d8), over its budget of 100 and 330 nA
