@@ -273,7 +273,8 @@ regeneration, so a shorter CI needs fewer devices evaluated at each point, not l
 
 The CI run of commit 2c0380c, with the circuits, benches and options of commit ab26f79 and
 nothing else on the machine, took 1,756 s (29.3 minutes): the spec check 1,180 s and the faults
-556 s, both verdicts SIGNOFF PASS with every fault caught and the same ``spec/values.csv``. Its
+556 s, both verdicts SIGNOFF PASS with every fault caught and the README's figures to the digits
+shown. Its
 runs cost 15 to 20 % less than in the CI run of commit ab26f79 (the powerup at slow 1,017 CPU s
 against 1,234, the comparator fault's patched powerup at typ 502 against 652). Four CI runs of
 the same circuits have now taken 1,756 to 2,138 s, so the aim is met only on a machine where the

@@ -30,7 +30,7 @@ rb_pump is simulated from its drawn layout with the capacitance that Magic extra
 blocks are simulated from their schematics with estimated wire loads. Every figure below is from
 the sign-off run of `.ci/run` on a clean clone of commit ab26f79, on 8 cores (its `spec/table.md`,
 `spec/values.csv`, `report.json` and each run's logs); the CI run of commit 2c0380c gave the
-same `spec/values.csv`. Each row of the specification is judged at
+same figures to the digits shown. Each row of the specification is judged at
 the corners it names. Figures marked (x) come from runs with the extracted rb_pump, and (m) from
 the real-number model. The datasheet, `doc/datasheet.rst`, is the user guide.
 
@@ -83,7 +83,7 @@ in the band. `settle_ns` was 498.9 to 499.6 ns in every regulation run, against 
 (powerup, slow) in the powerup and rowline benches, against 3.3 V.
 
 Each run's cost in the CI run of commit 2c0380c, whose circuits and benches are those of
-ab26f79 and which gave the same `spec/values.csv`, from its `sim_cpu_s` and `sim_length_us`,
+ab26f79 and which gave the same figures to the digits shown, from its `sim_cpu_s` and `sim_length_us`,
 with the runs sharing the 8 cores:
 
 | Bench | CPU s (simulated us) | CPU s a microsecond | Budget |
