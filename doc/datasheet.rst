@@ -110,7 +110,7 @@ Performance
 
 The figures below come from the sign-off run of ``.ci/run`` on a clean clone of commit ab26f79
 (``signoff run signoff/ronboost.toml``, verdict SIGNOFF PASS), and the CI run of commit 2c0380c
-gave the same figures. The whole circuit is simulated at
+gave the same figures to the digits shown. The whole circuit is simulated at
 transistor level with rb_pump from its extracted layout (x) and the other blocks from their
 schematics with estimated wire loads. The model figures (m) come from the real-number model,
 fitted at the same corner. The corners are typ (tt, 1.2 V, 27 C), slow (ss, 1.08 V, 0 C, wcs

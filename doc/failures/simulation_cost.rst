@@ -242,12 +242,16 @@ comparator hold every step short, and at 1e-15 the runs take about 40 % fewer po
    check 843 s, faults 411 s) but failed. The powerup at slow stopped at 76.0127 us, 10.7 ns after
    a falling clock edge, while the comparator decided with vfb within 3 mV of vrst in regulation
    (accepted steps growing from 0.25 to 1.95 ns before the failed one), and the reservoir fault's
-   patched regulation at typical stopped at 11.0092 us, 9.2 ns after a falling edge. Every other
-   run met its row (regulation at typ -3.85 mV against -4.79 in the CI run of commit ab26f79,
-   ripple 25.4 against 25.6 mV, efficiency 35.5 against 34.3 %, model agreement +4.38, +2.30 and
-   +3.28 mV). Two
-   stops in the 37 whole-circuit runs of one sign-off run, where the committed tolerance had none in
-   the three CI runs above, show that 1e-15 lets the steps grow past the regeneration time of the
+   patched regulation at typical stopped at 11.0092 us, 9.2 ns after a falling edge. The deck
+   of the first stop, rerun by plain ngspice to 76.02 us with every node saved from 75.95 us,
+   stopped at the same time. In its last accepted step, of 1.95 ns, the outputs of rb_comparator's
+   decision StrongARM rose together, out_ref from 0.45 to 0.70 V and out_fb from 0.43 to 0.67 V,
+   which is the onset of regeneration of the first case in the note on comparator regeneration
+   stops. The second stop was not rerun, and its cell and node are unknown beyond its time. Every
+   other run met its row (regulation at typ -3.85 mV against -4.79 in the CI run of commit
+   ab26f79, ripple 25.4 against 25.6 mV, efficiency 35.5 against 34.3 %, model agreement +4.38,
+   +2.30 and +3.28 mV). Two stops in the 37 whole-circuit runs of one sign-off run, where the
+   committed tolerance had none in the three CI runs above, show that 1e-15 lets the steps grow past the regeneration time of the
    decision StrongARM (note on comparator regeneration stops). Not kept: commit 79b9a5a removes
    the option and the ready detector's change.
 
@@ -259,23 +263,25 @@ comparator hold every step short, and at 1e-15 the runs take about 40 % fewer po
 
    The regulation deck at typical above took 7,502 points to 14 us against 10,166. A sign-off run
    of commit 79b9a5a on a clean clone (``signoff run signoff/ronboost.toml``, ended by hand in
-   its faults, after a spec check of 945 s) cost about a quarter less a run (the powerup at slow 865 CPU s, the
-   mismatch samples 249 to 303), but the powerup, regulation and rowline benches at typical all
+   its faults, after a spec check of 945 s) cost 15 to 20 % less a run than the CI run of commit
+   2c0380c below (the powerup at slow 865 against 1,017 CPU s, the mismatch samples 249 to 303
+   against 309 to 370), but the powerup, regulation and rowline benches at typical all
    stopped, at 54.0082, 31.0084 and 36.0082 us, each 6 to 8 ns after a falling clock edge, where
-   the comparator decides. This is the stop that ``trtol=3`` was adopted against (note on
-   clock-edge stops). Not kept: the next commit returns ``benches/ronboost_bench.inc`` to that of
+   the comparator decides. None of the three was rerun, so their cell and node are not known
+   beyond that timing, which matches the stops that ``trtol=3`` was adopted against (note on
+   clock-edge stops). Not kept: commit 8fdd112 returns ``benches/ronboost_bench.inc`` to that of
    commit 03eb996.
 
 The step control is therefore held where every CI run finished, and the CI duration stays as the
-three CI runs above give it, around the 30 minutes aimed at. Attempts 5 and 6 show that any
-tolerance loose enough to save a quarter of the points lets ngspice step into the comparator's
-regeneration, so a shorter CI needs fewer devices evaluated at each point, not longer steps.
+three CI runs above give it, around the 30 minutes aimed at. Both looser tolerances tried, which
+saved a sixth to a quarter of the cost, let ngspice step into the comparator's regeneration, so a
+shorter CI needs fewer devices evaluated at each point rather than longer steps.
 
 The CI run of commit 2c0380c, with the circuits, benches and options of commit ab26f79 and
 nothing else on the machine, took 1,756 s (29.3 minutes): the spec check 1,180 s and the faults
 556 s, both verdicts SIGNOFF PASS with every fault caught and the README's figures to the digits
-shown. Its
-runs cost 15 to 20 % less than in the CI run of commit ab26f79 (the powerup at slow 1,017 CPU s
-against 1,234, the comparator fault's patched powerup at typ 502 against 652). Four CI runs of
-the same circuits have now taken 1,756 to 2,138 s, so the aim is met only on a machine where the
+shown. Its powerup runs cost 9 to 18 % less than in the CI run of commit ab26f79 (at slow 1,017
+CPU s against 1,234) and the comparator fault's patched powerup at typ 502 against 652, while the
+regulation runs cost about the same (327 against 325 CPU s at typ). Four CI runs of the same
+circuits have now taken 1,756 to 2,138 s, so the aim is met only on a machine where the
 runs cost what they cost here. The row ``run_cost`` stays in ``signoff/pending``.

@@ -34,6 +34,9 @@ same figures to the digits shown. Each row of the specification is judged at
 the corners it names. Figures marked (x) come from runs with the extracted rb_pump, and (m) from
 the real-number model. The datasheet, `doc/datasheet.rst`, is the user guide.
 
+CI duration: `.ci/run` took 29.3 minutes (1,756 s) on 8 cores, on a clean clone of commit 2c0380c.
+Earlier runs of the same circuits took 30.5 to 35.6 minutes on 8 cores (runs named below the cost table).
+
 | Row | Limit | typ | slow | fast | Status |
 |---|---|---|---|---|---|
 | function_typ, powerup `error_mv` (x) | +-75 mV | -6.02 | | | met |
@@ -99,13 +102,13 @@ with the runs sharing the 8 cores:
 The whole of `.ci/run` on a clean clone of commit 2c0380c took 29.3 minutes (1,756 s) on 8
 cores with nothing else on the machine, within the 30 minutes aimed at: the spec check 1,180 s
 and the faults 556 s, both verdicts SIGNOFF PASS with the three faults caught as above, and
-`make test` 126 passed. Earlier CI runs of the same circuits took longer, because their runs cost
-up to a fifth more on other days: 1,827 s for commit 0eeec6b (whose regulation deck, powerup and
-model deck at fast ran 3 to 5 us longer), 2,131 s for ab26f79 and 2,138 s for 35a44d1 (documents
-changed only). The powerup at slow, which sets the end of the spec check, and the faults, which
+`make test` 126 passed. Earlier CI runs of the same circuits took longer: 1,827 s for commit
+0eeec6b, whose regulation deck, powerup and model deck at fast ran 3 to 5 us longer, and 2,131 s
+for ab26f79 and 2,138 s for 35a44d1 (documents changed only), whose powerup runs cost up to 21 %
+more CPU time on another day. The powerup at slow, which sets the end of the spec check, and the faults, which
 follow it, together take 22 to 31 minutes of it, so the aim holds only where the runs cost close
 to what they cost here. Two looser step controls for the whole-circuit benches, `chgtol=1e-15`
-(commit ff3b6db) and `trtol=7` (commit 79b9a5a), cut a run's cost by about a third and a quarter
+(commit ff3b6db) and `trtol=7` (commit 79b9a5a), cut a run's cost by about a quarter and a sixth
 but each stopped ngspice at the comparator's decision in two or three whole-circuit runs, so
 neither was kept (note on simulation cost, attempts 5 and 6). The cost budget and the CI
 duration stay in `signoff/pending`.
