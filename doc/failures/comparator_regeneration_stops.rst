@@ -291,16 +291,15 @@ samples at typical (``--samples 8``) the bench ran every sample to its end befor
 change, and in both samples 1, 4 and 8 gave no ``offset_mv``, because the measures ``offset_v``
 (all three) and ``t_dec_fall`` (samples 1 and 8) found no crossing.
 
-With the new ready latch and ``chgtol=1e-15`` the comparator bench at typical stopped at
-87.3027 us, where vout has just stepped to 2.25 V, and 2 of 8 mismatch samples stopped (87.39
-and 18.02 us). A rerun of the typical deck by plain ngspice, saving every node from 86.9 us, did
-not stop there, so the node that ran away was not seen. In that rerun the hold latch was flipping
-slowly at 87.30 us (dec_hv_b from 1.71 to 1.51 V in one step of 7.3 ns) with the input pair near
-cut-off, the third case of the table above, which is the likely but unshown place of the stop.
-The two sample stops were not rerun. The CI run of commit ff3b6db then stopped in two
-whole-circuit runs at the decision
-StrongARM (note on simulation cost, attempt 5), so ``chgtol=1e-15`` was dropped, and the ready
-detector went back to its minimum devices with it, because it was changed only for that
-tolerance. With the committed options its patched powerup ran to the end in the CI runs of commits 0eeec6b,
-ab26f79 and 35a44d1. The
-ready StrongARM is therefore still the one latch of the comparator with a fast regeneration.
+With the new ready latch and ``chgtol=1e-15`` the comparator bench at typical stopped at 87.3027
+us, where vout has just stepped to 2.25 V, and 2 of 8 mismatch samples stopped (87.39 and 18.02
+us). A rerun of the typical deck by plain ngspice, saving every node from 86.9 us, did not stop
+there, so the node that ran away was not seen. In that rerun the hold latch was flipping slowly at
+87.30 us (dec_hv_b from 1.71 to 1.51 V in one step of 7.3 ns) with the input pair near cut-off, the
+third case of the table above, which is the likely but unshown place of the stop. The two sample
+stops were not rerun. The CI run of commit ff3b6db then stopped in two whole-circuit runs at the
+decision StrongARM (note on simulation cost, attempt 5), so ``chgtol=1e-15`` was dropped, and the
+ready detector went back to its minimum devices with it, because it was changed only for that
+tolerance. With the committed options its patched powerup ran to the end in the CI runs of commits
+0eeec6b, ab26f79, 35a44d1 and 2c0380c. The ready StrongARM is therefore still the one latch of the
+comparator with a fast regeneration.
